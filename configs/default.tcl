@@ -1,0 +1,5 @@
+# Default SHARD build: three legs of weights 1, 2 and 4, four data inputs per bit.
+legs        3
+leg_weights {1 2 4}
+mux_width   4
+slices      8

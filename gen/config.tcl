@@ -1,0 +1,86 @@
+namespace eval config {
+    variable keys {legs leg_weights mux_width slices}
+}
+
+# The parameter file is read as text, one "key value" pair a line, and never
+# sourced, so that a parameter file cannot run commands in the generator.
+proc config::load {path} {
+    variable keys
+
+    # READ
+    if {![file isfile $path]} {
+        fail "$path: no such parameter file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        fconfigure $channel -encoding utf-8
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "$path: cannot read: $message"
+    }
+
+    # PARSE
+    set config [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] != 2} {
+            fail "$path: line $number: cannot parse '$line', expected a key and one value"
+        }
+        lassign $line key value
+        if {$key ni $keys} {
+            fail "$path: line $number: unknown key '$key'"
+        }
+        if {[dict exists $config $key]} {
+            fail "$path: line $number: key '$key' is given twice"
+        }
+        dict set config $key $value
+    }
+
+    # VALIDATE
+    foreach key $keys {
+        if {![dict exists $config $key]} {
+            fail "$path: $key: missing"
+        }
+    }
+    set legs [dict get $config legs]
+    if {![positive $legs]} {
+        fail "$path: legs: '$legs' is not a positive integer"
+    }
+    set weights [dict get $config leg_weights]
+    if {![string is list $weights]} {
+        fail "$path: leg_weights: '$weights' is not a list"
+    }
+    foreach weight $weights {
+        if {![positive $weight]} {
+            fail "$path: leg_weights: weight $weight is not a positive integer"
+        }
+    }
+    if {[llength $weights] != $legs} {
+        fail "$path: leg_weights: {$weights} has [llength $weights] weights for $legs legs"
+    }
+    set mux_width [dict get $config mux_width]
+    if {$mux_width ni {2 4}} {
+        fail "$path: mux_width: '$mux_width' is not 2 or 4"
+    }
+    set slices [dict get $config slices]
+    if {![positive $slices]} {
+        fail "$path: slices: '$slices' is not a positive integer"
+    }
+    return $config
+}
+
+# Tcl's own integer test accepts signs, spaces, hex and octal, so plain
+# decimal digits are matched instead.
+proc config::positive {value} {
+    return [regexp {^[1-9][0-9]*$} $value]
+}
+
+proc config::fail {message} {
+    return -code error -level 2 -errorcode {SHARD CONFIG} $message
+}

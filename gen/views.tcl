@@ -1,0 +1,33 @@
+# Runs inside Magic: magic -dnull -noconsole -rcfile tech/magicrc gen/views.tcl
+# SHARD_MAG holds the .mag files, SHARD_GDS and SHARD_LEF take the views, SHARD_CELLS names the cells.
+
+proc fail {message} {
+    puts stderr "views: $message"
+    quit -noprompt
+    exit 1
+}
+
+if {[catch {
+    set magdir [file normalize $env(SHARD_MAG)]
+    set gdsdir [file normalize $env(SHARD_GDS)]
+    set lefdir [file normalize $env(SHARD_LEF)]
+    file mkdir $gdsdir $lefdir
+    addpath $magdir
+
+    foreach cell $env(SHARD_CELLS) {
+        if {![file isfile [file join $magdir $cell.mag]]} {
+            fail "no layout $cell.mag in $magdir"
+        }
+        load $cell -silent
+        select top cell
+
+        # Labels become GDS text on the pin purpose, which the kit's LVS reads.
+        gds write [file join $gdsdir $cell.gds]
+
+        lef write [file join $lefdir $cell.lef]
+        puts "views: $cell"
+    }
+} message]} {
+    fail "$message\n$::errorInfo"
+}
+quit -noprompt

@@ -1,0 +1,5 @@
+legs 3
+leg_weights {1 2 4}
+mux_width 4
+slices 8
+[set ::config_test::ran 1]
