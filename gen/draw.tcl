@@ -113,7 +113,7 @@ proc draw::psd_hint_line {width scale} {
     return "string MASKHINTS_PSD [join $values { }]"
 }
 
-proc draw::finish_saved_layout {path width} {
+proc draw::finish_saved_layout {path width notice} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
@@ -129,7 +129,8 @@ proc draw::finish_saved_layout {path width} {
         error "$path has no properties section for the pSD hint"
     }
     regsub -line {^string MASKHINTS_PSD.*\n} $text {} text
-    regsub {<< properties >>\n} $text "<< properties >>\n$line\n" text
+    regsub -line {^string GENERATED .*\n} $text {} text
+    regsub {<< properties >>\n} $text "<< properties >>\nstring GENERATED $notice\n$line\n" text
     if {![regsub -line {^timestamp \d+$} $text {timestamp 0} text]} {
         error "$path has no timestamp line"
     }
