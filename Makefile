@@ -1,7 +1,7 @@
 CONFIG ?= configs/default.tcl
 SIGNOFF_CONFIG = signoff/shd.toml
 
-.PHONY: all views update test signoff check clean
+.PHONY: all views update test signoff check clean keeper-sweep
 
 all: views
 
@@ -24,3 +24,8 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# STUDIES
+# The keeper contention deck at the fifteen process and temperature points.
+keeper-sweep:
+	tclsh bench/keeper_sweep.tcl
