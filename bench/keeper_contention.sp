@@ -171,9 +171,18 @@ meas tran z_settled_leg_weak_keeper_frozen find v(z_leg_weak) at=55n
 meas tran fight_current_leg_weak_keeper_frozen find fight_current_leg_weak at=55n
 
 * TAKEOVER DELAY
+* Each delay starts negative, so that an edge that never comes stops the run
+* with a non-zero exit in place of printing a number.
+let delay_rise_alone = -1
+let delay_rise_weak_keeper = -1
+let delay_fall_weak_keeper = -1
 meas tran delay_rise_alone trig v(enable_n) val=0.6 fall=1 targ v(z_alone) val=0.6 rise=1
 meas tran delay_rise_weak_keeper trig v(enable_n) val=0.6 fall=1 targ v(z_weak) val=0.6 rise=1
 meas tran delay_fall_weak_keeper trig v(enable_n) val=0.6 fall=1 targ v(z_weak_fall) val=0.6 fall=1
+if delay_rise_alone <= 0 | delay_rise_weak_keeper <= 0 | delay_fall_weak_keeper <= 0
+  echo "keeper_contention: a driver did not take its bit over"
+  quit 1
+end
 
 * HOLD
 let leakage_low = i(VHOLDLOW_SINK)

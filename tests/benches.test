@@ -78,4 +78,44 @@ test output-stage-no-load-edge {a stage held off gives no edge and fails} -body 
     list $code [dict size $figures]
 } -result {1 0}
 
+# KEEPER CONTENTION
+# The deck carries its own corner and temperature, so it runs as it is.
+proc run_keeper {{edit {}}} {
+    set folder [makeDirectory bench.keeper]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set handle [open [file join $::root bench keeper_contention.sp] r]
+    set text [read $handle]
+    close $handle
+    foreach {from to} $edit {
+        set text [string map [list $from $to] $text]
+    }
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle $text
+    close $handle
+    set saved [pwd]
+    cd $folder
+    set ::env(PDK) ihp-sg13g2
+    set code [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $saved
+    set figures {}
+    foreach {all name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)} $output] {
+        dict set figures $name $value
+    }
+    return [list $code $figures]
+}
+
+test keeper-stall-and-takeover {a kit-strength keeper stalls Z, the weak one lets it rise} -body {
+    lassign [run_keeper] code figures
+    list $code \
+        [expr {[dict get $figures z_settled_kit_keeper_frozen] < 0.62}] \
+        [expr {[dict get $figures z_settled_weak_keeper_frozen] > 1.1}] \
+        [expr {[dict get $figures kit_keeper_down_over_driver_up] > 1}] \
+        [expr {[dict get $figures weak_keeper_down_over_driver_up] < 0.1}]
+} -result {0 1 1 1 1}
+
+test keeper-no-takeover-fails {drivers that are never enabled stop the run} -body {
+    lassign [run_keeper {{pwl(0 {supply} 1n {supply} 1.05n 0)} {pwl(0 {supply} 1n {supply} 1.05n {supply})}}] code figures
+    list $code [dict exists $figures delay_rise_alone]
+} -result {1 0}
+
 cleanupTests
