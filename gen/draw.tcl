@@ -1,9 +1,8 @@
-# Drawing primitives for Magic, in integer nanometres on the 5 nm grid.
-
 namespace eval draw {
     variable template {}
 }
 
+# Lengths are integer nanometres, and Magic takes them in microns.
 proc draw::um {nm} {
     return [format %.3fum [expr {$nm / 1000.0}]]
 }

@@ -1,6 +1,3 @@
-# Runs inside Magic: magic -dnull -noconsole -rcfile tech/magicrc gen/leaves.tcl
-# SHARD_CONFIG names the parameter file and SHARD_MAG the folder for the .mag files.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 source [file join $root gen sizes.tcl]
@@ -95,6 +92,7 @@ proc draw_tbuf3 {outdir weights} {
 }
 
 # MAIN
+# Magic passes no arguments to a script, so bin/shard hands them over in SHARD_ variables.
 if {[catch {
     set config [config::load $env(SHARD_CONFIG)]
     set outdir $env(SHARD_MAG)

@@ -1,6 +1,3 @@
-# Driver leg of weight k: NOR2, inverter and NAND2 predriver, then the output stage.
-# Coordinates are integer nanometres from the leg's left edge.
-
 namespace eval leg {
     # ROWS
     # NMOS sit on y = 0.54 and PMOS hang from y = 3.30, so every predriver width
@@ -147,8 +144,9 @@ proc leg::hline {track x0 x1} {
 }
 
 # DRAW
-# Draws one leg at x offset origin. Returns its width and the spans of its local
-# tracks, so that a caller can join the buses of several legs.
+# From left to right NOR2, inverter, NAND2 and the output fingers, in integer
+# nanometres from x = origin. Returns the leg's width and the x of its EN track,
+# where the caller puts the pin.
 proc leg::draw {origin weight} {
     variable n_bottom
     variable p_top

@@ -1,6 +1,4 @@
-# Device sizes of the driver leg, shared by the drawing script and the schematic writer.
-# Widths are in micrometres, all devices at L = 0.13 um.
-
+# The drawing script and the schematic writer both read these widths, in micrometres.
 namespace eval sizes {
     variable length 0.13
 

@@ -1,12 +1,10 @@
-# Runs inside Magic: magic -dnull -noconsole -rcfile tech/magicrc gen/views.tcl
-# SHARD_MAG holds the .mag files, SHARD_GDS and SHARD_LEF take the views, SHARD_CELLS names the cells.
-
 proc fail {message} {
     puts stderr "views: $message"
     quit -noprompt
     exit 1
 }
 
+# Magic passes no arguments to a script, so bin/shard hands them over in SHARD_ variables.
 if {[catch {
     set magdir [file normalize $env(SHARD_MAG)]
     set gdsdir [file normalize $env(SHARD_GDS)]

@@ -1,7 +1,6 @@
-# Row template of SHARD on the kit's CoreSite, in micrometres.
-# The NWell, pSD and tap figures are those of the kit's own row, read from its cells,
-# because a cell that differs there fails abutment with kit cells (pSD.b).
-
+# The NWell, pSD and tap figures, in micrometres, are those of the kit's own row,
+# read from its cells, because a cell that differs there fails abutment with kit
+# cells (pSD.b).
 set template [dict create \
     site_width      0.48 \
     height          3.78 \
