@@ -23,7 +23,15 @@ make views    # builds every view of the default configuration into build/
 make check    # runs the tests, then signoff run signoff/shd.toml
 ```
 
+`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points.
+
 `make update` copies the built layouts, schematics, CDL and LEF over the committed ones after a change to a drawing script or to `gen/sizes.tcl`. `bin/shard build CONFIG` builds from another parameter file in `configs/`.
+
+## Notes
+
+- `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
+- `doc/design_review.rst` keeps the findings of the design review and the cases of the second round, with the test that covers each.
+- `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.
 
 ## Tools
 
