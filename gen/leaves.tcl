@@ -68,8 +68,9 @@ proc draw_leg {outdir} {
 }
 
 # SEGMENTED DRIVER
-proc draw_tbuf3 {outdir weights} {
-    new_cell shd_tbuf3
+proc draw_tbuf {outdir weights} {
+    set name shd_tbuf[llength $weights]
+    new_cell $name
     set origin 0
     set enables {}
     foreach weight $weights {
@@ -88,7 +89,7 @@ proc draw_tbuf3 {outdir weights} {
     }
     pin Z tristate metal1 $leg::zbus [expr {$width / 2 - 80}] [expr {$width / 2 + 80}] $index
     draw::rail_ports $width [expr {$index + 1}]
-    finish_cell shd_tbuf3 $width $outdir
+    finish_cell $name $width $outdir
 }
 
 # MAIN
@@ -104,7 +105,7 @@ if {[catch {
     file mkdir $outdir
     draw_endcap $outdir
     draw_leg $outdir
-    draw_tbuf3 $outdir [dict get $config leg_weights]
+    draw_tbuf $outdir [dict get $config leg_weights]
 } message]} {
     fail "$message\n$::errorInfo"
 }

@@ -65,4 +65,17 @@ test shard-usage {a missing argument is refused} -body {
     catch {exec tclsh [file join $root bin shard] build} output
 } -result 1
 
+# FAILED BUILD
+# With tclsh on the path and Magic missing, the build stops after the schematic
+# step. Its stage folder goes and the views already in build/ stay as they were.
+test shard-failed-build {a failed build leaves build/ as it was} -body {
+    set bin [makeDirectory path_without_magic]
+    file link -symbolic [file join $bin tclsh] [info nameofexecutable]
+    set before [view_state]
+    set code [catch {exec env PATH=$bin [info nameofexecutable] [file join $root bin shard] \
+        build [file join $root configs default.tcl]} output]
+    list $code [string match "*magic*" $output] [expr {[view_state] eq $before}] \
+        [llength [glob -nocomplain -directory [file join $root build] stage.*]]
+} -result {1 1 1 0}
+
 cleanupTests
