@@ -84,3 +84,13 @@ proc config::positive {value} {
 proc config::fail {message} {
     return -code error -level 2 -errorcode {SHARD CONFIG} $message
 }
+
+# The parameter file as generated files name it, relative to the repository when it lies inside.
+proc config::name {path root} {
+    set full [file split [file normalize $path]]
+    set base [file split $root]
+    if {[lrange $full 0 [llength $base]-1] eq $base} {
+        return [file join {*}[lrange $full [llength $base] end]]
+    }
+    return [file tail $path]
+}

@@ -158,24 +158,16 @@ proc schematic::write_file {path text} {
     close $channel
 }
 
-# The notice names the parameter file relative to the repository, or by its
-# file name alone when it lies elsewhere, so no machine path enters a view.
-proc schematic::config_name {path} {
-    variable root
-    set full [file split [file normalize $path]]
-    set base [file split $root]
-    if {[lrange $full 0 [llength $base]-1] eq $base} {
-        return [file join {*}[lrange $full [llength $base] end]]
-    }
-    return [file tail $path]
-}
-
 # WRITE
 # The views are written into a staging folder beside OUTDIR and moved in only
 # once all of them exist, so a failed run leaves OUTDIR as it was.
 proc schematic::main {config_path outdir} {
+    variable root
     set config [config::load $config_path]
-    set cells [cells $config [config_name $config_path]]
+
+    # The notice names the parameter file relative to the repository, or by its
+    # file name alone when it lies elsewhere, so no machine path enters a view.
+    set cells [cells $config [config::name $config_path $root]]
 
     set outdir [file normalize $outdir]
     if {[file exists $outdir] && ![file isdirectory $outdir]} {

@@ -4,27 +4,15 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # RUNNER
-# Runs a bench deck at tt and 25 C on the schematic, the way signoff wraps it:
-# models, supply parameter and cells ahead of the deck's own lines.
-proc run_deck {deck {cells {}} {edit {}}} {
-    global root
-    set folder [makeDirectory bench.[file rootname [file tail $deck]]]
+# Runs deck text in its own folder beside the kit's .spiceinit and returns the
+# exit code and every "name = value" line it printed.
+proc simulate {name text edit} {
+    set folder [makeDirectory bench.$name]
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-
-    set handle [open [file join $root $deck] r]
-    set lines [split [read $handle] \n]
-    close $handle
-    set text [lindex $lines 0]\n
-    append text ".lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.temp 25\n"
-    foreach cell $cells {
-        append text ".include [file join $root cells $cell.spice]\n"
-    }
-    append text [join [lrange $lines 1 end] \n]
     foreach {from to} $edit {
         set text [string map [list $from $to] $text]
     }
-    set path [file join $folder deck.sp]
-    set handle [open $path w]
+    set handle [open [file join $folder deck.sp] w]
     puts $handle $text
     close $handle
 
@@ -34,10 +22,30 @@ proc run_deck {deck {cells {}} {edit {}}} {
     set code [catch {exec ngspice -b deck.sp 2>@1} output]
     cd $saved
     set figures {}
-    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+    foreach {all name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)} $output] {
         dict set figures $name $value
     }
     return [list $code $figures]
+}
+
+proc read_deck {deck} {
+    set handle [open [file join $::root $deck] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Wraps a bench deck the way signoff does, at tt and 25 C on the schematic:
+# models, supply parameter and cells ahead of the deck's own lines.
+proc run_deck {deck {cells {}} {edit {}}} {
+    set lines [split [read_deck $deck] \n]
+    set text [lindex $lines 0]\n
+    append text ".lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.temp 25\n"
+    foreach cell $cells {
+        append text ".include [file join $::root cells $cell.spice]\n"
+    }
+    append text [join [lrange $lines 1 end] \n]
+    return [simulate [file rootname [file tail $deck]] $text $edit]
 }
 
 # SECOND SIMULATION
@@ -81,27 +89,7 @@ test output-stage-no-load-edge {a stage held off gives no edge and fails} -body 
 # KEEPER CONTENTION
 # The deck carries its own corner and temperature, so it runs as it is.
 proc run_keeper {{edit {}}} {
-    set folder [makeDirectory bench.keeper]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set handle [open [file join $::root bench keeper_contention.sp] r]
-    set text [read $handle]
-    close $handle
-    foreach {from to} $edit {
-        set text [string map [list $from $to] $text]
-    }
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle $text
-    close $handle
-    set saved [pwd]
-    cd $folder
-    set ::env(PDK) ihp-sg13g2
-    set code [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $saved
-    set figures {}
-    foreach {all name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)} $output] {
-        dict set figures $name $value
-    }
-    return [list $code $figures]
+    return [simulate keeper [read_deck bench/keeper_contention.sp] $edit]
 }
 
 test keeper-stall-and-takeover {a kit-strength keeper stalls Z, the weak one lets it rise} -body {
