@@ -1,9 +1,8 @@
 keeper contention on a released bus bit
 
-.lib cornerMOSlv.lib mos_tt
+* bench/sim.tcl writes the model, corner, temperature and vdd lines above these.
 .include sg13g2_stdcell.spice
-.temp 27
-.param supply = 1.2
+.param supply = {vdd}
 .param bus_load = 0.25p
 
 * WEAK FEEDBACK INVERTER

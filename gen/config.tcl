@@ -1,13 +1,30 @@
 namespace eval config {
     variable keys {legs leg_weights mux_width slices}
+    variable here [file dirname [file normalize [info script]]]
+
+    # A slice is one bit of the result bus. Four times the plan's 16 bits is the
+    # most we accept, so that a mistyped count never reaches the block generator.
+    variable max_slices 64
+}
+source [file join $config::here sizes.tcl]
+source [file join [file dirname $config::here] tech template.tcl]
+
+# The slice plan gives each leg enable a PG and an NG track, so a leg more than
+# it routes cannot join a slice.
+proc config::max_legs {} {
+    return [llength [lsearch -all -inline [dict keys [dict get $::template bus_tracks]] {PG\[*}]]
 }
 
 # The parameter file is read as text, one "key value" pair a line, and never
 # sourced, so that a parameter file cannot run commands in the generator.
 proc config::load {path} {
     variable keys
+    variable max_slices
 
     # READ
+    if {[file isdirectory $path]} {
+        fail "$path: is a folder, not a parameter file"
+    }
     if {![file isfile $path]} {
         fail "$path: no such parameter file"
     }
@@ -52,6 +69,9 @@ proc config::load {path} {
     if {![positive $legs]} {
         fail "$path: legs: '$legs' is not a positive integer"
     }
+    if {$legs > [max_legs]} {
+        fail "$path: legs: $legs is more than the [max_legs] leg enables that the slice plan of tech/template.tcl routes"
+    }
     set weights [dict get $config leg_weights]
     if {![string is list $weights]} {
         fail "$path: leg_weights: '$weights' is not a list"
@@ -64,6 +84,11 @@ proc config::load {path} {
     if {[llength $weights] != $legs} {
         fail "$path: leg_weights: {$weights} has [llength $weights] weights for $legs legs"
     }
+    foreach weight $weights {
+        if {$weight > $sizes::max_weight} {
+            fail "$path: leg_weights: weight $weight is above $sizes::max_weight, the largest weight whose predriver meets its edge rule (gen/sizes.tcl)"
+        }
+    }
     set mux_width [dict get $config mux_width]
     if {$mux_width ni {2 4}} {
         fail "$path: mux_width: '$mux_width' is not 2 or 4"
@@ -71,6 +96,9 @@ proc config::load {path} {
     set slices [dict get $config slices]
     if {![positive $slices]} {
         fail "$path: slices: '$slices' is not a positive integer"
+    }
+    if {$slices > $max_slices} {
+        fail "$path: slices: $slices is more than $max_slices"
     }
     return $config
 }

@@ -20,8 +20,15 @@ namespace eval sizes {
     }
     variable max_n 0.74
     variable max_p 0.75
+
     variable inv_n 0.42
     variable inv_p 0.55
+
+    # The capped predriver must switch its leg's output gates in under a fifth of the
+    # unit leg's output slew. A weight-5 leg does so at every signed-off corner and a
+    # weight-6 leg misses at the fast corner ("Segmented driver", Heaviest leg), so
+    # the parameter file refuses heavier legs.
+    variable max_weight 5
 }
 
 proc sizes::predriver {weight} {
@@ -35,31 +42,4 @@ proc sizes::predriver {weight} {
         dict set widths $name [expr {round($scaled * 100) / 100.0}]
     }
     return $widths
-}
-
-# One leg of weight k as a device list {name type drain gate source bulk width fingers}.
-# Net names are local to the leg, and A, EN, Z, VDD and VSS are its ports.
-proc sizes::leg_devices {weight} {
-    variable out_n_finger
-    variable out_p_finger
-    variable out_p_per_unit
-    variable inv_n
-    variable inv_p
-    set w [predriver $weight]
-    set n_fingers $weight
-    set p_fingers [expr {$out_p_per_unit * $weight}]
-    return [list \
-        [list MNNA nmos PG A NANDX VSS [dict get $w nand_n] 1] \
-        [list MNNE nmos NANDX EN VSS VSS [dict get $w nand_n] 1] \
-        [list MPNA pmos PG A VDD VDD [dict get $w nand_p] 1] \
-        [list MPNE pmos PG EN VDD VDD [dict get $w nand_p] 1] \
-        [list MNIN nmos ENB EN VSS VSS $inv_n 1] \
-        [list MPIN pmos ENB EN VDD VDD $inv_p 1] \
-        [list MNRA nmos NG A VSS VSS [dict get $w nor_n] 1] \
-        [list MNRB nmos NG ENB VSS VSS [dict get $w nor_n] 1] \
-        [list MPRA pmos NORX A VDD VDD [dict get $w nor_p] 1] \
-        [list MPRB pmos NG ENB NORX VDD [dict get $w nor_p] 1] \
-        [list MNOUT nmos Z NG VSS VSS [expr {$out_n_finger * $n_fingers}] $n_fingers] \
-        [list MPOUT pmos Z PG VDD VDD [expr {$out_p_finger * $p_fingers}] $p_fingers] \
-    ]
 }

@@ -22,7 +22,8 @@ if {[catch {
         # Labels become GDS text on the pin purpose, which the kit's LVS reads.
         gds write [file join $gdsdir $cell.gds]
 
-        lef write [file join $lefdir $cell.lef]
+        # With -nomaster Magic leaves GatPoly out of pins and OBS, as the kit's cells do.
+        lef write [file join $lefdir $cell.lef] -nomaster
         puts "views: $cell"
     }
 } message]} {

@@ -3,6 +3,9 @@ set root [file dirname $tests]
 set scratch [file join $root build tests]
 file mkdir $scratch
 
+# Each file's result is printed as it finishes, also when the output is a pipe.
+fconfigure stdout -buffering line
+
 set passed 0
 set failed 0
 set files [lsort [glob -nocomplain -directory $tests *.test]]
@@ -17,11 +20,13 @@ if {[llength $files] == 0} {
 # A skipped test is counted as failed, because a check that did not run has
 # not passed.
 foreach file $files {
+    set start [clock seconds]
     set command [list [info nameofexecutable] $file -tmpdir $scratch]
     if {[catch {exec {*}$command 2>@1} output]} {
         regsub {\n?child process exited abnormally$} $output {} output
     }
     puts $output
+    puts "[file tail $file] finished in [expr {[clock seconds] - $start}] s"
 
     set summary [regexp -all -inline -line \
         {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$} $output]

@@ -3,29 +3,29 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+source [file join $root bench sim.tcl]
+set run_count 0
+
 # RUNNER
-# Runs deck text in its own folder beside the kit's .spiceinit and returns the
-# exit code and every "name = value" line it printed.
-proc simulate {name text edit} {
-    set folder [makeDirectory bench.$name]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+# Each run gets a fresh folder under the test directory. An edit that finds
+# nothing to replace stops the test, since the deck would then run unedited.
+proc edit_deck {text edit} {
     foreach {from to} $edit {
+        if {[string first $from $text] < 0} {
+            error "edit '$from' is not in the deck"
+        }
         set text [string map [list $from $to] $text]
     }
-    set handle [open [file join $folder deck.sp] w]
-    puts $handle $text
-    close $handle
+    return $text
+}
 
-    set saved [pwd]
-    cd $folder
-    set ::env(PDK) ihp-sg13g2
-    set code [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $saved
-    set figures {}
-    foreach {all name value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)} $output] {
-        dict set figures $name $value
+proc simulate {name text corner temperature {cells {}}} {
+    set folder [makeDirectory bench.$name.[incr ::run_count]]
+    set result [sim::simulate $folder $text $corner $temperature $cells]
+    if {[dict get $result code] ne "0"} {
+        return [list [dict get $result code] {}]
     }
-    return [list $code $figures]
+    return [list 0 [sim::figures $result]]
 }
 
 proc read_deck {deck} {
@@ -35,17 +35,11 @@ proc read_deck {deck} {
     return $text
 }
 
-# Wraps a bench deck the way signoff does, at tt and 25 C on the schematic:
-# models, supply parameter and cells ahead of the deck's own lines.
+# Wraps a bench deck the way signoff does, at tt and 25 C on the schematic.
 proc run_deck {deck {cells {}} {edit {}}} {
-    set lines [split [read_deck $deck] \n]
-    set text [lindex $lines 0]\n
-    append text ".lib cornerMOSlv.lib mos_tt\n.param vdd=1.2\n.temp 25\n"
-    foreach cell $cells {
-        append text ".include [file join $::root cells $cell.spice]\n"
-    }
-    append text [join [lrange $lines 1 end] \n]
-    return [simulate [file rootname [file tail $deck]] $text $edit]
+    set text [edit_deck [read_deck $deck] $edit]
+    set netlists [lmap cell $cells {file join $::root cells $cell.spice}]
+    return [simulate [file rootname [file tail $deck]] $text tt 25 $netlists]
 }
 
 # SECOND SIMULATION
@@ -87,9 +81,9 @@ test output-stage-no-load-edge {a stage held off gives no edge and fails} -body 
 } -result {1 0}
 
 # KEEPER CONTENTION
-# The deck carries its own corner and temperature, so it runs as it is.
+# The deck runs at tt and 27 C, the point its report gives first.
 proc run_keeper {{edit {}}} {
-    return [simulate keeper [read_deck bench/keeper_contention.sp] $edit]
+    return [simulate keeper [edit_deck [read_deck bench/keeper_contention.sp] $edit] tt 27]
 }
 
 test keeper-stall-and-takeover {a kit-strength keeper stalls Z, the weak one lets it rise} -body {

@@ -66,6 +66,14 @@ test config-2.6 {more weights than legs are refused} -body {
     config_test::refusal weights_too_many
 } -match glob -result {SHARD CONFIG / *: leg_weights: {1 2 4 8} has 4 weights for 3 legs}
 
+test config-2.7 {a weight just past the predriver's limit is refused by name} -body {
+    config_test::refusal weight_past_limit
+} -match glob -result {SHARD CONFIG / *: leg_weights: weight 6 is above 5, the largest weight whose predriver meets its edge rule (gen/sizes.tcl)}
+
+test config-2.8 {weights at the limit load} -body {
+    dict get [config::load [config_test::case weights_at_limit]] leg_weights
+} -result {5 5 5}
+
 # OTHER KEYS
 test config-3.1 {zero legs are refused} -body {
     config_test::refusal legs_zero
@@ -90,6 +98,22 @@ test config-3.5 {mux width 5, above 4, is refused} -body {
 test config-3.6 {zero slices are refused} -body {
     config_test::refusal slices_zero
 } -match glob -result {SHARD CONFIG / *: slices: '0' is not a positive integer}
+
+test config-3.7 {a fourth leg, past the slice plan's three enables, is refused} -body {
+    config_test::refusal legs_past_limit
+} -match glob -result {SHARD CONFIG / *: legs: 4 is more than the 3 leg enables that the slice plan of tech/template.tcl routes}
+
+test config-3.8 {65 slices, just past the limit, are refused} -body {
+    config_test::refusal slices_past_limit
+} -match glob -result {SHARD CONFIG / *: slices: 65 is more than 64}
+
+test config-3.9 {64 slices load} -body {
+    dict get [config::load [config_test::case slices_at_limit]] slices
+} -result 64
+
+test config-3.10 {a slice count past any machine integer is refused} -body {
+    config_test::refusal slices_huge
+} -match glob -result {SHARD CONFIG / *: slices: 99999999999999999999999 is more than 64}
 
 # FILE FORM
 test config-4.1 {an unknown key is refused by name} -body {
@@ -116,10 +140,10 @@ test config-4.6 {a missing file is refused by name} -body {
     config_test::refusal absent
 } -match glob -result {SHARD CONFIG / *config_absent.tcl: no such parameter file}
 
-test config-4.7 {a folder in place of a file is refused} -body {
+test config-4.7 {a folder in place of a file is refused as a folder} -body {
     catch {config::load $config_test::cases} message options
-    list [dict get $options -code] [dict get $options -errorcode]
-} -result {1 {SHARD CONFIG}}
+    list [dict get $options -code] [dict get $options -errorcode] [string match "*: is a folder, not a parameter file" $message]
+} -result {1 {SHARD CONFIG} 1}
 
 test config-4.8 {a command in the file is refused and never run} -body {
     list [config_test::refusal command] [info exists ::config_test::ran]

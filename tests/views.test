@@ -3,37 +3,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-source [file join $root gen lefview.tcl]
 
-proc read_case {name} {
-    set handle [open [file join $::cases $name] r]
+proc read_file {path} {
+    set handle [open $path r]
     set text [read $handle]
     close $handle
     return $text
 }
-
-# LEF CLEAN-UP
-test lef-drops-poly {GatPoly leaves pins and OBS, Metal1 stays} -body {
-    set text [lefview::drop_layer [read_case lef_with_poly.lef] GatPoly]
-    list [regexp GatPoly $text] [regexp -all {LAYER Metal1} $text] [regexp -all {\mRECT\M} $text]
-} -result {0 2 2}
-
-test lef-keeps-other-layers {dropping a layer that is absent changes nothing} -body {
-    set text [read_case lef_with_poly.lef]
-    expr {[lefview::drop_layer $text Metal3] eq [string trimright $text \n] || [lefview::drop_layer $text Metal3] eq $text}
-} -result 1
-
-test lef-garbled {a broken record under the dropped layer is an error} -body {
-    lefview::drop_layer [read_case lef_garbled.lef] GatPoly
-} -returnCodes error -match glob -result {LEF line under LAYER GatPoly cannot be read*}
-
-test lef-no-macro {text with no MACRO is an error} -body {
-    lefview::drop_layer "VERSION 5.7 ;\nEND LIBRARY\n" GatPoly
-} -returnCodes error -result {LEF text has no MACRO}
-
-test lef-missing-file {a missing LEF is an error} -body {
-    lefview::clean_file [file join $cases no_such.lef]
-} -returnCodes error -match glob -result {couldn't open*}
 
 # REFUSED PARAMETER FILES
 # A refused file must stop the build before anything in build/ changes.
@@ -51,6 +27,9 @@ foreach {name key} {
     config_weight_zero.tcl leg_weights
     config_weight_negative.tcl leg_weights
     config_weight_fraction.tcl leg_weights
+    config_weight_past_limit.tcl leg_weights
+    config_legs_past_limit.tcl legs
+    config_slices_huge.tcl slices
     config_unknown_key.tcl colour
 } {
     test shard-refuses-$name "bin/shard refuses $name by its key" -body {
@@ -60,6 +39,12 @@ foreach {name key} {
             [llength [glob -nocomplain -directory [file join $root build] stage.*]]
     } -result {1 1 1 0}
 }
+
+test shard-refuses-folder {a folder given as the parameter file is named as a folder} -body {
+    set before [view_state]
+    set code [catch {exec tclsh [file join $root bin shard] build $cases} output]
+    list $code [string match "*is a folder, not a parameter file*" $output] [expr {[view_state] eq $before}]
+} -result {1 1 1}
 
 test shard-usage {a missing argument is refused} -body {
     catch {exec tclsh [file join $root bin shard] build} output
@@ -77,5 +62,44 @@ test shard-failed-build {a failed build leaves build/ as it was} -body {
     list $code [string match "*magic*" $output] [expr {[view_state] eq $before}] \
         [llength [glob -nocomplain -directory [file join $root build] stage.*]]
 } -result {1 1 1 0}
+
+# STOPPED BUILD
+# The stage folder is named by the build's process, so the test waits for it to
+# appear before it stops the build.
+test shard-stopped-build {a build stopped by SIGTERM removes its stage folder} -body {
+    set folder [makeDirectory stopped_build]
+    set command [list [info nameofexecutable] [file join $root bin shard] build \
+        [file join $root configs default.tcl] $folder]
+    set channel [open |[concat $command [list 2>@1]] r]
+    set shard [pid $channel]
+    set stage [file join $folder stage.$shard]
+    for {set poll 0} {$poll < 1000 && ![file isdirectory $stage]} {incr poll} {
+        after 5
+    }
+    set seen [file isdirectory $stage]
+    exec kill -TERM $shard
+    set output [read $channel]
+    set code [catch {close $channel}]
+    list $seen $code [glob -nocomplain -directory $folder stage.*] \
+        [string match "*stopped by SIGTERM*" $output] [file exists [file join $folder mag]]
+} -result {1 1 {} 1 0}
+
+# OTHER PARAMETER FILES
+# Cells that do not depend on the parameter file come out the same from any of them.
+test shard-independent-cells {another parameter file leaves shd_endcap and shd_tbuf_leg as they are} -body {
+    set default [makeDirectory build_default]
+    set other [makeDirectory build_two_legs]
+    exec tclsh [file join $root bin shard] build [file join $root configs default.tcl] $default
+    exec tclsh [file join $root bin shard] build [file join $root configs two_legs.tcl] $other
+    set differ {}
+    foreach cell {shd_endcap shd_tbuf_leg} {
+        foreach view [list mag/$cell.mag cells/$cell.spice cells/$cell.v cdl/$cell.cdl lef/$cell.lef] {
+            if {[read_file [file join $default $view]] ne [read_file [file join $other $view]]} {
+                lappend differ $view
+            }
+        }
+    }
+    list $differ [lsort [glob -tails -directory [file join $other mag] *.mag]]
+} -result {{} {shd_endcap.mag shd_tbuf2_w13.mag shd_tbuf_leg.mag}}
 
 cleanupTests

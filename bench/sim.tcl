@@ -1,0 +1,307 @@
+namespace eval sim {
+    variable corners {tt ss ff sf fs}
+    variable seed 1
+    variable running 0
+    variable finished {}
+    variable logs {}
+}
+
+# KIT AND TOOLS
+proc sim::spiceinit {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
+        error "sim: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file isfile $path]} {
+        error "sim: no .spiceinit at $path"
+    }
+    return $path
+}
+
+# Tcl's auto_execok keeps its first answer for a name, so PATH is searched here
+# on every call and a test may change it.
+proc sim::tool {name} {
+    set folders {}
+    if {[info exists ::env(PATH)]} {
+        set folders [split $::env(PATH) :]
+    }
+    foreach folder $folders {
+        set path [file join $folder $name]
+        if {$folder ne {} && [file isfile $path] && [file executable $path]} {
+            return $path
+        }
+    }
+    error "sim: $name is not on PATH"
+}
+
+# nproc takes OMP_NUM_THREADS and OMP_THREAD_LIMIT as a cap, so it runs with
+# both removed. Otherwise one run's thread setting would become the job count.
+proc sim::jobs {} {
+    set count [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "sim: nproc gave '$count', not a count"
+    }
+    return $count
+}
+
+# DECKS
+
+proc sim::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+proc sim::header {corner temperature {includes {}} {supply 1.2}} {
+    variable corners
+    variable seed
+    if {$corner ni $corners} {
+        error "sim: corner '$corner' is not one of $corners"
+    }
+    if {![number $temperature]} {
+        error "sim: temperature '$temperature' is not a number"
+    }
+    if {![number $supply] || $supply <= 0} {
+        error "sim: supply '$supply' is not a positive number"
+    }
+
+    set text ".lib cornerMOSlv.lib mos_$corner\n"
+    append text ".param vdd=$supply\n"
+    append text ".temp $temperature\n"
+
+    # No bench draws random numbers today. The seed is fixed so that one that
+    # does still gives the same figures on every run.
+    append text ".option seed=$seed\n"
+
+    # Each deck runs in its own folder, so netlists are included by full path.
+    # ngspice ends the path at the first blank.
+    foreach netlist $includes {
+        set path [file normalize $netlist]
+        if {![file isfile $path]} {
+            error "sim: no netlist $path"
+        }
+        if {[regexp {\s} $path]} {
+            error "sim: netlist path '$path' has a blank"
+        }
+        append text ".include $path\n"
+    }
+    return $text
+}
+
+# The header goes under the title line. A deck that sets its own corner,
+# temperature or vdd would override the header without a word, so it is
+# refused.
+proc sim::deck {text corner temperature {includes {}} {supply 1.2}} {
+    set lines [split $text \n]
+    set title [lindex $lines 0]
+    if {[string trim $title] eq {} || [string index [string trim $title] 0] eq "."} {
+        error "sim: a deck starts with its title line, not '$title'"
+    }
+
+    foreach {pattern what} {
+        {^[ \t]*\.lib[ \t].*cornerMOSlv}   "a corner"
+        {^[ \t]*\.temp\M}                   "a temperature"
+        {^[ \t]*\.param[ \t]+vdd[ \t]*=}    "a vdd"
+    } {
+        if {[regexp -nocase -line $pattern $text line]} {
+            error "sim: deck '$title' sets $what of its own in '$line'"
+        }
+    }
+
+    set header [header $corner $temperature $includes $supply]
+    return $title\n$header[join [lrange $lines 1 end] \n]
+}
+
+proc sim::prepare {folder text} {
+    if {![regexp -nocase -line {^[ \t]*set[ \t]+num_threads[ \t]*=[ \t]*1[ \t]*$} $text]} {
+        error "sim: deck for $folder does not set num_threads=1"
+    }
+    set init [spiceinit]
+
+    set folder [file normalize $folder]
+    foreach entry [glob -nocomplain -directory $folder -tails * .*] {
+        if {$entry ni {. ..}} {
+            error "sim: run folder $folder is not empty"
+        }
+    }
+    file mkdir $folder
+    file copy $init $folder
+
+    set handle [open [file join $folder deck.sp] w]
+    puts $handle $text
+    close $handle
+    return $folder
+}
+
+# RUNS
+
+proc sim::start {name folder ngspice} {
+    variable running
+    variable finished
+    variable logs
+
+    # env sets the folder and the two variables for this run alone. PDK is
+    # read by the kit's .spiceinit.
+    set command [list env -C $folder PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        $ngspice -b deck.sp 2>@1]
+    if {[catch {open |$command r} channel]} {
+        dict set finished $name "not started, $channel"
+        return
+    }
+    dict set logs $name {}
+    fconfigure $channel -blocking 0
+    fileevent $channel readable \
+        [list [namespace current]::collect $name $folder $channel]
+    incr running
+}
+
+proc sim::collect {name folder channel} {
+    variable running
+    variable finished
+    variable logs
+
+    if {[catch {read $channel} text]} {
+        dict append logs $name "\nsim: reading ngspice output failed, $text\n"
+        catch {close $channel}
+        set code "output lost"
+    } else {
+        dict append logs $name $text
+        if {![eof $channel]} {
+            return
+        }
+        set code 0
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message options]} {
+            set code [exit_code [dict get $options -errorcode] $message]
+        }
+    }
+
+    set handle [open [file join $folder run.out] w]
+    puts -nonewline $handle [dict get $logs $name]
+    close $handle
+    dict set finished $name $code
+    incr running -1
+}
+
+proc sim::exit_code {errorcode message} {
+    switch -- [lindex $errorcode 0] {
+        CHILDSTATUS -
+        CHILDKILLED {
+            return [lindex $errorcode 2]
+        }
+        default {
+            return $message
+        }
+    }
+}
+
+# Runs every prepared folder of a dict of run names and folders, at most jobs
+# at a time, and returns a dict of run names and results. A result holds
+# folder and code, and figures only when ngspice exited with 0.
+proc sim::run_all {runs {jobs {}}} {
+    variable running
+    variable finished
+    variable logs
+
+    if {[dict size $runs] == 0} {
+        error "sim: no runs given"
+    }
+    if {$jobs eq {}} {
+        set jobs [jobs]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "sim: job count '$jobs' is not a count of one or more"
+    }
+    spiceinit
+    set ngspice [tool ngspice]
+
+    set folders {}
+    dict for {name folder} $runs {
+        set folder [file normalize $folder]
+        if {$folder in $folders} {
+            error "sim: two runs share the folder $folder"
+        }
+        if {![file isfile [file join $folder deck.sp]]} {
+            error "sim: no deck.sp in $folder"
+        }
+        if {[file exists [file join $folder run.out]]} {
+            error "sim: $folder has been run already"
+        }
+        lappend folders $folder
+        dict set runs $name $folder
+    }
+
+    # START AND COLLECT
+    set running 0
+    set finished {}
+    set logs {}
+    set queue [dict keys $runs]
+    while {[dict size $finished] < [dict size $runs]} {
+        while {$running < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue name]
+            start $name [dict get $runs $name] $ngspice
+        }
+        if {$running > 0} {
+            vwait [namespace current]::running
+        }
+    }
+
+    # FIGURES
+    set results {}
+    dict for {name folder} $runs {
+        set code [dict get $finished $name]
+        set result [dict create folder $folder code $code]
+        if {$code eq "0"} {
+            set log [file join $folder run.out]
+            set handle [open $log r]
+            set text [read $handle]
+            close $handle
+            dict set result figures [read_figures $text $log]
+        }
+        dict set results $name $result
+    }
+    return $results
+}
+
+proc sim::run {folder} {
+    return [dict get [run_all [dict create run $folder] 1] run]
+}
+
+proc sim::simulate {folder text corner temperature {includes {}} {supply 1.2}} {
+    prepare $folder [deck $text $corner $temperature $includes $supply]
+    return [run $folder]
+}
+
+# FIGURES
+# ngspice prints a measurement as "name = value targ= ... trig= ...", and an
+# echo as "name = value". The value is the first word after the equals sign.
+proc sim::read_figures {text {source output}} {
+    set figures {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+)[ \t]*=[ \t]*(\S*)} $text] {
+        if {![number $value]} {
+            error "sim: figure $name in $source is '$value', not a number"
+        }
+        if {[dict exists $figures $name]} {
+            error "sim: figure $name is printed twice in $source"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc sim::figures {result {names {}}} {
+    set folder [dict get $result folder]
+    set log [file join $folder run.out]
+    if {[dict get $result code] ne "0"} {
+        error "sim: ngspice failed with [dict get $result code] in $folder, see $log"
+    }
+
+    set figures [dict get $result figures]
+    if {[dict size $figures] == 0} {
+        error "sim: no figures in $log"
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "sim: no figure $name in $log"
+        }
+    }
+    return $figures
+}

@@ -1,0 +1,4 @@
+legs 4
+leg_weights {1 2 4 4}
+mux_width 4
+slices 8

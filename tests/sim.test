@@ -1,0 +1,333 @@
+package require tcltest 2.5
+tcltest::configure {*}$argv
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench sim.tcl]
+set run_count 0
+
+proc run_folder {name} {
+    return [makeDirectory sim.$name.[incr ::run_count]]
+}
+
+# DECKS
+# A divider prints its middle level. The steps of the optional transient set
+# how long a run takes.
+proc divider {bottom {steps {}}} {
+    set text "divider\nVDD vdd 0 {vdd}\nRTOP vdd mid 1k\nRBOTTOM mid 0 $bottom\n"
+    if {$steps ne {}} {
+        append text "VPULSE p 0 PULSE(0 1 0 1p 1p 5p 10p)\nRP p q 1k\nCP q 0 1f\n"
+    }
+    append text ".control\nset num_threads=1\nop\n"
+    append text "let level = v(mid)\necho \"level = \$&level\"\n"
+    if {$steps ne {}} {
+        append text "tran 1p [expr {$steps}]p\n"
+    }
+    append text ".endc\n.end"
+    return $text
+}
+
+set inverter {tiny inverter
+VDD vdd 0 {vdd}
+VA a 0 PULSE(0 {vdd} 50p 20p 20p 1n 2n)
+XP z a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XN z a 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+CL z 0 5f
+.control
+set num_threads=1
+tran 1p 1n
+let delay_fall = -1
+meas tran delay_fall trig v(a) val=0.6 rise=1 targ v(z) val=0.6 fall=1
+if delay_fall <= 0
+  quit 1
+end
+.endc
+.end}
+
+proc deck_lines {folder} {
+    set handle [open [file join $folder deck.sp] r]
+    set text [read $handle]
+    close $handle
+    return [split $text \n]
+}
+
+# Runs the inverter at each corner and temperature pair in one batch and
+# returns the fall delays in the same order.
+proc inverter_delays {points} {
+    set runs {}
+    foreach {corner temperature} $points {
+        set folder [run_folder inverter_${corner}_$temperature]
+        sim::prepare $folder [sim::deck $::inverter $corner $temperature]
+        dict set runs ${corner}_$temperature $folder
+    }
+    set results [sim::run_all $runs 2]
+    return [lmap name [dict keys $runs] {
+        dict get [sim::figures [dict get $results $name] delay_fall] delay_fall
+    }]
+}
+
+# READING FIGURES
+
+test sim-read-meas {a meas line gives the number after its equals sign} -body {
+    sim::read_figures "rise_slew           =  7.58e-10 targ=  1.77e-09 trig=  1.02e-09
+slew_ratio = 1.05
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+} -result {rise_slew 7.58e-10 slew_ratio 1.05}
+
+test sim-read-garbled {a value that is not a number fails} -body {
+    sim::read_figures "rise_slew = 7.58e-10\nx = 1.2.3\n"
+} -returnCodes error -match glob -result {*figure x * '1.2.3', not a number}
+
+# ngspice prints this for an echo of a variable that does not exist, and still
+# exits with 0.
+test sim-read-empty-value {a figure with no value fails} -body {
+    sim::read_figures "threads = \nlevel = 1\n"
+} -returnCodes error -match glob -result {*figure threads * '', not a number}
+
+test sim-read-not-finite {nan and inf are not figures} -body {
+    list [catch {sim::read_figures "ratio = -nan\n"}] [catch {sim::read_figures "ratio = inf\n"}]
+} -result {1 1}
+
+test sim-read-twice {a figure printed twice fails} -body {
+    sim::read_figures "level = 1\nlevel = 2\n"
+} -returnCodes error -match glob -result {*figure level is printed twice*}
+
+test sim-figures-missing-name {an expected figure that is not there fails} -body {
+    sim::figures {folder /nowhere code 0 figures {level 0.5}} {level current}
+} -returnCodes error -match glob -result {*no figure current in /nowhere/run.out}
+
+test sim-figures-empty {a run with no figures fails where figures are expected} -body {
+    sim::figures {folder /nowhere code 0 figures {}}
+} -returnCodes error -match glob -result {*no figures in /nowhere/run.out}
+
+# HEADER
+
+test sim-header-lines {the header follows the title and names what it was given} -body {
+    set netlist [file join $root cells shd_tbuf_leg.spice]
+    lrange [split [sim::deck [divider 1k] ff -40 [list $netlist] 1.1] \n] 0 5
+} -result [list divider {.lib cornerMOSlv.lib mos_ff} {.param vdd=1.1} {.temp -40} {.option seed=1} \
+    ".include [file join $root cells shd_tbuf_leg.spice]"]
+
+test sim-header-corner {a corner outside tt ss ff sf fs fails} -body {
+    list [catch {sim::deck [divider 1k] tf 27}] [catch {sim::deck [divider 1k] TT 27}]
+} -result {1 1}
+
+test sim-header-temperature {a temperature that is not a number fails} -body {
+    sim::deck [divider 1k] tt 12O
+} -returnCodes error -match glob -result {*temperature '12O' is not a number}
+
+test sim-header-supply {a supply of zero or less fails} -body {
+    list [catch {sim::deck [divider 1k] tt 27 {} 0}] [catch {sim::deck [divider 1k] tt 27 {} -1.2}] \
+        [catch {sim::deck [divider 1k] tt 27 {} 0.001}]
+} -result {1 1 0}
+
+test sim-header-missing-netlist {an include that is not there fails} -body {
+    sim::deck [divider 1k] tt 27 [list [file join $root cells no_such_cell.spice]]
+} -returnCodes error -match glob -result {*no netlist *no_such_cell.spice}
+
+test sim-deck-own-corner {a deck with its own corner or temperature line fails} -body {
+    set text [divider 1k]
+    list [catch {sim::deck [string map {RTOP ".lib cornerMOSlv.lib mos_tt\nRTOP"} $text] ss 27}] \
+        [catch {sim::deck [string map {RTOP ".temp 27\nRTOP"} $text] tt 125}] \
+        [catch {sim::deck [string map {RTOP ".param vdd=1.2\nRTOP"} $text] tt 27}]
+} -result {1 1 1}
+
+test sim-deck-threads {a deck that does not keep one thread fails} -body {
+    list [catch {sim::prepare [run_folder threads] [string map {num_threads=1 num_threads=2} [divider 1k]]}] \
+        [catch {sim::prepare [run_folder threads] [string map {{set num_threads=1} {}} [divider 1k]]}]
+} -result {1 1}
+
+# KIT AND TOOLS
+
+test sim-no-pdk-root {a missing PDK_ROOT fails} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    sim::prepare [run_folder no_root] [sim::deck [divider 1k] tt 27]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {sim: PDK_ROOT is not set}
+
+test sim-no-pdk-root-at-run {PDK_ROOT gone between writing and running fails} -setup {
+    set saved $env(PDK_ROOT)
+    set folder [run_folder no_root_at_run]
+    sim::prepare $folder [sim::deck [divider 1k] tt 27]
+    unset env(PDK_ROOT)
+} -body {
+    sim::run $folder
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {sim: PDK_ROOT is not set}
+
+test sim-no-spiceinit {a kit without .spiceinit fails} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [run_folder empty_kit]
+} -body {
+    sim::prepare [run_folder no_init] [sim::deck [divider 1k] tt 27]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {sim: no .spiceinit at *empty_kit*}
+
+test sim-no-ngspice {ngspice missing from PATH fails} -setup {
+    set saved $env(PATH)
+    set folder [run_folder no_ngspice]
+    sim::prepare $folder [sim::deck [divider 1k] tt 27]
+    set env(PATH) [run_folder empty_path]
+} -body {
+    sim::run $folder
+} -cleanup {
+    set env(PATH) $saved
+} -returnCodes error -result {sim: ngspice is not on PATH}
+
+test sim-spiceinit-copy {the run folder holds the kit's .spiceinit unchanged} -body {
+    set folder [sim::prepare [run_folder init] [sim::deck [divider 1k] tt 27]]
+    set kit [open [sim::spiceinit] r]
+    set copy [open [file join $folder .spiceinit] r]
+    set same [expr {[read $kit] eq [read $copy]}]
+    close $kit
+    close $copy
+    set same
+} -result 1
+
+# RUN FOLDERS AND JOB COUNT
+
+test sim-folder-in-use {a folder is written and run once} -body {
+    set folder [run_folder once]
+    sim::prepare $folder [sim::deck [divider 1k] tt 27]
+    set again [catch {sim::prepare $folder [sim::deck [divider 1k] tt 27]} message]
+    sim::run $folder
+    list $again [string match {*is not empty} $message] [catch {sim::run $folder} message] \
+        [string match {*has been run already} $message]
+} -result {1 1 1 1}
+
+test sim-folder-shared {two runs in one folder fail} -body {
+    set folder [run_folder shared]
+    sim::prepare $folder [sim::deck [divider 1k] tt 27]
+    sim::run_all [dict create first $folder second $folder] 2
+} -returnCodes error -match glob -result {*two runs share the folder*}
+
+test sim-job-count {a job count is a whole number of one or more} -body {
+    set folder [run_folder jobs]
+    sim::prepare $folder [sim::deck [divider 1k] tt 27]
+    set runs [dict create only $folder]
+    list [catch {sim::run_all $runs 0}] [catch {sim::run_all $runs 1.5}] [catch {sim::run_all $runs 10s}] \
+        [dict get [sim::run_all $runs 1] only code]
+} -result {1 1 1 0}
+
+test sim-jobs-ignore-threads {the job count is read without the one-thread setting} -setup {
+    set saved [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[sim::jobs] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -cleanup {
+    unset env(OMP_NUM_THREADS)
+    array set env $saved
+} -result 1
+
+# RUNS
+
+test sim-run-environment {ngspice runs with the kit name and one thread} -body {
+    set folder [run_folder environment]
+    set text [string map {"op\n" "op\nshell printenv PDK OMP_NUM_THREADS\n"} [divider 1k]]
+    sim::prepare $folder [sim::deck $text tt 27]
+    sim::run $folder
+    set handle [open [file join $folder run.out] r]
+    set lines [split [read $handle] \n]
+    close $handle
+    list [expr {"ihp-sg13g2" in $lines}] [lindex $lines [expr {[lsearch -exact $lines ihp-sg13g2] + 1}]]
+} -result {1 1}
+
+test sim-run-figures {a run gives its figures} -body {
+    set result [sim::simulate [run_folder figures] [divider 3k] tt 27]
+    list [dict get $result code] [format %.3f [dict get [sim::figures $result level] level]]
+} -result {0 0.900}
+
+test sim-run-supply {the supply reaches the deck as vdd} -body {
+    set result [sim::simulate [run_folder supply] [divider 1k] tt 27 {} 1.0]
+    format %.3f [dict get [sim::figures $result level] level]
+} -result 0.500
+
+test sim-run-empty-output {a run that prints no figures fails where figures are expected} -body {
+    set text [string map {{echo "level = $&level"} {}} [divider 1k]]
+    set result [sim::simulate [run_folder empty] $text tt 27]
+    list [dict get $result code] [dict get $result figures] [catch {sim::figures $result} message] \
+        [string match {*no figures in*run.out} $message]
+} -result {0 {} 1 1}
+
+test sim-run-missing-figure {a figure the run did not print fails} -body {
+    set result [sim::simulate [run_folder missing] [divider 1k] tt 27]
+    sim::figures $result {level current}
+} -returnCodes error -match glob -result {*no figure current in*}
+
+test sim-run-garbled {a garbled line in ngspice output fails the reading} -body {
+    set text [string map {{echo "level = $&level"} {echo "level = 1.2.3"}} [divider 1k]]
+    sim::simulate [run_folder garbled] $text tt 27
+} -returnCodes error -match glob -result {*figure level in *run.out is '1.2.3', not a number}
+
+test sim-run-quit {a deck that stops with a non-zero exit is failed, without figures} -body {
+    set folder [run_folder quit]
+    set text [string map {".endc" "quit 1\n.endc"} [divider 1k]]
+    set result [sim::simulate $folder $text tt 27]
+    list [dict get $result code] [dict exists $result figures] [catch {sim::figures $result} message] \
+        [string match "*failed with 1 in $folder*" $message]
+} -result {1 0 1 1}
+
+test sim-run-broken-netlist {a deck ngspice cannot read is failed} -body {
+    set text [string map {"RTOP vdd mid 1k" "XTOP vdd mid no_such_cell"} [divider 1k]]
+    set result [sim::simulate [run_folder broken] $text tt 27]
+    list [expr {[dict get $result code] ne "0"}] [dict exists $result figures]
+} -result {1 0}
+
+# PARALLEL RUNS
+# The 3k divider also runs a long transient, so in one of the two orders the
+# runs finish in the reverse of their start order.
+proc divider_pair {order} {
+    set runs {}
+    foreach name $order {
+        set folder [run_folder $name]
+        set text [expr {$name eq "high" ? [divider 3k 20000] : [divider 333.333333]}]
+        sim::prepare $folder [sim::deck $text tt 27]
+        dict set runs $name $folder
+    }
+    set results [sim::run_all $runs 2]
+    return [lmap name {high low} {
+        format %.3f [dict get [sim::figures [dict get $results $name] level] level]
+    }]
+}
+
+test sim-parallel-high-first {two runs come back under their own names} -body {
+    divider_pair {high low}
+} -result {0.900 0.300}
+
+test sim-parallel-low-first {two runs come back under their own names, the other order} -body {
+    divider_pair {low high}
+} -result {0.900 0.300}
+
+test sim-parallel-one-fails {one failed run among good ones is failed alone} -body {
+    set good [run_folder good]
+    set bad [run_folder bad]
+    sim::prepare $good [sim::deck [divider 1k] tt 27]
+    sim::prepare $bad [sim::deck [string map {".endc" "quit 1\n.endc"} [divider 3k]] tt 27]
+    set results [sim::run_all [dict create bad $bad good $good] 2]
+    list [dict get $results bad code] [dict exists $results bad figures] \
+        [format %.3f [dict get $results good figures level]]
+} -result {1 0 0.600}
+
+# CORNERS AND TEMPERATURES
+
+test sim-corner-and-temperature {ss at 125 C is slower than ff at -40 C} -body {
+    lassign [inverter_delays {ss 125 ff -40}] slow fast
+    expr {$slow > $fast}
+} -result 1
+
+test sim-corner-alone {ss is slower than ff at one temperature} -body {
+    lassign [inverter_delays {ff 27 ss 27}] fast slow
+    expr {$slow > $fast}
+} -result 1
+
+test sim-temperature-alone {tt at 125 C is slower than at -40 C} -body {
+    lassign [inverter_delays {tt -40 tt 125}] cold hot
+    expr {$hot > $cold}
+} -result 1
+
+cleanupTests

@@ -2,30 +2,60 @@
 
 SHARD is a cell library and Tcl generator for IHP SG13G2 at 1.2 V. It builds pitch-matched bit slices of segmented tri-state drivers and multiplexers for an on-chip result bus. The drive of each slice is chosen at power-up from the flags of an on-chip process-corner sensor, so that a 16-bit bus keeps its edge rate from -40 to 125 C.
 
-Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script from one row template. Tcl scripts run Magic and ngspice in batch and write the other views.
+Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script from one row template and the kit's own rule values. Tcl scripts run Magic and ngspice in batch and write the other views.
 
-## Cells built so far
+## Cells
 
-| cell | function | ports | width |
-|---|---|---|---|
-| shd_endcap | row end, no devices | VDD VSS | 2 sites |
-| shd_tbuf_leg | Z = A when EN, else high impedance | A EN Z VDD VSS | 15 sites |
-| shd_tbuf3 | Z = A when any EN[i], else high impedance, legs of weights 1, 2 and 4 | A EN[0] EN[1] EN[2] Z VDD VSS | 53 sites |
-
-The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
+`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3, and `doc/segmented_driver.md` describes them with their bench figures. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
 
 ## Use
 
 Two commands do everything, from a clone on a machine with the tools below.
 
 ```
-make views    # builds every view of the default configuration into build/
-make check    # runs the tests, then signoff run signoff/shd.toml
+make views    # builds every view of the default parameter file into build/
+make check    # runs the tests, signoff run signoff/shd.toml, and the second build's checks
 ```
+
+On the last clean-clone run of `.ci/run` (RUN_TIMES), `make views` took VIEWS_SECONDS s and `make check` CHECK_SECONDS s on CORES cores. Every CI run appends its step times to `runs/ci_times.csv`.
+
+`make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
 `make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points.
 
-`make update` copies the built layouts, schematics, CDL and LEF over the committed ones after a change to a drawing script or to `gen/sizes.tcl`. `bin/shard build CONFIG` builds from another parameter file in `configs/`.
+`make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
+
+## Parameter files
+
+A parameter file sets `legs`, `leg_weights`, `mux_width` and `slices`, one key and value a line. The generator refuses, by key, what it cannot draw well.
+
+| key | accepted |
+|---|---|
+| legs | 1 to 3, the leg enables that the slice plan routes |
+| leg_weights | one weight a leg, each 1 to 5, the largest weight whose predriver meets its edge rule |
+| mux_width | 2 or 4 |
+| slices | 1 to 64 |
+
+Weights 1, 2 and 4 build shd_tbuf3. Other weights are written into the driver's name, so {4 2 1} builds shd_tbuf3_w421 and {1 3} builds shd_tbuf2_w13. Cells that do not depend on the parameter file come out the same from any of them.
+
+## Adding a cell
+
+A cell is added in four files.
+
+1. `gen/cells/CELL.tcl`, in a namespace of the cell's name, with a `devices` proc that returns the schematic's sections of devices and a `draw` proc that draws the layout in Magic and returns its width. A draw proc uses the row primitives of `gen/row.tcl` and takes every length from the template, from `gen/sizes.tcl` or from the rules of `gen/rules.tcl`, and from no bare number. shd_endcap and shd_tbuf_leg are the examples.
+2. A record in `gen/registry.tcl`, with ports in their order, direction and use, the function and any three-state enable. The schematic, CDL, Verilog model and layout pins all follow it.
+3. The cell's name in the `cells` list of `signoff/shd.toml`. `tests/registry.test` holds that list to the registry.
+4. A test file, or cases in one, for what the cell's own procs decide.
+
+Then `make update` writes its committed views, and the new cell's row in `signoff/pending` goes.
+
+## Sign-off
+
+Only a run of `signoff run signoff/shd.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off. The specification's limits are `signoff/shd.limits.toml`, a locked copy that signoff compares with `../shared/lock`. In a clone with no `../shared/lock` beside it, the lock check reports N/A with "there is no ../shared/lock, so nothing was compared", and the other checks run as usual.
+
+## Tools
+
+The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and TclX, Python 3.11 or later (its tomllib reads the signoff configuration in a test), make, and the kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages among them.
 
 ## Notes
 
@@ -33,21 +63,19 @@ make check    # runs the tests, then signoff run signoff/shd.toml
 - `doc/design_review.rst` keeps the findings of the design review and the cases of the second round, with the test that covers each.
 - `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.
 
-## Tools
-
-The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib, make, and the kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. Only a run of `signoff run signoff/shd.toml` whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list, and it is not a sign-off.
-
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | bin/ | shard, the command line |
 | tech/ | the row template and the Magic start-up file |
-| gen/ | drawing, view and schematic scripts, and the template check |
+| gen/ | the registry, rules, row primitives, view writers and the template check |
+| gen/cells/ | one file per cell, with its devices and its drawing |
 | mag/ | leaf layouts, generated by gen/leaves.tcl |
-| cells/ | schematics (generated by gen/schematic.tcl) and Verilog models |
+| cells/ | schematics and Verilog models, generated by gen/schematic.tcl and gen/verilog.tcl |
 | cdl/, lef/ | committed views |
-| bench/ | benches |
+| configs/ | parameter files |
+| bench/ | benches and the ngspice runner |
 | signoff/ | shd.toml, the locked shd.limits.toml, and pending |
 | doc/ | design review table, notes and reports |
 | tests/ | tcltest files, cases, fixtures and planted faults |

@@ -20,9 +20,9 @@ Every Z carries 0.25 pF.
 
 ## Run
 
-`bench/keeper_contention.sp` runs one 60 ns transient at tt, 27 C and 1.2 V, reads every settled value at 55 ns and then sweeps the reader's input for its switching point. It runs with PDK=ihp-sg13g2 and the kit's .spiceinit beside the deck, one thread, and prints `name = value` lines.
+`bench/keeper_contention.sp` runs one 60 ns transient at 1.2 V, reads every settled value at 55 ns and then sweeps the reader's input for its switching point. The deck sets no corner or temperature of its own. The runner in `bench/sim.tcl` writes the model, corner, temperature and supply lines above it and runs it in its own folder with PDK=ihp-sg13g2, the kit's .spiceinit and one thread. The deck prints `name = value` lines, which the runner reads.
 
-To see whether the fix holds away from tt, `make keeper-sweep` runs the same deck through `bench/keeper_sweep.tcl` with its corner and temperature lines set to each of the five cornerMOSlv corners and -40, 27 and 125 C, and writes every figure of the fifteen points to build/keeper_sweep/points.csv. Those figures are marked as the fifteen points.
+To see whether the fix holds away from tt, `make keeper-sweep` runs the same deck through `bench/keeper_sweep.tcl` at each of the five cornerMOSlv corners and -40, 27 and 125 C, and writes every figure of the fifteen points to build/keeper_sweep/points.csv. Those figures are marked as the fifteen points.
 
 ## Results at tt and 27 C
 
