@@ -40,6 +40,28 @@ proc registry::record {family fields} {
             error "registry record $family: port $name has use '$use'"
         }
     }
+    set outputs {}
+    set tristates {}
+    foreach {name direction use} [dict get $fields ports] {
+        if {$direction in {output tristate}} {
+            lappend outputs $name
+        }
+        if {$direction eq "tristate"} {
+            lappend tristates $name
+        }
+    }
+    foreach key {function enable} {
+        foreach {output expression} [dict get $fields $key] {
+            if {$output ni $outputs} {
+                error "registry record $family: $key of $output, which is not an output port"
+            }
+        }
+    }
+    foreach name $tristates {
+        if {![dict exists [dict get $fields enable] $name]} {
+            error "registry record $family: three-state port $name has no enable"
+        }
+    }
     if {[dict exists $records $family]} {
         error "registry record $family is given twice"
     }

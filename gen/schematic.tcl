@@ -48,17 +48,24 @@ proc schematic::port_names {cell} {
     return [lmap port [dict get $cell ports] {dict get $port name}]
 }
 
-proc schematic::spice_text {cell sections notice} {
-    set lines [list "* $notice" ""]
-    lappend lines ".subckt [dict get $cell name] [join [port_names $cell]]"
+# Device lines under their section titles, each written by the given proc.
+proc schematic::device_lines {sections writer} {
+    set lines {}
     foreach {title devices} $sections {
         if {$title ne ""} {
             lappend lines "* $title"
         }
         foreach device $devices {
-            lappend lines [spice_device $device]
+            lappend lines [$writer $device]
         }
     }
+    return $lines
+}
+
+proc schematic::spice_text {cell sections notice} {
+    set lines [list "* $notice" ""]
+    lappend lines ".subckt [dict get $cell name] [join [port_names $cell]]"
+    lappend lines {*}[device_lines $sections spice_device]
     lappend lines ".ends [dict get $cell name]"
     return [join $lines \n]\n
 }
@@ -71,14 +78,7 @@ proc schematic::cdl_text {cell sections notice} {
         lappend pins [dict get $port name]:[pininfo [dict get $port direction]]
     }
     lappend lines "*.PININFO [join $pins]"
-    foreach {title devices} $sections {
-        if {$title ne ""} {
-            lappend lines "* $title"
-        }
-        foreach device $devices {
-            lappend lines [cdl_device $device]
-        }
-    }
+    lappend lines {*}[device_lines $sections cdl_device]
     lappend lines .ENDS
     return [join $lines \n]\n
 }
