@@ -122,3 +122,24 @@ proc config::name {path root} {
     }
     return [file tail $path]
 }
+
+# The numeric figures of tech/template.tcl as one flat JSON object, nested items
+# joined by a dot (nwell.y0), for the template check.
+proc config::template_figures {template} {
+    set pairs {}
+    dict for {key value} $template {
+        if {[string is double -strict $value]} {
+            lappend pairs "\"$key\": [expr {double($value)}]"
+            continue
+        }
+        if {![string is list $value] || [llength $value] % 2} {
+            continue
+        }
+        dict for {item figure} $value {
+            if {[string is double -strict $figure]} {
+                lappend pairs "\"$key.$item\": [expr {double($figure)}]"
+            }
+        }
+    }
+    return "{\n    [join $pairs ",\n    "]\n}\n"
+}

@@ -77,7 +77,7 @@ test rules-1.6 {a rule without a length is refused} -body {
 } -returnCodes error -result {rule LBE.h has no length: 'No value'}
 
 test rules-1.7 {a garbled rule table is refused} -body {
-    rules::load_table [file join $cases template.tcl]
+    rules::load_table [file join $cases garbled_table.txt]
 } -returnCodes error -match glob -result {*is not the kit's rule table*}
 
 test rules-1.8 {a missing rule table is refused} -body {

@@ -2,7 +2,7 @@
 
 SHARD is a cell library and Tcl generator for IHP SG13G2 at 1.2 V. It builds pitch-matched bit slices of segmented tri-state drivers and multiplexers for an on-chip result bus. The drive of each slice is chosen at power-up from the flags of an on-chip process-corner sensor, so that a 16-bit bus keeps its edge rate from -40 to 125 C.
 
-Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script from one row template and the kit's own rule values. Tcl scripts run Magic and ngspice in batch and write the other views.
+Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script from one row template and the kit's own rule values. Tcl scripts run Magic and ngspice in batch and write the other views. A KLayout Python script, `gen/template_check.py`, holds every built leaf to the row template, one named rule per template item.
 
 ## Cells
 
@@ -55,12 +55,12 @@ Only a run of `signoff run signoff/shd.toml` whose last line is SIGNOFF PASS is 
 
 ## Tools
 
-The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and TclX, Python 3.11 or later (its tomllib reads the signoff configuration in a test), make, and the kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages among them.
+The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and TclX, Python 3.11 or later (its tomllib reads the signoff configuration in a test), KLayout's klayout module in the Python that `$PYTHON_EXE` names (the template check runs on it), make, and the kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages among them.
 
 ## Notes
 
 - `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
-- `doc/design_review.rst` keeps the findings of the design review and the cases of the second round, with the test that covers each.
+- `doc/design_review.rst` keeps the nineteen findings of both rounds of the design review, with the test or step that covers each.
 - `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.
 
 ## Layout of the repository
