@@ -1,16 +1,18 @@
 Design review findings
 ======================
 
-The plan was checked twice before the parts it concerns were built. "Design review of the SHARD plan" lists nine findings, each worked with small ngspice decks or from the kit's Liberty and LEF files, and the plan was changed for each without easing a limit. A second round later raised five cases from reading the plan and the specification. This note keeps both lists and names, for each entry, the test or run that checks it.
+Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own.
 
-Most of these tests belong to parts that come later in the plan's order of work. Where a test does not exist yet we say so and name the step of "SHARD architecture", section Order of work, that builds it. Its specification row stays on the pending list until then.
+"Design review of the SHARD plan" gives nineteen findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
 
-Findings of the design review
------------------------------
+Most tests that cover a finding belong to parts that are not built yet. There the entry names the step of "SHARD architecture", section Order of work, that builds the test, and the item stays on the pending list. "Parts not built yet" describes each of those parts as the plan now has it.
+
+Findings
+--------
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 30 7 25 35
+   :widths: 3 30 6 28 33
 
    * - no.
      - failing case
@@ -18,81 +20,132 @@ Findings of the design review
      - fix in the plan
      - test or run, and its state
    * - 1
-     - A sensor node near VDD - 2 Vthp sits far below any high-skew switching point, so PF and PS never change. A low-skew stage switches near the node but drifts the other way with temperature, and names at most 2 of 5 corners at -40 and 125 C. The NMOS sensors share the fault.
+     - A sensor node near VDD - 2 Vthp sits at 0.10 to 0.43 V, far below any high-skew switching point (0.62 to 0.81 V), so PF and PS never change. A low-skew stage switches near the node but drifts the other way with temperature, and names at most 2 of 5 corners at -40 and 125 C. The NMOS sensors have the same fault in the other direction.
      - high
-     - The node is designed together with the first stage, near its switching point and with the same temperature slope. A schematic DC table over the fifteen points must meet the sensor rows before any sensor is drawn.
-     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. Not written yet. The study is step 2 and the full DC table step 6.
+     - The node is designed together with the first stage, near its switching point and moving with it over temperature. A schematic DC table over the fifteen points must meet the sensor rows before any sensor is drawn. Finding 16 replaced the first round's 0.2 mV/K slope with a target of drift and mismatch together.
+     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. Not written yet. The schematic study is step 2 and the full DC table step 6.
    * - 2
      - Three inversions of a node that rises at a fast corner give a PF that is low when asserted, which the first flag table contradicted.
      - high
      - Each flag's sense follows its node, and one table, block/rtl/shd_flags.vh, gives the senses to the encoder and the benches.
      - bench/sensor_table.tcl (step 6) and the encoder's own test. Neither exists yet. The encoder table is step 8 and the encoder enters the demonstrator block in step 9.
    * - 3
-     - shd_tinv in the code path inverted every code, so a released bus was driven by seven units in every slice. Neither STA nor LVS sees the polarity.
+     - shd_tinv in the code path inverted every code, so a released bus was driven by seven units in every slice, and with OE high every code was inverted. Neither STA nor LVS sees the polarity.
      - high
-     - No inverting cell between the encoder and the legs, OE gating as the last step, and shd_tinv moved to the bus keeper.
-     - bench/block_release.sp on the routed netlist, row block_release_and_code. Not written yet (step 9). Case 3 below takes shd_tinv out of the keeper as well.
+     - No inverting cell between the encoder and the legs, and OE gating as the last step. shd_tinv first moved to the bus keeper, and finding 12 then made it the one-hot select of the bus monitor.
+     - bench/block_release.sp on the routed netlist, row block_release_and_code. Not written yet (step 9).
    * - 4
      - OpenSTA takes the unit leg alone for the OE to Z arc, about 1.2 ns for the output stage at slow_1p08V_125C and 0.25 pF before any other stage, against a 1.0 ns limit.
      - high
-     - Case analysis sets the slow corner's code, the path is budgeted stage by stage and the limit is 1.2 ns. The unit-leg figure is reported without a limit, and a lone leg on a 0.05 pF strobe replaces the ninth slice.
-     - bench/block_sta.tcl, row block_enable_to_output, with an ngspice run of the same path. Not written yet (step 9). Case 5 below shows that case analysis alone does not give the slow code's arc.
+     - Case analysis sets the slow corner's code, the path is budgeted stage by stage and the limit is 1.2 ns. The unit-leg figure is reported without a limit, and a lone leg on a 0.05 pF strobe replaces the ninth slice. Findings 14 and 18 complete the fix.
+     - bench/block_sta.tcl, row block_enable_to_output, with an ngspice run of the same path. Not written yet (step 9).
    * - 5
      - One shared code for both edges leaves the slew spread ratio at 0.64 to 0.73 even with a perfect sensor.
      - high
      - Rise and fall get their own codes through the leg enable select, and their spreads are judged apart. The 0.6 limit stands.
-     - bench/slew_spread.tcl, row slew_spread_ratio. Not written yet (step 8). Case 1 below changes how it pairs codes with temperatures.
+     - bench/slew_spread.tcl, row slew_spread_ratio. Not written yet (step 8). Findings 10 and 17 set how the bench pairs codes with temperatures and how it looks them up.
    * - 6
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
      - The CI script appends step times to runs/ci_times.csv. Its latest rows are run 20261220T022159Z of .ci/run on a clean clone with 8 cores, 237 s in all and 132 s of signoff run, before any characterisation. The characterisation that the budget concerns is step 3.
    * - 7
-     - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 to 44 nA against 10 nA.
+     - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium
      - A minimum-length switch in series with the bias path, and parking that leaves no large NMOS with VDD on its gate.
      - bench/sensor_settle.sp, row sensor_current_off. Not written yet (step 6).
    * - 8
      - The flags were latched on the same RST edge that parks the node, so the latch could catch a moving flag.
      - medium
-     - The encoder samples on a clock edge four cycles before it drops SENSE.
+     - The encoder samples on a clock edge while SENSE is still high, four cycles before it drops SENSE.
      - The encoder's own test and bench/block_release.sp. Neither exists yet (steps 8 and 9).
    * - 9
      - A sensor with its first stage at threshold drew 39 uA at ff, 1.32 V and -40 C against 40 uA.
      - low
      - The sensor is on only at power-up, so the limit is 60 uA per sensor.
      - bench/sensor_settle.sp, row sensor_current_on. Not written yet (step 6).
+   * - 10
+     - The slew bench re-sensed the corner at each temperature, but the chip latches its code once. An ss part that powers up at -40 C and reads as typical keeps the nominal code at 125 C, which the bench never simulated.
+     - high
+     - The code is latched at each of -40, 27 and 125 C and simulated at all three, and the compensated spread is taken over 45 combinations.
+     - bench/slew_spread.tcl, row slew_spread_ratio. Not written yet (step 8). Pending as shard:case:slew_latch_temperature. Our reading found the plan taking the code from the flags at each of the fifteen points, while the encoder samples once and the sensor rows allow one miss at each temperature extreme.
+   * - 11
+     - The encoder held codes for five corners, but a fast PMOS with a typical NMOS raises only PF, which matched none of them.
+     - high
+     - Nine states, fast, typical or slow for each device type, each with its row of the code table. A contradictory pair reads as typical for its device type.
+     - The encoder's own test over all 16 flag inputs, with FIX low and high. Not written yet (steps 8 and 9). Pending as shard:case:encoder_nine_states. Our reading found no code for the four states that are not model corners.
+   * - 12
+     - A keeper as strong as a unit leg held a released Z near 0.53 V against another unit leg at tt and 27 C, below the keeper's own sense threshold.
+     - high
+     - A separate weak long-channel feedback cell, shd_keep, below a tenth of a unit leg at VDD/2 and never switched off. shd_tinv becomes the one-hot select of the bus monitor.
+     - The keeper takeover bench (step 7) and the check of bench/block_release.sp in which one unit leg takes a released Z over both ways (step 9). Neither is written yet. Pending as shard:case:keeper_takeover, shard:cell:shd_keep and shard:block:bus_monitor. bench/keeper_contention.sp shows the fault with kit stand-ins, and tests/benches.test runs it at tt and 27 C, see below.
+   * - 13
+     - No code was defined between reset and the sample, and a register cleared to zero decodes as fast or turns every leg off with OE high.
+     - medium
+     - RST_N low selects the nominal code and clears READY, MEAS starts a re-measurement that keeps the code, and READY leaves the chip as VALID.
+     - bench/block_release.sp with OE high through reset and measurement, and the encoder's own test from reset to the sample. Neither is written yet (steps 8 and 9). Pending as shard:case:reset_nominal_code. Our reading found that cleared flag registers read as fast on both device types, since PF and NF are low when asserted.
+   * - 14
+     - Liberty arcs from one EN, with the other legs off, make OpenSTA take the unit leg's 0.92 to 1.07 ns at slow_1p08V_125C for a code that switches every leg, against 0.24 to 0.31 ns for code 7, so the OE row reads about 1.7 ns against 1.2 ns.
+     - medium
+     - shd_tbuf3 is characterised once per code with the code's enables switching together, into a variant file for the OE row only.
+     - bench/block_sta.tcl with its ngspice second simulation. Not written yet. The characteriser is step 3 and the bench step 9. Pending as shard:case:oe_code_variant. Our reading, with finding 4's 1.2 ns for the unit leg and the 0.65 ns budget of encoder, track and mux, gave 1.85 ns.
+   * - 15
+     - With the 45-combination spread, a one-step sensor miss that the sensor rows allow (ss latched at -40 C as typical) gives 0.76 rise and 0.79 fall against 0.6. Only 5 of 36 allowed miss pairs pass for rise and 1 for fall.
+     - high
+     - Sensor candidates are ranked by the 45-combination spread of their own table through the schematic driver, aiming at tt, ss and ff named at all fifteen points. The best is drawn, and a spread above 0.6 is listed with its value.
+     - The sensor study (step 2), then bench/slew_spread.tcl (step 8). Neither exists yet. Pending as shard:case:sensor_ranked_by_spread.
+   * - 16
+     - In cornerMOSlv the cross corners sit halfway between tt and the extremes (NMOS ctl 1.208 at tt, 0.851 at sf, 0.494 at ss), so a diode-connected device moves only 20 to 25 mV per half step and a threshold can sit only 10 to 13 mV from tt. The 0.2 mV/K drift of the first round allowed 13 to 20 mV at the temperature extremes, two misses each.
+     - high
+     - Drift over the range plus 3 sigma of mismatch under about 10 mV, about 10 um2 of gate per stage, and mismatch measured with mos_tt_mismatch at a fixed seed.
+     - The sensor study (step 2) and bench/sensor_table.tcl (steps 2 and 6). Neither exists yet. Pending as shard:case:sensor_half_step.
+   * - 17
+     - A code per device type gives ss and sf the same NMOS code, and the fall spread with a perfect sensor rose from 0.491 to 0.559.
+     - medium
+     - Both codes are looked up from all four flags in a nine-row table. This replaces the lookup of Pcode from PF and PS alone and Ncode from NF and NS alone that finding 11 first led to.
+     - bench/slew_spread.tcl and the encoder's own test. Neither exists yet (steps 8 and 9). Pending as shard:case:codes_from_four_flags.
+   * - 18
+     - Two Liberty files that both hold shd_tbuf3 let OpenSTA keep whichever it read last, silently, so the OE row could use the unit leg's arc.
+     - medium
+     - The variant is loaded under its own cell name, such as shd_tbuf3_c7, in the bench's copy of the netlist, and the bench prints the arc it used.
+     - bench/block_sta.tcl. Not written yet (step 9). Pending as shard:case:oe_variant_cell_name.
+   * - 19
+     - "Reset selects the nominal code" and "a new measurement keeps the code" contradicted each other, since RST_N was the only way to measure again, and the bus could drop to a weaker code for about 1.3 us.
+     - low
+     - A separate MEAS input starts a re-measurement, and RST_N alone selects the nominal code.
+     - bench/block_release.sp and the encoder's own test. Neither exists yet (steps 8 and 9). Pending as shard:case:meas_input.
 
-Cases of the second round
--------------------------
+The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound.
 
-The five cases came from reading the plan and the specification. We checked each against the plan as it stands and ran the one that a short simulation could show, case 3, with kit cells in place of the undrawn keeper. All five concern parts that are not built yet, so each rule went into the part's description in "Parts not built yet", and each case went onto the pending list with its key.
+Keeper contention with kit stand-ins
+------------------------------------
 
-.. list-table::
+Finding 12 is the one our own run shows. Neither keeper cell is drawn, so bench/keeper_contention.sp puts kit cells in their place. sg13g2_einvn_2 stands in for a keeper of shd_tinv's strength, sg13g2_inv_1 for the reader, and sg13g2_ebufn_2 and the unit leg's own output devices are the drivers that take a released bit over. Each keeper is also run frozen, its feedback input held where it sits before a high-skew reader would switch. The test keeper-stall-and-takeover in tests/benches.test runs the deck at tt and 27 C and checks the stall and the weak keeper's takeover.
+
+.. list-table:: bench/keeper_contention.sp at tt and 27 C, 0.25 pF on Z
    :header-rows: 1
-   :widths: 3 32 40 25
+   :widths: 30 40 15 15
 
-   * - no.
-     - case
-     - outcome
-     - rule and pending key
-   * - 1
-     - The slew bench re-senses the corner at each temperature, but the chip latches its code once at power-up. A slow part that powers up cold and misses its corner keeps the nominal code when hot.
-     - Holds, from reading. "SHARD architecture", section Benches and specification, takes the code from the flags raised at each of the fifteen points, while the encoder samples once after reset and the sensor rows allow one miss at each temperature extreme.
-     - Slew spread bench, 45 combinations of corner, latch temperature and operating temperature. shard:case:slew_latch_temperature
-   * - 2
-     - The encoder decodes five corners, but silicon raises nine flag states, and a part with a fast PMOS and a typical NMOS matches none of them.
-     - Holds, from reading. Section Encoder and control row decodes the latched flags into the five corners only, and says nothing of the other four states or of contradictory pairs.
-     - Encoder, Pcode from PF and PS and Ncode from NF and NS, a contradictory pair gets the nominal code, all 16 flag inputs tested. shard:case:encoder_nine_states
-   * - 3
-     - A keeper as strong as a driver leg stalls another driver that takes over a released bit, short of the shd_skinv_hi switching point.
-     - Holds, by simulation. bench/keeper_contention.sp at tt, 27 C, with sg13g2_einvn_2 for shd_tinv, stops Z at 0.53 V against the unit leg's own pull-up and at 0.28 V against sg13g2_ebufn_2, with 0.27 and 0.21 mA through the fight. The lowest shd_skinv_hi switching point in the plan is 0.62 V. The keeper's pull-down gives 1.07 times the unit leg's pull-up at VDD/2 and 1.44 times sg13g2_ebufn_2's. A feedback inverter of 0.15 by 2 um NMOS and 0.30 by 2 um PMOS gives 0.037 and 0.020 of the unit leg, is taken over in both directions and holds a released bit within 48 uV against the leakage of two released shd_tbuf3 output stages. The case is one-sided. A driver pulling a high bit down wins, and Z reaches 0 V. Run at all fifteen points, the same deck keeps Z below 0.62 V against sg13g2_ebufn_2 everywhere, while against the unit leg it reaches 0.63 to 0.77 V at ff and sf, where the drawn shd_skinv_hi decides. "Keeper contention on a released bus bit" gives all figures.
-     - Bus keeper, a separate weak feedback cell below a tenth of a unit leg, and the release bench. shard:case:keeper_takeover
-   * - 4
-     - No code is defined between reset and the sampling edge, while OE high must drive the bus.
-     - Holds, from reading. Section Encoder and control row gives the sampling edge but no code before it. Cleared flag registers decode as fast on both device types, since PF and NF are low when asserted, and cleared codes leave Z floating.
-     - Encoder, reset selects the nominal code until the flags are sampled, and a release bench check with OE high throughout. shard:case:reset_nominal_code
-   * - 5
-     - Case analysis cannot give the slow code's OE delay from single-enable Liberty arcs.
-     - Holds, from reading. With the slow code all enables switch with OE, but each per-pin arc is measured with the other legs off, and OpenSTA takes the slowest path, EN[0] alone at about 1.2 ns. With the 0.65 ns budget of encoder, track and mux that makes 1.85 ns against 1.2 ns.
-     - Characterisation of shd_tbuf3, one Liberty variant per code with its enables switching together, the slow code's variant loaded for the row. shard:case:oe_code_variant
+   * - driver, rising
+     - keeper, frozen
+     - settled Z
+     - current through the fight
+   * - unit leg output PMOS
+     - sg13g2_einvn_2
+     - 0.529 V
+     - 272 uA
+   * - sg13g2_ebufn_2
+     - sg13g2_einvn_2
+     - 0.284 V
+     - 211 uA
+   * - unit leg output PMOS
+     - weak feedback, NMOS 0.15 by 2 um and PMOS 0.30 by 2 um
+     - 1.186 V
+     - 10.8 uA
+
+- Both stalled levels lie below 0.62 V, the lowest high-skew switching point in "SHARD architecture", section Corner sensor, so the bit sticks while both drive.
+- The fault is one-sided. A driver that pulls a high bit down beats the stacked PMOS of sg13g2_einvn_2, and Z reaches 0 V.
+- At VDD/2 the weak feedback gives 0.037 of the unit leg's pull-up and 0.020 of its pull-down. It is taken over both ways and holds a released bit within 48 uV of VSS against the leakage of two released shd_tbuf3 output stages.
+- Over the fifteen points, from ``make keeper-sweep``, "Keeper contention on a released bus bit" gives the weak sides 0.016 to 0.053 of the unit leg sides they fight, and a frozen sg13g2_einvn_2 lets Z reach 0.63 to 0.77 V against the unit leg at ff and sf, where the drawn shd_skinv_hi would decide. The review gives 0.7 to 5.4 % of the unit leg's current for the same size.
+
+The fifteen-point figures are the report's and were not run again. The table's figures come from a run of the deck at tt and 27 C, and they equal the report's.

@@ -2,7 +2,7 @@
 
 ## Design
 
-In the plan the bus keeper on each Z is a shd_skinv_hi that reads Z and a shd_tinv that drives it back while OE is low ("SHARD architecture", Select logic). shd_tinv must come within 1.10 of sg13g2_einvn_2's delay, so it has about einvn_2's drive, and the unit leg has about the drive of sg13g2_ebufn_2. A keeper that strong fights any driver that takes over a released bit, and the fight can stop short of the point where shd_skinv_hi switches (0.62 to 0.81 V over the fifteen points, "SHARD architecture", Corner sensor).
+The plan first made the bus keeper on each Z a shd_skinv_hi that reads Z and a shd_tinv that drives it back while OE is low. This run showed that keeper stalling a takeover, and the plan now feeds back through shd_keep, a weak long-channel cell ("Design review of the SHARD plan", finding 12). shd_tinv must come within 1.10 of sg13g2_einvn_2's delay, so it has about einvn_2's drive, and the unit leg has about the drive of sg13g2_ebufn_2. A keeper that strong fights any driver that takes over a released bit, and the fight can stop short of the point where shd_skinv_hi switches (0.62 to 0.81 V over the fifteen points, "SHARD architecture", Corner sensor).
 
 Neither keeper cell is drawn yet, so the bench uses kit cells in their place.
 
