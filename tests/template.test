@@ -92,7 +92,7 @@ proc outcome {entry} {
     set name [dict get $entry name]
     set gds [dict get $entry gds]
     if {[dict exists $::failures $gds]} {
-        return [list broken [dict get $::failures $gds]]
+        return [list broken [list [dict get $::failures $gds]]]
     }
     if {[dict exists $::reports $name]} {
         set lines [dict get $::reports $name]
@@ -109,9 +109,9 @@ proc outcome {entry} {
 # listed miss and does not fail, and it fails once caught, so that the list is
 # mended.
 proc listed_miss {entry outcome} {
-    lassign $outcome kind detail
+    lassign $outcome kind lines
     set name [dict get $entry name]
-    if {$kind eq [dict get $entry kind] && [compare [list $detail] [dict get $entry expect]] eq {}} {
+    if {$kind eq [dict get $entry kind] && [compare $lines [dict get $entry expect]] eq {}} {
         return "$name is listed as a miss but is caught now; take it off the list"
     }
     puts "listed miss: $name: [dict get $entry miss]"
@@ -141,8 +141,8 @@ foreach entry $cases {
         }
         broken {
             tcltest::test template-broken-$name "$name cannot be checked" -body {
-                lassign [outcome $entry] kind text
-                list $kind [compare [list $text] $expect]
+                lassign [outcome $entry] kind lines
+                list $kind [compare $lines $expect]
             } -result {broken {}}
         }
     }

@@ -47,7 +47,6 @@ def broken(expect, miss=""):
 class Leaf:
 
     def __init__(self, figures, sites=2):
-        self.figures = figures
         self.width = sites * figures["site_width"]
         self.dbu = 0.001
         self.shapes = {}
@@ -83,9 +82,9 @@ class Leaf:
             self.shapes[f"{net}_pin"] = ("Metal1.pin", rail)
             self.shapes[f"{net}_label"] = ("Metal1.text", db.DText(net.upper(), width / 2, centre))
 
-        self.strap_x = figures["metal2_track.offset"] + figures["metal2_track.pitch"]
+        track = figures["metal2_track.offset"] + figures["metal2_track.pitch"]
         half = figures["metal2_track.width"] / 2
-        self.shapes["strap"] = ("Metal2", db.DBox(self.strap_x - half, 0.60, self.strap_x + half, 3.20))
+        self.shapes["strap"] = ("Metal2", db.DBox(track - half, 0.60, track + half, 3.20))
 
     # EDITS
     def box(self, name):
