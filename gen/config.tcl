@@ -1,10 +1,32 @@
 namespace eval config {
-    variable keys {legs leg_weights mux_width slices}
+    variable keys {legs leg_weights mux_width slices skinv_hi skinv_lo psens_f psens_s nsens_f nsens_s}
     variable here [file dirname [file normalize [info script]]]
 
     # A slice is one bit of the result bus. Four times the plan's 16 bits is the
     # most we accept, so that a mistyped count never reaches the block generator.
     variable max_slices 64
+
+    # SENSOR DEVICES
+    # Each skew inverter and sensor key holds a dict of these subkeys. A subkey
+    # ending in _width, _length or _fingers sizes one device in um.
+    variable subkeys {
+        skinv_hi {p_width p_length p_fingers n_width n_length n_fingers}
+        skinv_lo {p_width p_length p_fingers n_width n_length n_fingers}
+        psens_f  {diode_width diode_length diode_fingers sink sink_width sink_length sink_fingers}
+        psens_s  {diode_width diode_length diode_fingers sink sink_width sink_length sink_fingers}
+        nsens_f  {diode_width diode_length diode_fingers sink sink_width sink_length sink_fingers}
+        nsens_s  {diode_width diode_length diode_fingers sink sink_width sink_length sink_fingers}
+    }
+    # The sink is an NMOS with its gate on RST, an NMOS with its gate on the node
+    # (diode-connected), or an rppd resistor behind a switch on RST.
+    variable sinks {rst node rppd}
+
+    # Lengths stay inside the range of the device models, 0.13 to 10 um. The
+    # models take fingers down to 0.15 um (wmin), and we cap a finger at 10 um.
+    variable min_length 0.13
+    variable max_length 10
+    variable min_finger 0.15
+    variable max_finger 10
 }
 source [file join $config::here sizes.tcl]
 source [file join [file dirname $config::here] tech template.tcl]
@@ -100,13 +122,119 @@ proc config::load {path} {
     if {$slices > $max_slices} {
         fail "$path: slices: $slices is more than $max_slices"
     }
+    variable subkeys
+    dict for {key names} $subkeys {
+        dict set config $key [devices $path $key [dict get $config $key] $names]
+    }
     return $config
+}
+
+# A skew inverter or sensor dict, refused by key and subkey. Numbers are checked
+# before the limits, so every limit compares two numbers.
+proc config::devices {path key value names} {
+    variable sinks
+    variable min_length
+    variable max_length
+    variable min_finger
+    variable max_finger
+
+    # FORM
+    if {![string is list $value] || [llength $value] % 2} {
+        fail "$path: $key: '$value' is not a dict of subkeys and values"
+    }
+    set given [dict create]
+    foreach {subkey item} $value {
+        if {$subkey ni $names} {
+            fail "$path: $key: unknown subkey '$subkey'"
+        }
+        if {[dict exists $given $subkey]} {
+            fail "$path: $key: subkey $subkey is given twice"
+        }
+        dict set given $subkey $item
+    }
+    foreach subkey $names {
+        if {![dict exists $given $subkey]} {
+            fail "$path: $key: subkey $subkey is missing"
+        }
+    }
+
+    # NUMBERS
+    dict for {subkey item} $given {
+        if {[string match *_fingers $subkey] && ![positive $item]} {
+            fail "$path: $key: $subkey '$item' is not a positive integer"
+        }
+        if {[regexp {_(width|length)$} $subkey] && ![positive_decimal $item]} {
+            fail "$path: $key: $subkey '$item' is not a positive decimal number"
+        }
+    }
+    if {[dict exists $given sink] && [dict get $given sink] ni $sinks} {
+        fail "$path: $key: sink '[dict get $given sink]' is not [join $sinks {, }]"
+    }
+    set resistor [expr {[dict exists $given sink] && [dict get $given sink] eq "rppd"}]
+
+    # LIMITS
+    # A small tolerance lets a width at the limit, such as 0.45 um in three
+    # fingers, pass despite the rounding of its quotient.
+    set tolerance 1e-9
+    foreach subkey $names {
+        if {![regexp {^(\w+)_length$} $subkey -> device]} {
+            continue
+        }
+        if {$device eq "sink" && $resistor} {
+            continue
+        }
+        set length [dict get $given $subkey]
+        if {$length < $min_length - $tolerance} {
+            fail "$path: $key: $subkey $length is under $min_length um, the shortest that the device models take"
+        }
+        if {$length > $max_length + $tolerance} {
+            fail "$path: $key: $subkey $length is over $max_length um, the longest that the device models take"
+        }
+        set width [dict get $given ${device}_width]
+        set fingers [dict get $given ${device}_fingers]
+        set finger [expr {double($width) / $fingers}]
+        if {$finger < $min_finger - $tolerance} {
+            fail "$path: $key: ${device}_width $width over ${device}_fingers $fingers is [format %.6g $finger] um a finger, narrower than $min_finger um"
+        }
+        if {$finger > $max_finger + $tolerance} {
+            fail "$path: $key: ${device}_width $width over ${device}_fingers $fingers is [format %.6g $finger] um a finger, wider than $max_finger um"
+        }
+    }
+    if {$resistor} {
+        resistor $path $key $given $tolerance
+    }
+    return $given
+}
+
+# An rppd sink is one straight resistor, no narrower than Rppd.a and no longer
+# than the sensor's own bound in gen/sizes.tcl.
+proc config::resistor {path key given tolerance} {
+    set width [dict get $given sink_width]
+    set length [dict get $given sink_length]
+    if {[dict get $given sink_fingers] != 1} {
+        fail "$path: $key: an rppd sink is one resistor, so sink_fingers is 1, not [dict get $given sink_fingers]"
+    }
+    if {$width < $sizes::rppd_min_width - $tolerance} {
+        fail "$path: $key: sink_width $width is under $sizes::rppd_min_width um, the narrowest rppd (Rppd.a)"
+    }
+    if {$length < $width - $tolerance} {
+        fail "$path: $key: sink_length $length is under one square of its width $width"
+    }
+    if {$length > $sizes::rppd_max_length + $tolerance} {
+        fail "$path: $key: sink_length $length is over $sizes::rppd_max_length um, the longest rppd sink we draw"
+    }
 }
 
 # Tcl's own integer test accepts signs, spaces, hex and octal, so plain
 # decimal digits are matched instead.
 proc config::positive {value} {
     return [regexp {^[1-9][0-9]*$} $value]
+}
+
+# Digits with an optional fraction, above zero. Signs, exponents, hex and leading
+# zeros, which Tcl reads as octal, are refused.
+proc config::positive_decimal {value} {
+    return [expr {[regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $value] && $value > 0}]
 }
 
 proc config::fail {message} {

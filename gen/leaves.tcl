@@ -19,7 +19,7 @@ proc draw_cell {cell config outdir notice} {
     select top cell
     erase *
 
-    set width [[dict get $cell file]::draw $config]
+    set width [[dict get $cell family]::draw $config]
 
     row::properties $width
     drc on
@@ -45,6 +45,9 @@ if {[catch {
     rules::derive [row::nm $sizes::length]
     file mkdir $outdir
     foreach cell [registry::cells $config] {
+        if {[dict get $cell layout] ne "drawn"} {
+            continue
+        }
         set sources [linsert [registry::sources $cell $config_name] 1 tech/template.tcl]
         set notice [registry::notice gen/leaves.tcl $sources]
         draw_cell $cell $config $outdir $notice

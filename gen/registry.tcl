@@ -6,6 +6,7 @@ namespace eval registry {
     variable records {}
     variable directions {input output tristate inout}
     variable uses {signal power ground}
+    variable keys {about file ports function enable parameters layout}
 }
 
 # RECORD FORM
@@ -13,24 +14,30 @@ namespace eval registry {
 # the schematic, the layout and the Verilog model. A port written NAME[KEY] is a bus
 # as wide as the parameter file's KEY. The function and the three-state enable are
 # Verilog expressions of the inputs. A cell whose layout or schematic depends on the
-# parameter file says so, and its file names it from that file through a name proc.
-# The cell's devices and draw procs live in gen/cells/FILE.tcl, in namespace FILE.
+# parameter file says so, and where its name depends on the file too, a name proc
+# gives it. A cell with layout none is written as schematic, CDL and Verilog model
+# only. The cell's procs live in namespace FAMILY of gen/cells/FILE.tcl, so one
+# file may hold several records.
 proc registry::record {family fields} {
     variable records
     variable directions
     variable uses
-    foreach key {about file ports function enable parameters} {
+    variable keys
+    foreach key $keys {
         if {![dict exists $fields $key]} {
             error "registry record $family has no $key"
         }
     }
     foreach key [dict keys $fields] {
-        if {$key ni {about file ports function enable parameters}} {
+        if {$key ni $keys} {
             error "registry record $family has an unknown key $key"
         }
     }
     if {[dict get $fields parameters] ni {yes no}} {
         error "registry record $family: parameters is yes or no"
+    }
+    if {[dict get $fields layout] ni {drawn none}} {
+        error "registry record $family: layout is drawn or none"
     }
     foreach {name direction use} [dict get $fields ports] {
         if {$direction ni $directions} {
@@ -76,8 +83,8 @@ proc registry::cells {config} {
     set cells {}
     dict for {family record} $records {
         set name $family
-        if {[dict get $record parameters]} {
-            set name [[dict get $record file]::name $config]
+        if {[dict get $record parameters] && [info procs ::${family}::name] ne ""} {
+            set name [${family}::name $config]
         }
         set ports {}
         foreach {port direction use} [dict get $record ports] {
@@ -100,6 +107,26 @@ proc registry::cells {config} {
 
 proc registry::names {config} {
     return [lmap cell [cells $config] {dict get $cell name}]
+}
+
+# Cells with a layout, which get .mag, GDS and LEF views, and cells written as
+# schematic, CDL and Verilog model only.
+proc registry::drawn {config} {
+    return [with_layout $config drawn]
+}
+
+proc registry::schematic_only {config} {
+    return [with_layout $config none]
+}
+
+proc registry::with_layout {config layout} {
+    set names {}
+    foreach cell [cells $config] {
+        if {[dict get $cell layout] eq $layout} {
+            lappend names [dict get $cell name]
+        }
+    }
+    return $names
 }
 
 # Sources that a cell's generated views are made from, as the notices name them.
@@ -140,11 +167,27 @@ proc registry::writer {script name main} {
     }
 }
 
+# A file that holds several records is sourced once.
 proc registry::load_cells {} {
     variable here
     variable records
+    set files [lsort -unique [lmap record [dict values $records] {dict get $record file}]]
+    foreach file $files {
+        uplevel #0 [list source [file join $here cells $file.tcl]]
+    }
     dict for {family record} $records {
-        uplevel #0 [list source [file join $here cells [dict get $record file].tcl]]
+        check_procs $family $record
+    }
+}
+
+# Every cell has a devices proc, and a drawn cell has a draw proc.
+proc registry::check_procs {family record} {
+    set file gen/cells/[dict get $record file].tcl
+    if {[info procs ::${family}::devices] eq ""} {
+        error "registry record $family: $file has no proc ${family}::devices"
+    }
+    if {[dict get $record layout] eq "drawn" && [info procs ::${family}::draw] eq ""} {
+        error "registry record $family: layout drawn, but $file has no proc ${family}::draw"
     }
 }
 
@@ -152,6 +195,7 @@ proc registry::load_cells {} {
 registry::record shd_endcap {
     about "Row end cap, with supply ports and no function."
     file shd_endcap
+    layout drawn
     ports {
         VDD inout power
         VSS inout ground
@@ -164,6 +208,7 @@ registry::record shd_endcap {
 registry::record shd_tbuf_leg {
     about "Unit driver leg: Z follows A while EN is high and floats otherwise."
     file shd_tbuf_leg
+    layout drawn
     ports {
         A input signal
         EN input signal
@@ -179,6 +224,7 @@ registry::record shd_tbuf_leg {
 registry::record shd_tbuf {
     about "Segmented driver: Z follows A while any EN bit is high and floats otherwise."
     file shd_tbuf
+    layout drawn
     ports {
         A input signal
         EN[legs] input signal
@@ -188,6 +234,98 @@ registry::record shd_tbuf {
     }
     function {Z A}
     enable {Z {|EN}}
+    parameters yes
+}
+
+# The skew inverters and the sensors are designed as schematics first. Their
+# sizes come from the parameter file, and their layouts follow the sensor study.
+registry::record shd_skinv_hi {
+    about "High-skew inverter, switching above VDD/2: ZN is the inverse of A."
+    file shd_skinv
+    layout none
+    ports {
+        A input signal
+        ZN output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {ZN {!A}}
+    enable {}
+    parameters yes
+}
+
+registry::record shd_skinv_lo {
+    about "Low-skew inverter, switching below VDD/2: ZN is the inverse of A."
+    file shd_skinv
+    layout none
+    ports {
+        A input signal
+        ZN output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {ZN {!A}}
+    enable {}
+    parameters yes
+}
+
+registry::record shd_psens_f {
+    about "PMOS fast sensor: while RST is high, PF is asserted at a fast PMOS corner."
+    file shd_sens
+    layout none
+    ports {
+        RST input signal
+        PF output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {}
+    enable {}
+    parameters yes
+}
+
+registry::record shd_psens_s {
+    about "PMOS slow sensor: while RST is high, PS is asserted at a slow PMOS corner."
+    file shd_sens
+    layout none
+    ports {
+        RST input signal
+        PS output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {}
+    enable {}
+    parameters yes
+}
+
+registry::record shd_nsens_f {
+    about "NMOS fast sensor: while RST is high, NF is asserted at a fast NMOS corner."
+    file shd_sens
+    layout none
+    ports {
+        RST input signal
+        NF output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {}
+    enable {}
+    parameters yes
+}
+
+registry::record shd_nsens_s {
+    about "NMOS slow sensor: while RST is high, NS is asserted at a slow NMOS corner."
+    file shd_sens
+    layout none
+    ports {
+        RST input signal
+        NS output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {}
+    enable {}
     parameters yes
 }
 

@@ -22,20 +22,88 @@ proc schematic::cdl_number {um} {
 }
 
 # DEVICE LINES
+# A transistor is {name type drain gate source bulk width length fingers} with type
+# nmos or pmos, an instance of another cell is {name instance cell nets}, and a
+# resistor is {name resistor model plus minus body width length}.
 proc schematic::spice_device {device} {
-    variable ::sizes::length
-    lassign $device name type drain gate source bulk width fingers
+    if {[lindex $device 1] eq "instance"} {
+        lassign [instance $device] name cell nets
+        return "X$name [join $nets] $cell"
+    }
+    if {[lindex $device 1] eq "resistor"} {
+        lassign [resistor $device] name model plus minus body width length
+        return [format {X%s %s %s %s %s w=%su l=%su b=0 m=1} \
+            $name $plus $minus $body $model [spice_number $width] [spice_number $length]]
+    }
+    lassign [transistor $device] name type drain gate source bulk width length fingers
     return [format {X%s %s %s %s %s sg13_lv_%s w=%su l=%su ng=%d} \
         $name $drain $gate $source $bulk $type \
         [spice_number $width] [spice_number $length] $fingers]
 }
 
+# The kit's CDL puts a slash between an instance's nets and its cell.
+# The kit's CDL gives a resistor its value, here the body's sheet resistance
+# times its squares, with the end contacts left out.
 proc schematic::cdl_device {device} {
-    variable ::sizes::length
-    lassign $device name type drain gate source bulk width fingers
+    if {[lindex $device 1] eq "instance"} {
+        lassign [instance $device] name cell nets
+        return "X$name [join $nets] / $cell"
+    }
+    if {[lindex $device 1] eq "resistor"} {
+        lassign [resistor $device] name model plus minus body width length
+        set ohms [expr {[dict get $::sizes::sheet_ohms $model] * $length / $width}]
+        return [format {R%s %s %s %s $SUB=%s $[res_%s] m=1 l=%s w=%s} \
+            $name $plus $minus [spice_number $ohms] $body $model [cdl_number $length] [cdl_number $width]]
+    }
+    lassign [transistor $device] name type drain gate source bulk width length fingers
     return [format {%s %s %s %s %s sg13_lv_%s m=1 w=%s l=%s ng=%d} \
         $name $drain $gate $source $bulk $type \
         [cdl_number $width] [cdl_number $length] $fingers]
+}
+
+proc schematic::transistor {device} {
+    if {[llength $device] != 9 || [lindex $device 1] ni {nmos pmos}} {
+        error "device '$device' is not {name nmos|pmos drain gate source bulk width length fingers}"
+    }
+    return $device
+}
+
+proc schematic::resistor {device} {
+    if {[llength $device] != 8 || [lindex $device 2] ni [dict keys $::sizes::sheet_ohms]} {
+        error "device '$device' is not {name resistor rppd plus minus body width length}"
+    }
+    lassign $device name kind model plus minus body width length
+    return [list $name $model $plus $minus $body $width $length]
+}
+
+proc schematic::instance {device} {
+    if {[llength $device] != 4 || [llength [lindex $device 3]] == 0} {
+        error "device '$device' is not {name instance cell nets}"
+    }
+    lassign $device name kind cell nets
+    return [list $name $cell $nets]
+}
+
+# Each instance names a cell of the same build and gives one net per port.
+proc schematic::check_instances {name sections cells} {
+    set ports [dict create]
+    foreach cell $cells {
+        dict set ports [dict get $cell name] [llength [dict get $cell ports]]
+    }
+    foreach {title devices} $sections {
+        foreach device $devices {
+            if {[lindex $device 1] ne "instance"} {
+                continue
+            }
+            lassign [instance $device] instance cell nets
+            if {![dict exists $ports $cell]} {
+                error "$name: instance X$instance is of $cell, which is no cell of this build"
+            }
+            if {[llength $nets] != [dict get $ports $cell]} {
+                error "$name: instance X$instance gives [llength $nets] nets for the [dict get $ports $cell] ports of $cell"
+            }
+        }
+    }
 }
 
 # NETLIST TEXT
@@ -109,9 +177,11 @@ proc schematic::main {config_path outdir} {
     file delete -force $staging
     try {
         set written {}
-        foreach cell [registry::cells $config] {
+        set cells [registry::cells $config]
+        foreach cell $cells {
             set name [dict get $cell name]
-            set sections [[dict get $cell file]::devices $config]
+            set sections [[dict get $cell family]::devices $config]
+            check_instances $name $sections $cells
             set notice [registry::notice gen/schematic.tcl [registry::sources $cell $config_name]]
             write_file [file join $staging cells $name.spice] [spice_text $cell $sections $notice]
             write_file [file join $staging cdl $name.cdl] [cdl_text $cell $sections $notice]

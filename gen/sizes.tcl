@@ -29,6 +29,26 @@ namespace eval sizes {
     # weight-6 leg misses at the fast corner ("Segmented driver", Heaviest leg), so
     # the parameter file refuses heavier legs.
     variable max_weight 5
+
+    # SENSOR
+    # Fixed devices around each sensor's node, as width, length and fingers. Only
+    # the node device, the sink and the skew inverters come from the parameter file.
+    variable sensor_fixed {
+        reset_n {0.42 0.13 1}
+        reset_p {0.55 0.13 1}
+        switch  {4 0.13 2}
+        park    {0.3 0.13 1}
+        sink_switch {1 0.13 1}
+    }
+
+    # An rppd sink keeps the kit's narrowest width (Rppd.a). The longest one
+    # folds into a sensor cell of one row, about ten strips of 10 um.
+    variable rppd_min_width 0.5
+    variable rppd_max_length 100
+
+    # Typical sheet resistance of each resistor body in ohms, from the kit's
+    # cornerRES.lib (res_typ), for the value that CDL writes.
+    variable sheet_ohms {rppd 260}
 }
 
 proc sizes::predriver {weight} {

@@ -33,7 +33,29 @@ proc verilog::model {cell notice} {
     append text [join $lines \n]\n
 
     # FUNCTION
+    # An output with no function, such as a sensor flag, which follows the
+    # process corner, is declared and left undriven.
     set enables [dict get $cell enable]
+    set undriven {}
+    foreach port [dict get $cell ports] {
+        set port_name [dict get $port name]
+        if {[dict exists $port bus]} {
+            set port_name [dict get $port bus]
+        }
+        if {[dict get $port direction] in {output tristate} && $port_name ni $undriven
+                && ![dict exists [dict get $cell function] $port_name]} {
+            lappend undriven $port_name
+        }
+    }
+    if {[llength $undriven] > 0} {
+        set verb [expr {[llength $undriven] == 1 ? "has" : "have"}]
+        if {[dict size [dict get $cell function]] == 0} {
+            set consequence "so this model only declares the ports"
+        } else {
+            set consequence "so this model leaves [expr {[llength $undriven] == 1 ? "it" : "them"}] undriven"
+        }
+        append text "\n    // [join $undriven { and }] $verb no logic function of the inputs, $consequence.\n"
+    }
     foreach {output expression} [dict get $cell function] {
         if {[dict exists $enables $output]} {
             set enable [dict get $enables $output]

@@ -12,6 +12,7 @@ if {[catch {
     file mkdir $gdsdir $lefdir
     addpath $magdir
 
+    # SHARD_CELLS names the drawn cells only, so schematic-only cells get no GDS or LEF.
     foreach cell $env(SHARD_CELLS) {
         if {![file isfile [file join $magdir $cell.mag]]} {
             fail "no layout $cell.mag in $magdir"

@@ -39,6 +39,7 @@ proc try_record {fields} {
 set good_fields {
     about "A trial cell."
     file shd_trial
+    layout drawn
     ports {A input signal Z output signal VDD inout power VSS inout ground}
     function {Z A}
     enable {}
@@ -46,9 +47,9 @@ set good_fields {
 }
 
 # RECORDS
-test registry-1.1 {the default parameter file gives the three cells in build order} -body {
+test registry-1.1 {the default parameter file gives the nine cells in build order} -body {
     registry::names [config::load [file join $root configs default.tcl]]
-} -result {shd_endcap shd_tbuf_leg shd_tbuf3}
+} -result {shd_endcap shd_tbuf_leg shd_tbuf3 shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
 
 test registry-1.2 {a record without a function is refused} -body {
     try_record [dict remove $good_fields function]
@@ -86,6 +87,78 @@ test registry-1.10 {an enable of an input is refused} -body {
     try_record [dict replace $good_fields enable {A Z}]
 } -returnCodes error -result {registry record shd_trial: enable of A, which is not an output port}
 
+test registry-1.11 {a record without a layout key is refused} -body {
+    try_record [dict remove $good_fields layout]
+} -returnCodes error -result {registry record shd_trial has no layout}
+
+test registry-1.12 {a layout other than drawn or none is refused} -body {
+    try_record [dict replace $good_fields layout later]
+} -returnCodes error -result {registry record shd_trial: layout is drawn or none}
+
+# The procs are looked for in namespace shd_trial, which the test makes and removes.
+test registry-1.13 {a drawn cell without a draw proc is refused} -setup {
+    namespace eval ::shd_trial {proc devices {config} {return {}}}
+} -body {
+    registry::check_procs shd_trial $good_fields
+} -cleanup {
+    namespace delete ::shd_trial
+} -returnCodes error -result {registry record shd_trial: layout drawn, but gen/cells/shd_trial.tcl has no proc shd_trial::draw}
+
+test registry-1.14 {a cell without a devices proc is refused, drawn or not} -setup {
+    namespace eval ::shd_trial {proc draw {config} {return 0}}
+} -body {
+    list [catch {registry::check_procs shd_trial $good_fields} message] $message \
+        [catch {registry::check_procs shd_trial [dict replace $good_fields layout none]} message] $message
+} -cleanup {
+    namespace delete ::shd_trial
+} -result {1 {registry record shd_trial: gen/cells/shd_trial.tcl has no proc shd_trial::devices} 1 {registry record shd_trial: gen/cells/shd_trial.tcl has no proc shd_trial::devices}}
+
+test registry-1.15 {a schematic-only cell needs no draw proc} -setup {
+    namespace eval ::shd_trial {proc devices {config} {return {}}}
+} -body {
+    registry::check_procs shd_trial [dict replace $good_fields layout none]
+} -cleanup {
+    namespace delete ::shd_trial
+} -result {}
+
+test registry-1.16 {the skew inverters and sensors have their ports in order} -body {
+    set result {}
+    foreach cell [lrange [registry::cells [case good]] 3 end] {
+        lappend result [dict get $cell name] \
+            [join [lmap port [dict get $cell ports] {list [dict get $port name] [dict get $port direction]}]]
+    }
+    join $result \n
+} -result {shd_skinv_hi
+A input ZN output VDD inout VSS inout
+shd_skinv_lo
+A input ZN output VDD inout VSS inout
+shd_psens_f
+RST input PF output VDD inout VSS inout
+shd_psens_s
+RST input PS output VDD inout VSS inout
+shd_nsens_f
+RST input NF output VDD inout VSS inout
+shd_nsens_s
+RST input NS output VDD inout VSS inout}
+
+test registry-1.17 {the skew inverters invert and the sensors have no function} -body {
+    lmap cell [lrange [registry::cells [case good]] 3 end] {dict get $cell function}
+} -result {{ZN {!A}} {ZN {!A}} {} {} {} {}}
+
+# DRAWN CELLS
+test registry-1.18 {only the end cap and the drivers are drawn} -body {
+    list [registry::drawn [case good]] [registry::drawn [case good_mux2]]
+} -result {{shd_endcap shd_tbuf_leg shd_tbuf3} {shd_endcap shd_tbuf_leg shd_tbuf2_w13}}
+
+test registry-1.19 {the skew inverters and sensors are schematic only} -body {
+    registry::schematic_only [case good]
+} -result {shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
+
+test registry-1.20 {drawn and schematic-only cells together are every cell} -body {
+    set config [case good]
+    expr {[lsort [concat [registry::drawn $config] [registry::schematic_only $config]]] eq [lsort [registry::names $config]]}
+} -result 1
+
 # RESOLVED CELLS
 test registry-2.1 {EN is as wide as the parameter file's legs} -body {
     set result {}
@@ -104,9 +177,17 @@ test registry-2.2 {the driver's name tells its weights apart} -body {
     }
 } -result {shd_tbuf3 shd_tbuf3_w421 shd_tbuf3_w111 shd_tbuf2 shd_tbuf2_w13 shd_tbuf3_w555}
 
-test registry-2.3 {only the driver's notice names the parameter file} -body {
-    lmap cell [registry::cells [case good]] {registry::sources $cell configs/trial.tcl}
-} -result {gen/cells/shd_endcap.tcl gen/cells/shd_tbuf_leg.tcl {gen/cells/shd_tbuf.tcl configs/trial.tcl}}
+test registry-2.3 {only the cells that depend on the parameter file name it} -body {
+    join [lmap cell [registry::cells [case good]] {registry::sources $cell configs/trial.tcl}] \n
+} -result {gen/cells/shd_endcap.tcl
+gen/cells/shd_tbuf_leg.tcl
+gen/cells/shd_tbuf.tcl configs/trial.tcl
+gen/cells/shd_skinv.tcl configs/trial.tcl
+gen/cells/shd_skinv.tcl configs/trial.tcl
+gen/cells/shd_sens.tcl configs/trial.tcl
+gen/cells/shd_sens.tcl configs/trial.tcl
+gen/cells/shd_sens.tcl configs/trial.tcl
+gen/cells/shd_sens.tcl configs/trial.tcl}
 
 test registry-2.4 {notices join their sources in plain English} -body {
     list [registry::notice gen/x.tcl {}] [registry::notice gen/x.tcl {a}] \
@@ -116,12 +197,26 @@ test registry-2.4 {notices join their sources in plain English} -body {
 # SIGNOFF CONFIGURATION
 # The cell list names the driver through the variable driver, whose default is
 # the default build's and whose second build's value stands in the Makefile.
-test registry-3.1 {signoff's cell list is the registry's for the default build} -body {
+test registry-3.1 {signoff's cell list is the registry's drawn cells for the default build} -body {
     set toml [read_toml [file join $root signoff shd.toml]]
     set driver [dict get $toml vars driver]
     set cells [lmap cell [dict get $toml library cells] {string map [list {$driver} $driver] $cell}]
-    expr {$cells eq [registry::names [config::load [file join $root configs default.tcl]]]}
+    expr {$cells eq [registry::drawn [config::load [file join $root configs default.tcl]]]}
 } -result 1
+
+# A schematic-only cell has no layout and no LEF. A sensor names the bench that
+# stands in for the logic check, with its reason.
+test registry-3.4 {signoff's extra cells are the registry's schematic-only cells, without layout or LEF} -body {
+    set toml [read_toml [file join $root signoff shd.toml]]
+    set result {}
+    foreach cell [dict get $toml cell] {
+        lappend result [dict get $cell name] [dict get $cell layout] [dict get $cell lef] \
+            [expr {[dict exists $cell bench] ? [dict get $cell bench] : "-"}] \
+            [expr {[dict exists $cell reason] && [dict get $cell reason] ne ""}]
+    }
+    list [expr {[lmap {name layout lef bench reason} $result {set name}] \
+        eq [registry::schematic_only [config::load [file join $root configs default.tcl]]]}] $result
+} -result {1 {shd_skinv_hi {} {} - 0 shd_skinv_lo {} {} - 0 shd_psens_f {} {} sensor_table 1 shd_psens_s {} {} sensor_table 1 shd_nsens_f {} {} sensor_table 1 shd_nsens_s {} {} sensor_table 1}}
 
 test registry-3.2 {the Makefile names the second build's driver as the registry does} -body {
     regexp -line {^TWO_LEGS_DRIVER = (\S+)$} [read_file [file join $root Makefile]] -> driver
@@ -154,6 +249,29 @@ test registry-4.3 {the end cap's model has supplies and no assignment} -body {
     set text [verilog::model [lindex [registry::cells [case good]] 0] notice]
     list [regexp -all -line {^ *inout } $text] [regexp -all {assign} $text]
 } -result {2 0}
+
+test registry-4.5 {a skew inverter's model assigns the inverse of A} -body {
+    set text [verilog::model [lindex [registry::cells [case good]] 3] notice]
+    list [regexp -inline -line {^module .*$} $text] [regexp -inline -line {^ *assign .*$} $text]
+} -result {{{module shd_skinv_hi (A, ZN, VDD, VSS);}} {{    assign ZN = !A;}}}
+
+test registry-4.6 {a sensor's model declares its ports, assigns nothing and says why in one line} -body {
+    set result {}
+    foreach cell [lrange [registry::cells [case good]] 5 end] {
+        set text [verilog::model $cell notice]
+        lappend result [regexp -all {assign} $text] [regexp -all -line {^ *output } $text] \
+            [regexp -all -inline -line {^ +//.*$} $text]
+    }
+    set result
+} -result {0 1 {{    // PF has no logic function of the inputs, so this model only declares the ports.}} 0 1 {{    // PS has no logic function of the inputs, so this model only declares the ports.}} 0 1 {{    // NF has no logic function of the inputs, so this model only declares the ports.}} 0 1 {{    // NS has no logic function of the inputs, so this model only declares the ports.}}}
+
+test registry-4.7 {an output without a function beside one with a function is named as undriven} -body {
+    set cell [dict create about trial name shd_trial enable {} function {Z A} ports [list \
+        [dict create name A direction input use signal] [dict create name Z direction output use signal] \
+        [dict create name Y direction output use signal]]]
+    set text [verilog::model $cell notice]
+    list [regexp -all -inline -line {^ +//.*$} $text] [regexp -all -inline -line {^ *assign .*$} $text]
+} -result {{{    // Y has no logic function of the inputs, so this model leaves it undriven.}} {{    assign Z = A;}}}
 
 test registry-4.4 {the committed models equal the ones the writer makes from the default file} -body {
     set folder [makeDirectory verilog_default]

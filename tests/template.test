@@ -221,7 +221,7 @@ tcltest::test figures-flat {nested template items are written with dotted names}
 # BUILT LEAVES
 # A leaf the build has not written fails here rather than being skipped.
 
-foreach cell [registry::names [config::load [file join $root configs default.tcl]]] {
+foreach cell [registry::drawn [config::load [file join $root configs default.tcl]]] {
     tcltest::test leaf-$cell "built $cell holds to the template" -body {
         set path [file join $root build gds $cell.gds]
         if {![file exists $path]} {

@@ -31,6 +31,9 @@ foreach {name key} {
     config_legs_past_limit.tcl legs
     config_slices_huge.tcl slices
     config_unknown_key.tcl colour
+    config_sensor_length_short.tcl n_length
+    config_sensor_garbled_odd.tcl nsens_f
+    config_sensor_missing.tcl psens_s
 } {
     test shard-refuses-$name "bin/shard refuses $name by its key" -body {
         set before [view_state]
@@ -101,5 +104,28 @@ test shard-independent-cells {another parameter file leaves shd_endcap and shd_t
     }
     list $differ [lsort [glob -tails -directory [file join $other mag] *.mag]]
 } -result {{} {shd_endcap.mag shd_tbuf2_w13.mag shd_tbuf_leg.mag}}
+
+# SCHEMATIC-ONLY CELLS
+# The skew inverters and sensors get a schematic, a CDL view and a Verilog model,
+# and no layout view, and the build says so.
+test shard-schematic-only {schematic-only cells get no layout views and are listed as such} -body {
+    set folder [makeDirectory build_schematic_only]
+    set output [exec tclsh [file join $root bin shard] build [file join $root configs default.tcl] $folder]
+    set cells {shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
+    set present {}
+    set absent {}
+    foreach cell $cells {
+        foreach view [list cells/$cell.spice cells/$cell.v cdl/$cell.cdl] {
+            lappend present [file isfile [file join $folder $view]]
+        }
+        foreach view [list mag/$cell.mag gds/$cell.gds lef/$cell.lef] {
+            if {[file exists [file join $folder $view]]} {
+                lappend absent $view
+            }
+        }
+    }
+    list [lsort -unique $present] $absent [lindex [split $output \n] end] \
+        [lsort [glob -tails -directory [file join $folder gds] *.gds]]
+} -result {1 {} {shard: schematic only, no layout yet: shd_skinv_hi, shd_skinv_lo, shd_psens_f, shd_psens_s, shd_nsens_f, shd_nsens_s} {shd_endcap.gds shd_tbuf3.gds shd_tbuf_leg.gds}}
 
 cleanupTests

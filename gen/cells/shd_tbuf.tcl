@@ -32,7 +32,7 @@ proc shd_tbuf::placed_leg {index weight} {
                 lappend nets L${index}_$net
             }
         }
-        lappend devices [list $name [lindex $device 1] {*}$nets {*}[lrange $device 6 7]]
+        lappend devices [list $name [lindex $device 1] {*}$nets {*}[lrange $device 6 end]]
     }
     return $devices
 }

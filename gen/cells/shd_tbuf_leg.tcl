@@ -12,25 +12,26 @@ namespace eval shd_tbuf_leg {
 }
 
 # DEVICES
-# One leg of weight k as a device list {name type drain gate source bulk width fingers}.
+# One leg of weight k as a device list {name type drain gate source bulk width length fingers}.
 # Net names are local to the leg, and A, EN, Z, VDD and VSS are its ports.
 proc shd_tbuf_leg::leg_devices {weight} {
     set w [sizes::predriver $weight]
     set n_fingers $weight
     set p_fingers [expr {$sizes::out_p_per_unit * $weight}]
+    set length $sizes::length
     return [list \
-        [list MNNA nmos PG A NANDX VSS [dict get $w nand_n] 1] \
-        [list MNNE nmos NANDX EN VSS VSS [dict get $w nand_n] 1] \
-        [list MPNA pmos PG A VDD VDD [dict get $w nand_p] 1] \
-        [list MPNE pmos PG EN VDD VDD [dict get $w nand_p] 1] \
-        [list MNIN nmos ENB EN VSS VSS $sizes::inv_n 1] \
-        [list MPIN pmos ENB EN VDD VDD $sizes::inv_p 1] \
-        [list MNRA nmos NG A VSS VSS [dict get $w nor_n] 1] \
-        [list MNRB nmos NG ENB VSS VSS [dict get $w nor_n] 1] \
-        [list MPRA pmos NORX A VDD VDD [dict get $w nor_p] 1] \
-        [list MPRB pmos NG ENB NORX VDD [dict get $w nor_p] 1] \
-        [list MNOUT nmos Z NG VSS VSS [expr {$sizes::out_n_finger * $n_fingers}] $n_fingers] \
-        [list MPOUT pmos Z PG VDD VDD [expr {$sizes::out_p_finger * $p_fingers}] $p_fingers] \
+        [list MNNA nmos PG A NANDX VSS [dict get $w nand_n] $length 1] \
+        [list MNNE nmos NANDX EN VSS VSS [dict get $w nand_n] $length 1] \
+        [list MPNA pmos PG A VDD VDD [dict get $w nand_p] $length 1] \
+        [list MPNE pmos PG EN VDD VDD [dict get $w nand_p] $length 1] \
+        [list MNIN nmos ENB EN VSS VSS $sizes::inv_n $length 1] \
+        [list MPIN pmos ENB EN VDD VDD $sizes::inv_p $length 1] \
+        [list MNRA nmos NG A VSS VSS [dict get $w nor_n] $length 1] \
+        [list MNRB nmos NG ENB VSS VSS [dict get $w nor_n] $length 1] \
+        [list MPRA pmos NORX A VDD VDD [dict get $w nor_p] $length 1] \
+        [list MPRB pmos NG ENB NORX VDD [dict get $w nor_p] $length 1] \
+        [list MNOUT nmos Z NG VSS VSS [expr {$sizes::out_n_finger * $n_fingers}] $length $n_fingers] \
+        [list MPOUT pmos Z PG VDD VDD [expr {$sizes::out_p_finger * $p_fingers}] $length $p_fingers] \
     ]
 }
 
