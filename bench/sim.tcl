@@ -50,7 +50,9 @@ proc sim::number {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
-proc sim::header {corner temperature {includes {}} {supply 1.2}} {
+# A sample k of 1 or more asks for the corner's mismatch section and seed k.
+# Without one, the deck has the corner's plain section and the fixed seed.
+proc sim::header {corner temperature {includes {}} {supply 1.2} {sample {}}} {
     variable corners
     variable seed
     if {$corner ni $corners} {
@@ -62,14 +64,28 @@ proc sim::header {corner temperature {includes {}} {supply 1.2}} {
     if {![number $supply] || $supply <= 0} {
         error "sim: supply '$supply' is not a positive number"
     }
+    set section mos_$corner
+    set resistors res_typ
+    set deck_seed $seed
+    if {$sample ne {}} {
+        if {![regexp {^[1-9][0-9]*$} $sample]} {
+            error "sim: sample '$sample' is not a whole number of 1 or more"
+        }
+        set section mos_${corner}_mismatch
+        set resistors res_typ_mismatch
+        set deck_seed $sample
+    }
 
-    set text ".lib cornerMOSlv.lib mos_$corner\n"
+    # Resistors stay at their typical section, since the fifteen points are MOS
+    # corners and temperatures.
+    set text ".lib cornerMOSlv.lib $section\n"
+    append text ".lib cornerRES.lib $resistors\n"
     append text ".param vdd=$supply\n"
     append text ".temp $temperature\n"
 
-    # No bench draws random numbers today. The seed is fixed so that one that
-    # does still gives the same figures on every run.
-    append text ".option seed=$seed\n"
+    # The seed is fixed so that a deck that draws random numbers, the mismatch
+    # sections among them, gives the same figures on every run.
+    append text ".option seed=$deck_seed\n"
 
     # Each deck runs in its own folder, so netlists are included by full path.
     # ngspice ends the path at the first blank.
@@ -89,7 +105,7 @@ proc sim::header {corner temperature {includes {}} {supply 1.2}} {
 # The header goes under the title line. A deck that sets its own corner,
 # temperature or vdd would override the header without a word, so it is
 # refused.
-proc sim::deck {text corner temperature {includes {}} {supply 1.2}} {
+proc sim::deck {text corner temperature {includes {}} {supply 1.2} {sample {}}} {
     set lines [split $text \n]
     set title [lindex $lines 0]
     if {[string trim $title] eq {} || [string index [string trim $title] 0] eq "."} {
@@ -106,7 +122,7 @@ proc sim::deck {text corner temperature {includes {}} {supply 1.2}} {
         }
     }
 
-    set header [header $corner $temperature $includes $supply]
+    set header [header $corner $temperature $includes $supply $sample]
     return $title\n$header[join [lrange $lines 1 end] \n]
 }
 
@@ -261,12 +277,34 @@ proc sim::run_all {runs {jobs {}}} {
     return $results
 }
 
+# Runs every folder and applies reader to each run's result, returning a dict
+# of run names and what reader gave. Every run that failed or could not be
+# read is named, each in reader's own words, before the error is raised.
+proc sim::read_all {runs reader {jobs {}}} {
+    if {[catch {run_all $runs $jobs} results]} {
+        error "the runs in [file dirname [lindex [dict values $runs] 0]] could not be read, $results"
+    }
+    set readings {}
+    set failures {}
+    dict for {name folder} $runs {
+        if {[catch {{*}$reader [dict get $results $name]} reading]} {
+            lappend failures $reading
+            continue
+        }
+        dict set readings $name $reading
+    }
+    if {[llength $failures] > 0} {
+        error "[llength $failures] of [dict size $runs] runs failed\n[join $failures \n]"
+    }
+    return $readings
+}
+
 proc sim::run {folder} {
     return [dict get [run_all [dict create run $folder] 1] run]
 }
 
-proc sim::simulate {folder text corner temperature {includes {}} {supply 1.2}} {
-    prepare $folder [deck $text $corner $temperature $includes $supply]
+proc sim::simulate {folder text corner temperature {includes {}} {supply 1.2} {sample {}}} {
+    prepare $folder [deck $text $corner $temperature $includes $supply $sample]
     return [run $folder]
 }
 

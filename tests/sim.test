@@ -104,8 +104,9 @@ test sim-figures-empty {a run with no figures fails where figures are expected} 
 
 test sim-header-lines {the header follows the title and names what it was given} -body {
     set netlist [file join $root cells shd_tbuf_leg.spice]
-    lrange [split [sim::deck [divider 1k] ff -40 [list $netlist] 1.1] \n] 0 5
-} -result [list divider {.lib cornerMOSlv.lib mos_ff} {.param vdd=1.1} {.temp -40} {.option seed=1} \
+    lrange [split [sim::deck [divider 1k] ff -40 [list $netlist] 1.1] \n] 0 6
+} -result [list divider {.lib cornerMOSlv.lib mos_ff} {.lib cornerRES.lib res_typ} {.param vdd=1.1} \
+    {.temp -40} {.option seed=1} \
     ".include [file join $root cells shd_tbuf_leg.spice]"]
 
 test sim-header-corner {a corner outside tt ss ff sf fs fails} -body {
@@ -136,6 +137,68 @@ test sim-deck-threads {a deck that does not keep one thread fails} -body {
     list [catch {sim::prepare [run_folder threads] [string map {num_threads=1 num_threads=2} [divider 1k]]}] \
         [catch {sim::prepare [run_folder threads] [string map {{set num_threads=1} {}} [divider 1k]]}]
 } -result {1 1}
+
+# MISMATCH SAMPLES
+
+test sim-header-sample {a sample asks for the mismatch section and its own seed} -body {
+    list [lrange [split [sim::header tt 27 {} 1.2 7] \n] 0 4] \
+        [lindex [split [sim::header ss -40 {} 1.2 1] \n] 0]
+} -result {{{.lib cornerMOSlv.lib mos_tt_mismatch} {.lib cornerRES.lib res_typ_mismatch} {.param vdd=1.2} {.temp 27} {.option seed=7}} {.lib cornerMOSlv.lib mos_ss_mismatch}}
+
+test sim-header-no-sample {without a sample the header is the plain section and seed 1} -body {
+    expr {[sim::header tt 27 {} 1.2 {}] eq [sim::header tt 27] &&
+        [lindex [split [sim::header tt 27] \n] 0] eq {.lib cornerMOSlv.lib mos_tt} &&
+        [lindex [split [sim::header tt 27] \n] 4] eq {.option seed=1}}
+} -result 1
+
+test sim-header-sample-refused {a sample below 1 or not a whole number fails, 1 is taken} -body {
+    list [catch {sim::header tt 27 {} 1.2 0}] [catch {sim::header tt 27 {} 1.2 -1}] \
+        [catch {sim::header tt 27 {} 1.2 1.5}] [catch {sim::header tt 27 {} 1.2 x}] \
+        [catch {sim::header tt 27 {} 1.2 01}] [catch {sim::header tt 27 {} 1.2 1}]
+} -result {1 1 1 1 1 0}
+
+test sim-deck-sample {a deck passes its sample to the header} -body {
+    lrange [split [sim::deck [divider 1k] fs 125 {} 1.2 3] \n] 0 5
+} -result {divider {.lib cornerMOSlv.lib mos_fs_mismatch} {.lib cornerRES.lib res_typ_mismatch} {.param vdd=1.2} {.temp 125} {.option seed=3}}
+
+# Two equal diode-connected NMOS at 1 uA. ngspice draws each device's
+# mismatch apart, the same for the same seed and anew for another seed.
+set diode_pair {diode pair
+VDD vdd 0 {vdd}
+IA vdd a 1u
+IB vdd b 1u
+XMA a a 0 0 sg13_lv_nmos w=1u l=1u ng=1
+XMB b b 0 0 sg13_lv_nmos w=1u l=1u ng=1
+.control
+set num_threads=1
+op
+let level_a = v(a)
+let level_b = v(b)
+echo "level_a = $&level_a"
+echo "level_b = $&level_b"
+.endc
+.end}
+
+proc diode_levels {samples} {
+    set runs {}
+    foreach sample $samples {
+        set folder [run_folder diode_pair]
+        sim::prepare $folder [sim::deck $::diode_pair tt 27 {} 1.2 $sample]
+        dict set runs [llength $runs] $folder
+    }
+    set results [sim::run_all $runs 2]
+    return [lmap name [dict keys $runs] {
+        set figures [sim::figures [dict get $results $name] {level_a level_b}]
+        list [dict get $figures level_a] [dict get $figures level_b]
+    }]
+}
+
+test sim-sample-seeds {one seed draws the same mismatch twice, another seed draws anew} -body {
+    lassign [diode_levels {1 1 2 {}}] first again other plain
+    list [expr {$first eq $again}] [expr {$first ne $other}] \
+        [expr {[lindex $first 0] != [lindex $first 1]}] \
+        [expr {[lindex $plain 0] == [lindex $plain 1]}]
+} -result {1 1 1 1}
 
 # KIT AND TOOLS
 
@@ -241,6 +304,30 @@ test sim-run-figures {a run gives its figures} -body {
     set result [sim::simulate [run_folder figures] [divider 3k] tt 27]
     list [dict get $result code] [format %.3f [dict get [sim::figures $result level] level]]
 } -result {0 0.900}
+
+# Three dividers at 0.6, 0.9 and 1.0 V, and a reader that refuses a level over
+# 0.8 V. Both refused runs are named in the one error.
+test sim-read-all {each run is read, and every run that fails is named before the error} -body {
+    proc prepared_divider {name bottom} {
+        set folder [run_folder $name]
+        sim::prepare $folder [sim::deck [divider $bottom] tt 27]
+        return $folder
+    }
+    set runs {}
+    foreach {name bottom} {low 1k high 3k higher 5k} {
+        dict set runs $name [prepared_divider read_all_$name $bottom]
+    }
+    proc level_under_point_8 {result} {
+        set level [dict get [sim::figures $result level] level]
+        if {$level > 0.8} {
+            error "level [format %.3f $level] is over 0.8"
+        }
+        return [format %.3f $level]
+    }
+    list [catch {sim::read_all $runs level_under_point_8} message] \
+        [expr {$message eq "2 of 3 runs failed\nlevel 0.900 is over 0.8\nlevel 1.000 is over 0.8"}] \
+        [sim::read_all [dict create again [prepared_divider read_all_again 1k]] {apply {{result} {return read}}}]
+} -result {1 1 {again read}}
 
 test sim-run-supply {the supply reaches the deck as vdd} -body {
     set result [sim::simulate [run_folder supply] [divider 1k] tt 27 {} 1.0]

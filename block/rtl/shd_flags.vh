@@ -1,0 +1,5 @@
+// Sense of each corner flag, the level it has when asserted.
+`define SHD_PF_ASSERTED 1'b0
+`define SHD_PS_ASSERTED 1'b1
+`define SHD_NF_ASSERTED 1'b0
+`define SHD_NS_ASSERTED 1'b1

@@ -1,0 +1,5 @@
+// As spread_flags.vh, with the NF line garbled.
+`define SHD_PF_ASSERTED 1'b0
+`define SHD_PS_ASSERTED 1'b1
+`define SHD_NF_ASSERTED 1'b
+`define SHD_NS_ASSERTED 1'b1
