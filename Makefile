@@ -18,7 +18,8 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all views update test signoff two-legs check clean keeper-sweep
+.PHONY: all views update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
+	node-check driver-table code-table
 
 all: views
 
@@ -50,3 +51,34 @@ clean:
 # The keeper contention deck at the fifteen process and temperature points.
 keeper-sweep:
 	tclsh bench/keeper_sweep.tcl
+
+# Corner sensor candidates of the sensor study, each a parameter file. Each one's
+# DC table, drift, 30 mismatch samples and latched slew spread go to
+# build/sensor_study.
+SENSOR_CANDIDATES = configs/sensor_diode.tcl configs/sensor_diode_short.tcl configs/sensor_diode_sink.tcl \
+	configs/sensor_narrow_rst.tcl configs/sensor_narrow_rppd.tcl configs/sensor_narrow_rppd_long.tcl
+SENSOR_CELLS = shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s
+
+sensor-study:
+	tclsh bench/sensor_study.tcl --samples 30 $(SENSOR_CANDIDATES)
+
+# The chosen sensor of the parameter file alone, with the same figures.
+sensor-table:
+	tclsh bench/sensor_study.tcl --samples 30 $(CONFIG)
+
+# The node of each sensor kind against a hand figure from its diode's own operating point.
+build/sensors.spice: views
+	printf '.include %s\n' $(abspath $(SENSOR_CELLS:%=build/cells/%.spice)) > $@
+
+node-check: build/sensors.spice
+	tclsh bench/node_check.tcl build/sensors.spice shd_psens_f
+	tclsh bench/node_check.tcl build/sensors.spice shd_nsens_f
+
+# The driver table of the extracted shd_tbuf3 and the nine-row code table made
+# from it. Both are committed, and the code table is the encoder's.
+driver-table: views
+	signoff extract $(SIGNOFF_CONFIG) shd_tbuf3
+	tclsh bench/driver_table.tcl build/extracted/shd_tbuf3.spice bench/driver_table.csv
+
+code-table:
+	tclsh bench/code_table.tcl bench/driver_table.csv block/rtl/shd_codes.vh

@@ -23,12 +23,12 @@ Findings
      - A sensor node near VDD - 2 Vthp sits at 0.10 to 0.43 V, far below any high-skew switching point (0.62 to 0.81 V), so PF and PS never change. A low-skew stage switches near the node but drifts the other way with temperature, and names at most 2 of 5 corners at -40 and 125 C. The NMOS sensors have the same fault in the other direction.
      - high
      - The node is designed together with the first stage, near its switching point and moving with it over temperature. A schematic DC table over the fifteen points must meet the sensor rows before any sensor is drawn. Finding 16 replaced the first round's 0.2 mV/K slope with a target of drift and mismatch together.
-     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. Not written yet. The schematic study is step 2 and the full DC table step 6.
+     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. On the schematics the chosen sensor, candidate F of "Corner sensor study", names 5, 5 and 4 corners at 27, -40 and 125 C (make sensor-table). The rows are judged on extracted netlists and stay pending until all four sensors are drawn (steps 2 and 6).
    * - 2
      - Three inversions of a node that rises at a fast corner give a PF that is low when asserted, which the first flag table contradicted.
      - high
      - Each flag's sense follows its node, and one table, block/rtl/shd_flags.vh, gives the senses to the encoder and the benches.
-     - bench/sensor_table.tcl (step 6) and the encoder's own test. Neither exists yet. The encoder table is step 8 and the encoder enters the demonstrator block in step 9.
+     - block/rtl/shd_flags.vh holds the senses, and bench/sensor_table.tcl and bench/latched_spread.tcl read them. The encoder's own test does not exist yet. The encoder table is step 8 and the encoder enters the demonstrator block in step 9.
    * - 3
      - shd_tinv in the code path inverted every code, so a released bus was driven by seven units in every slice, and with OE high every code was inverted. Neither STA nor LVS sees the polarity.
      - high
@@ -93,17 +93,17 @@ Findings
      - With the 45-combination spread, a one-step sensor miss that the sensor rows allow (ss latched at -40 C as typical) gives 0.76 rise and 0.79 fall against 0.6. Only 5 of 36 allowed miss pairs pass for rise and 1 for fall.
      - high
      - Sensor candidates are ranked by the 45-combination spread of their own table through the schematic driver, aiming at tt, ss and ff named at all fifteen points. The best is drawn, and a spread above 0.6 is listed with its value.
-     - The sensor study (step 2), then bench/slew_spread.tcl (step 8). Neither exists yet. Pending as shard:case:sensor_ranked_by_spread.
+     - The sensor study ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3 (make sensor-study, "Corner sensor study"). The best, F, gives 0.434 rise and 0.613 fall, so the fall stays above 0.6 and is listed as pending under shard:case:sensor_ranked_by_spread. bench/slew_spread.tcl is step 8.
    * - 16
      - In cornerMOSlv the cross corners sit halfway between tt and the extremes (NMOS ctl 1.208 at tt, 0.851 at sf, 0.494 at ss), so a diode-connected device moves only 20 to 25 mV per half step and a threshold can sit only 10 to 13 mV from tt. The 0.2 mV/K drift of the first round allowed 13 to 20 mV at the temperature extremes, two misses each.
      - high
      - Drift over the range plus 3 sigma of mismatch under about 10 mV, about 10 um2 of gate per stage, and mismatch measured with mos_tt_mismatch at a fixed seed.
-     - The sensor study (step 2) and bench/sensor_table.tcl (steps 2 and 6). Neither exists yet. Pending as shard:case:sensor_half_step.
+     - The sensor study measures drift at tt and three sigma over 30 samples of mos_tt_mismatch at seeds 1 to 30. For F the sums are 11.1, 11.3, 36.7 and 16.0 mV, and the node devices hold 0.36 to 1.44 um2 of gate, so the targets are missed and listed under shard:case:sensor_half_step.
    * - 17
      - A code per device type gives ss and sf the same NMOS code, and the fall spread with a perfect sensor rose from 0.491 to 0.559.
      - medium
      - Both codes are looked up from all four flags in a nine-row table. This replaces the lookup of Pcode from PF and PS alone and Ncode from NF and NS alone that finding 11 first led to.
-     - bench/slew_spread.tcl and the encoder's own test. Neither exists yet (steps 8 and 9). Pending as shard:case:codes_from_four_flags.
+     - block/rtl/shd_codes.vh holds nine rows, each with both codes, from bench/code_table.tcl, and the sensor study's spread reads it. bench/slew_spread.tcl and the encoder's own test do not exist yet (steps 8 and 9). Pending as shard:case:codes_from_four_flags.
    * - 18
      - Two Liberty files that both hold shd_tbuf3 let OpenSTA keep whichever it read last, silently, so the OE row could use the unit leg's arc.
      - medium

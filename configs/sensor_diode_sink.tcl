@@ -1,0 +1,13 @@
+legs        3
+leg_weights {1 2 4}
+mux_width   4
+slices      8
+
+# CORNER SENSOR
+# Study candidate C: the diode of candidate A over a diode-connected NMOS sink.
+skinv_hi    {p_width 9 p_length 1 p_fingers 6 n_width 1 n_length 1 n_fingers 1}
+skinv_lo    {p_width 0.5 p_length 0.5 p_fingers 1 n_width 2 n_length 0.5 n_fingers 2}
+psens_f     {diode_width 10 diode_length 1 diode_fingers 8 sink node sink_width 2.96 sink_length 4 sink_fingers 2}
+psens_s     {diode_width 10 diode_length 1 diode_fingers 8 sink node sink_width 3.2 sink_length 4 sink_fingers 3}
+nsens_f     {diode_width 10 diode_length 1 diode_fingers 8 sink node sink_width 9.97 sink_length 4 sink_fingers 7}
+nsens_s     {diode_width 10 diode_length 1 diode_fingers 8 sink node sink_width 10.78 sink_length 4 sink_fingers 8}

@@ -6,7 +6,7 @@ Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script fr
 
 ## Cells
 
-`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3, and `doc/segmented_driver.md` describes them with their bench figures. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
+`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. shd_skinv_hi, shd_skinv_lo and the four corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives their design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
 
 ## Use
 
@@ -21,13 +21,13 @@ On the last clean-clone run of `.ci/run` (run 20261220T024732Z in `runs/ci_times
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
-`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points.
+`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the six sensor candidates through the sensor table, 30 mismatch samples and the latched slew spread, and `make sensor-table` does the same for the parameter file's own sensor. `make node-check` holds a sensor node against its hand figure. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
 
 `make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
 
 ## Parameter files
 
-A parameter file sets `legs`, `leg_weights`, `mux_width` and `slices`, one key and value a line. The generator refuses, by key, what it cannot draw well.
+A parameter file sets the driver and the corner sensor, one key and value a line. The generator refuses, by key and subkey, what it cannot draw well.
 
 | key | accepted |
 |---|---|
@@ -35,6 +35,10 @@ A parameter file sets `legs`, `leg_weights`, `mux_width` and `slices`, one key a
 | leg_weights | one weight a leg, each 1 to 5, the largest weight whose predriver meets its edge rule |
 | mux_width | 2 or 4 |
 | slices | 1 to 64 |
+| skinv_hi, skinv_lo | width, length and fingers of the PMOS and the NMOS |
+| psens_f, psens_s, nsens_f, nsens_s | width, length and fingers of the node device and of the sink, and the sink's kind: rst, node or rppd |
+
+Transistor lengths run from 0.13 to 10 um, the range of the device models, and fingers from 0.15 to 10 um wide. An rppd sink is one resistor at least 0.5 um wide (Rppd.a), one square long and at most 100 um long. The six `configs/sensor_*.tcl` files are the candidates of the sensor study.
 
 Weights 1, 2 and 4 build shd_tbuf3. Other weights are written into the driver's name, so {4 2 1} builds shd_tbuf3_w421 and {1 3} builds shd_tbuf2_w13. Cells that do not depend on the parameter file come out the same from any of them.
 
@@ -43,8 +47,8 @@ Weights 1, 2 and 4 build shd_tbuf3. Other weights are written into the driver's 
 A cell is added in four files.
 
 1. `gen/cells/CELL.tcl`, in a namespace of the cell's name, with a `devices` proc that returns the schematic's sections of devices and a `draw` proc that draws the layout in Magic and returns its width. A draw proc uses the row primitives of `gen/row.tcl` and takes every length from the template, from `gen/sizes.tcl` or from the rules of `gen/rules.tcl`, and from no bare number. shd_endcap and shd_tbuf_leg are the examples.
-2. A record in `gen/registry.tcl`, with ports in their order, direction and use, the function and any three-state enable. The schematic, CDL, Verilog model and layout pins all follow it.
-3. The cell's name in the `cells` list of `signoff/shd.toml`. `tests/registry.test` holds that list to the registry.
+2. A record in `gen/registry.tcl`, with ports in their order, direction and use, the function and any three-state enable. The schematic, CDL, Verilog model and layout pins all follow it. A record with `layout none` gets its schematic, CDL and Verilog model only, and needs no draw proc yet.
+3. The cell's name in the `cells` list of `signoff/shd.toml`, or a `[[cell]]` entry with `layout = ""` while it has no layout. `tests/registry.test` holds both to the registry.
 4. A test file, or cases in one, for what the cell's own procs decide.
 
 Then `make update` writes its committed views, and the new cell's row in `signoff/pending` goes.
@@ -61,6 +65,7 @@ The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and T
 
 - `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
 - `doc/design_review.rst` keeps the nineteen findings of both rounds of the design review, with the test or step that covers each.
+- `doc/sensor_study.md` gives the corner sensor candidates, their tables and the chosen design.
 - `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.
 
 ## Layout of the repository
@@ -75,7 +80,8 @@ The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and T
 | cells/ | schematics and Verilog models, generated by gen/schematic.tcl and gen/verilog.tcl |
 | cdl/, lef/ | committed views |
 | configs/ | parameter files |
-| bench/ | benches and the ngspice runner |
+| bench/ | benches, the ngspice runner, the sensor and slew study scripts and the committed driver table |
+| block/rtl/ | flag senses and the nine-row code table |
 | signoff/ | shd.toml, the locked shd.limits.toml, and pending |
 | doc/ | design review table, notes and reports |
 | tests/ | tcltest files, cases, fixtures and planted faults |

@@ -28,7 +28,7 @@ Three inversions fix each flag's sense by the direction of its node. With nodes 
 
 When RST falls, a minimum-length switch in series with the bias path opens and the node is parked at the rail that leaves no large NMOS with VDD on its gate (finding 7). The sensor is on only at power-up, and its limit is 60 uA while on (finding 9).
 
-`bench/sensor_table.tcl` gives the rows sensor_named_27C, sensor_named_m40C and sensor_named_125C, and `bench/sensor_settle.sp` the settle and current rows. Neither exists yet.
+The schematic study is done, and "Corner sensor study" gives its candidates and the chosen sensor. `bench/sensor_table.tcl` gives the rows sensor_named_27C, sensor_named_m40C and sensor_named_125C, and runs on the schematics until the sensors are drawn. `bench/sensor_settle.sp`, for the settle and current rows, does not exist yet.
 
 ## Encoder and control row
 
