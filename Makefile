@@ -53,8 +53,8 @@ keeper-sweep:
 	tclsh bench/keeper_sweep.tcl
 
 # Corner sensor candidates of the sensor study, each a parameter file. Each one's
-# DC table, drift, 30 mismatch samples and latched slew spread go to
-# build/sensor_study.
+# DC table, drift, 30 mismatch samples and latched slew spread, with rppd typical
+# and at its two corners, go to build/sensor_study.
 SENSOR_CANDIDATES = configs/sensor_diode.tcl configs/sensor_diode_short.tcl configs/sensor_diode_sink.tcl \
 	configs/sensor_narrow_rst.tcl configs/sensor_narrow_rppd.tcl configs/sensor_narrow_rppd_long.tcl
 SENSOR_CELLS = shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s

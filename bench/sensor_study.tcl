@@ -8,6 +8,10 @@ namespace eval sensor_study {
     variable driver bench/driver_table.csv
     variable codes block/rtl/shd_codes.vh
     variable senses block/rtl/shd_flags.vh
+
+    # The fifteen points hold resistors typical. A sink made of rppd also meets
+    # its own corners, so each candidate's table is run again at both.
+    variable resistor_corners {res_bcs res_wcs}
 }
 
 proc sensor_study::fail {message} {
@@ -47,14 +51,23 @@ proc sensor_study::netlist {views folder} {
     return $path
 }
 
-# CANDIDATE
-# Returns the candidate's figures: named counts, margins, drift, spread ratios
-# and, with samples, three sigma of each sensor's difference.
-proc sensor_study::candidate {config folder samples} {
+# Latched spread of one flag table, as its figures.
+proc sensor_study::spread {flags log} {
     variable root
     variable driver
     variable codes
     variable senses
+    return [step $log [info nameofexecutable] [file join $root bench latched_spread.tcl] \
+        [file join $root $driver] [file join $root $codes] [file join $root $senses] $flags]
+}
+
+# CANDIDATE
+# Returns the candidate's figures: named counts, margins, drift, spread ratios,
+# the named count and ratios with resistors at each of their corners and, with
+# samples, three sigma of each sensor's difference.
+proc sensor_study::candidate {config folder samples} {
+    variable root
+    variable resistor_corners
     set tclsh [info nameofexecutable]
 
     file delete -force $folder
@@ -65,11 +78,18 @@ proc sensor_study::candidate {config folder samples} {
 
     set figures [step [file join $folder table.log] $tclsh [file join $root bench sensor_table.tcl] \
         --drift --folder [file join $folder table] $netlist]
-    set spread [step [file join $folder spread.log] $tclsh [file join $root bench latched_spread.tcl] \
-        [file join $root $driver] [file join $root $codes] [file join $root $senses] \
-        [file join $folder table flags.csv]]
+    set spread [spread [file join $folder table flags.csv] [file join $folder spread.log]]
     foreach name {rise_ratio fall_ratio worst_ratio} {
         dict set figures $name [dict get $spread $name]
+    }
+    foreach section $resistor_corners {
+        set table [step [file join $folder table_$section.log] $tclsh [file join $root bench sensor_table.tcl] \
+            --resistors $section --folder [file join $folder table_$section] $netlist]
+        set spread [spread [file join $folder table_$section flags.csv] [file join $folder spread_$section.log]]
+        dict set figures named_all_$section [dict get $table named_all]
+        foreach name {rise_ratio fall_ratio} {
+            dict set figures ${name}_$section [dict get $spread $name]
+        }
     }
     if {$samples > 0} {
         set mismatch [step [file join $folder samples.log] $tclsh [file join $root bench sensor_table.tcl] \
@@ -120,6 +140,17 @@ proc sensor_study::row {name figures samples} {
     return "| [join $cells { | }] |"
 }
 
+proc sensor_study::resistor_row {name figures} {
+    variable resistor_corners
+    set cells [list $name]
+    foreach section $resistor_corners {
+        lappend cells [dict get $figures named_all_$section] \
+            [format %.3f [dict get $figures rise_ratio_$section]] \
+            [format %.3f [dict get $figures fall_ratio_$section]]
+    }
+    return "| [join $cells { | }] |"
+}
+
 proc sensor_study::main {arguments} {
     variable root
     set usage "usage: tclsh bench/sensor_study.tcl \[--samples N\] CONFIG..."
@@ -138,6 +169,7 @@ proc sensor_study::main {arguments} {
     }
 
     set rows {}
+    set resistor_rows {}
     foreach config $arguments {
         set name [file rootname [file tail $config]]
         set folder [file join $root build sensor_study $name]
@@ -146,6 +178,7 @@ proc sensor_study::main {arguments} {
             exit 1
         }
         lappend rows [row $name $figures $samples]
+        lappend resistor_rows [resistor_row $name $figures]
         puts "$name done, runs in $folder"
     }
 
@@ -158,6 +191,16 @@ proc sensor_study::main {arguments} {
     puts $heading
     puts "|[string repeat ---| 11]"
     puts [join $rows \n]
+
+    variable resistor_corners
+    set heading "| candidate"
+    foreach section $resistor_corners {
+        append heading " | named of 15, $section | rise ratio, $section | fall ratio, $section"
+    }
+    puts ""
+    puts "$heading |"
+    puts "|[string repeat ---| [expr {1 + 3 * [llength $resistor_corners]}]]"
+    puts [join $resistor_rows \n]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -523,9 +523,10 @@ proc sensor_table::run_samples {netlist folder samples {jobs {}}} {
 }
 
 # COMMAND
-# Returns a dict of netlist, samples (0 for the sweep), drift and folder.
+# Returns a dict of netlist, samples (0 for the sweep), drift, folder and the
+# resistor section.
 proc sensor_table::arguments {arguments} {
-    set options [dict create netlist {} samples 0 drift 0 folder {}]
+    set options [dict create netlist {} samples 0 drift 0 folder {} resistors res_typ]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments argument]
         switch -- $argument {
@@ -541,6 +542,16 @@ proc sensor_table::arguments {arguments} {
             }
             --drift {
                 dict set options drift 1
+            }
+            --resistors {
+                if {[llength $arguments] == 0} {
+                    fail "--resistors needs a section of cornerRES"
+                }
+                set arguments [lassign $arguments section]
+                if {$section ni $sim::resistor_sections} {
+                    fail "--resistors '$section' is not one of $sim::resistor_sections"
+                }
+                dict set options resistors $section
             }
             --folder {
                 if {[llength $arguments] == 0} {
@@ -574,7 +585,7 @@ proc sensor_table::arguments {arguments} {
 # emptied first.
 proc sensor_table::main {arguments} {
     variable root
-    set usage "usage: tclsh bench/sensor_table.tcl \[--samples N | --drift\] \[--folder DIR\] \[NETLIST\]"
+    set usage "usage: tclsh bench/sensor_table.tcl \[--samples N | --drift\] \[--resistors SECTION\] \[--folder DIR\] \[NETLIST\]"
     if {[catch {arguments $arguments} options]} {
         puts stderr "sensor_table: $options"
         puts stderr $usage
@@ -600,6 +611,7 @@ proc sensor_table::main {arguments} {
         file delete -force $folder
     }
 
+    set sim::resistors [dict get $options resistors]
     set start [clock milliseconds]
     if {[dict get $options samples] > 0} {
         set failed [catch {run_samples $netlist $folder [dict get $options samples]} lines]
@@ -611,7 +623,7 @@ proc sensor_table::main {arguments} {
         exit 1
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts "runs in $folder, [format %.1f $seconds] s"
+    puts "runs in $folder, [format %.1f $seconds] s, resistors at $sim::resistors"
     puts [join $lines \n]
 }
 

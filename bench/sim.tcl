@@ -1,6 +1,13 @@
 namespace eval sim {
     variable corners {tt ss ff sf fs}
     variable seed 1
+
+    # Resistors stay at one section of cornerRES for a whole run, typical unless
+    # a study asks for another, since the fifteen points are MOS corners and
+    # temperatures.
+    variable resistor_sections {res_typ res_bcs res_wcs}
+    variable resistors res_typ
+
     variable running 0
     variable finished {}
     variable logs {}
@@ -55,8 +62,13 @@ proc sim::number {value} {
 proc sim::header {corner temperature {includes {}} {supply 1.2} {sample {}}} {
     variable corners
     variable seed
+    variable resistor_sections
+    variable resistors
     if {$corner ni $corners} {
         error "sim: corner '$corner' is not one of $corners"
+    }
+    if {$resistors ni $resistor_sections} {
+        error "sim: resistor section '$resistors' is not one of $resistor_sections"
     }
     if {![number $temperature]} {
         error "sim: temperature '$temperature' is not a number"
@@ -65,21 +77,19 @@ proc sim::header {corner temperature {includes {}} {supply 1.2} {sample {}}} {
         error "sim: supply '$supply' is not a positive number"
     }
     set section mos_$corner
-    set resistors res_typ
+    set resistor_section $resistors
     set deck_seed $seed
     if {$sample ne {}} {
         if {![regexp {^[1-9][0-9]*$} $sample]} {
             error "sim: sample '$sample' is not a whole number of 1 or more"
         }
         set section mos_${corner}_mismatch
-        set resistors res_typ_mismatch
+        set resistor_section ${resistors}_mismatch
         set deck_seed $sample
     }
 
-    # Resistors stay at their typical section, since the fifteen points are MOS
-    # corners and temperatures.
     set text ".lib cornerMOSlv.lib $section\n"
-    append text ".lib cornerRES.lib $resistors\n"
+    append text ".lib cornerRES.lib $resistor_section\n"
     append text ".param vdd=$supply\n"
     append text ".temp $temperature\n"
 

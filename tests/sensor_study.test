@@ -48,6 +48,11 @@ test sensor_study-row {a candidate's row keeps each figure in its own column} -b
     list [sensor_study::row x $figures 30] [sensor_study::row x $figures 0]
 } -result {{| x | 5 | 4 | 3 | 12 | 1.0 / 2.0 / 3.0 | -4.0 / 5.0 / 6.0 | 7.0 / 8.0 / 9.0 | 10.0 / 11.0 / 12.0 | 0.434 | 0.613 |} {| x | 5 | 4 | 3 | 12 | 1.0 / 2.0 | -4.0 / 5.0 | 7.0 / 8.0 | 10.0 / 11.0 | 0.434 | 0.613 |}}
 
+test sensor_study-resistor-row {the resistor corners keep their own columns} -body {
+    sensor_study::resistor_row x {named_all_res_bcs 12 rise_ratio_res_bcs 0.5 fall_ratio_res_bcs 0.61
+        named_all_res_wcs 13 rise_ratio_res_wcs 0.7 fall_ratio_res_wcs 0.8}
+} -result {| x | 12 | 0.500 | 0.610 | 13 | 0.700 | 0.800 |}
+
 # COMMAND
 proc study {args} {
     set status 0

@@ -310,12 +310,17 @@ test sensor_table-arguments {options are read, and counts and pairs that make no
         [catch {sensor_table::arguments {--samples 0}}] [catch {sensor_table::arguments {--samples x}}] \
         [catch {sensor_table::arguments {--samples}}] [catch {sensor_table::arguments {--samples 30 --drift}}] \
         [catch {sensor_table::arguments {a.spice b.spice}}] [catch {sensor_table::arguments {--seed 3}}]
-} -result {{netlist {} samples 0 drift 0 folder {}} {netlist a.spice samples 0 drift 1 folder {}} {netlist a.spice samples 2 drift 0 folder {}} 1 1 1 1 1 1 1}
+} -result {{netlist {} samples 0 drift 0 folder {} resistors res_typ} {netlist a.spice samples 0 drift 1 folder {} resistors res_typ} {netlist a.spice samples 2 drift 0 folder {} resistors res_typ} 1 1 1 1 1 1 1}
 
 test sensor_table-arguments-folder {a folder is taken with a netlist, and refused without one or without a name} -body {
     list [sensor_table::arguments {--folder build/x a.spice}] \
         [catch {sensor_table::arguments {--folder build/x}}] [catch {sensor_table::arguments {a.spice --folder}}]
-} -result {{netlist a.spice samples 0 drift 0 folder build/x} 1 1}
+} -result {{netlist a.spice samples 0 drift 0 folder build/x resistors res_typ} 1 1}
+
+test sensor_table-arguments-resistors {a resistor section of cornerRES is taken, and any other refused} -body {
+    list [dict get [sensor_table::arguments {--resistors res_wcs a.spice}] resistors] \
+        [catch {sensor_table::arguments {--resistors res_worst a.spice}}] [catch {sensor_table::arguments {--resistors}}]
+} -result {res_wcs 1 1}
 
 # SAMPLES
 

@@ -157,6 +157,20 @@ test sim-header-sample-refused {a sample below 1 or not a whole number fails, 1 
         [catch {sim::header tt 27 {} 1.2 01}] [catch {sim::header tt 27 {} 1.2 1}]
 } -result {1 1 1 1 1 0}
 
+test sim-header-resistors {another resistor section reaches the header, with its mismatch section for a sample} -body {
+    set sim::resistors res_bcs
+    list [lindex [split [sim::header tt 27] \n] 1] [lindex [split [sim::header tt 27 {} 1.2 2] \n] 1]
+} -cleanup {
+    set sim::resistors res_typ
+} -result {{.lib cornerRES.lib res_bcs} {.lib cornerRES.lib res_bcs_mismatch}}
+
+test sim-header-resistors-refused {a resistor section that cornerRES does not hold fails} -body {
+    set sim::resistors res_slow
+    sim::header tt 27
+} -cleanup {
+    set sim::resistors res_typ
+} -returnCodes error -result {sim: resistor section 'res_slow' is not one of res_typ res_bcs res_wcs}
+
 test sim-deck-sample {a deck passes its sample to the header} -body {
     lrange [split [sim::deck [divider 1k] fs 125 {} 1.2 3] \n] 0 5
 } -result {divider {.lib cornerMOSlv.lib mos_fs_mismatch} {.lib cornerRES.lib res_typ_mismatch} {.param vdd=1.2} {.temp 125} {.option seed=3}}

@@ -21,7 +21,7 @@ On the last clean-clone run of `.ci/run` (run 20261220T024732Z in `runs/ci_times
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
-`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the six sensor candidates through the sensor table, 30 mismatch samples and the latched slew spread, and `make sensor-table` does the same for the parameter file's own sensor. `make node-check` holds a sensor node against its hand figure. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
+`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the six sensor candidates through the sensor table, 30 mismatch samples and the latched slew spread, with rppd typical and at both of its corners, and `make sensor-table` does the same for the parameter file's own sensor. `make node-check` holds a sensor node against its hand figure. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
 
 `make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
 

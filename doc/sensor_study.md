@@ -70,9 +70,23 @@ With a perfect sensor the code table gives 0.434 on rise and 0.522 on fall, so F
 
 The latched misses of each candidate are in its spread log under build/sensor_study. For F the only one is fs at 125 C latched as TYPICAL_FAST, which takes the fall code of the fast NMOS rows.
 
+### Resistor corners
+
+The fifteen points hold the kit's resistors typical. `make sensor-study` also runs each candidate's table with cornerRES at res_bcs and res_wcs, where rppd is 234 and 286 ohm a square against 260.
+
+| candidate | named of 15, res_bcs | rise ratio | fall ratio | named of 15, res_wcs | rise ratio | fall ratio |
+|---|---|---|---|---|---|---|
+| A, B, C, E | as at res_typ | | | as at res_typ | | |
+| D | 12 | 0.676 | 0.522 | 13 | 0.672 | 0.613 |
+| F | 9 | 0.702 | 0.522 | 9 | 0.875 | 0.613 |
+
+The MOS-only candidates do not change. The rppd candidates move with the sink current. At res_bcs the lower resistance draws more current, the PMOS nodes fall, and F reads tt as a slow PMOS (PS) and sf as a typical one (PF) at all three temperatures. At res_wcs the PMOS nodes rise and F reads tt as a fast PMOS (PF) and fs as typical. D names 12 and 13 points there, and its worse ratio over all three resistor sections is 0.676 against F's 0.875. We have not worked out why D's nodes keep more of their margin, since its PMOS margins at res_typ were the smaller ones.
+
 ## Choice
 
-We choose F. It names tt, ss and ff at all fifteen points, gives the best latched spread of the six (0.434 on rise, and 0.613 on fall, which D shares), and names 5, 5 and 4 corners at 27, -40 and 125 C on the schematics, which meets all three sensor rows as written. It is the sensor of `configs/default.tcl` and `configs/two_legs.tcl`. `doc/reports/sensor_table.md` gives its full table.
+We choose F, by the ranking the plan sets, the latched spread over the fifteen points. It names tt, ss and ff at all fifteen points, gives the best latched spread of the six (0.434 on rise, and 0.613 on fall, which D shares), and names 5, 5 and 4 corners at 27, -40 and 125 C on the schematics, which meets all three sensor rows as written. It is the sensor of `configs/default.tcl` and `configs/two_legs.tcl`. `doc/reports/sensor_table.md` gives its full table.
+
+At the resistor corners the order turns over. F falls to 9 points and 0.875 on rise at res_wcs, while D holds 0.676. Neither stays within 0.6 there, so the resistor's spread decides the next candidate as much as the MOS corners do.
 
 ### What F misses
 
@@ -85,9 +99,10 @@ We choose F. It names tt, ss and ff at all fifteen points, gives the best latche
 | drift plus three sigma, shd_nsens_f | 36.7 mV | about 10 mV |
 | drift plus three sigma, shd_nsens_s | 16.0 mV | about 10 mV |
 | gate of each node device | 0.36 to 1.44 um2 | about 10 um2 |
+| rise ratio with rppd at res_wcs | 0.875 | at most 0.6 |
 
 - The flag margins are smaller than three sigma in shd_psens_f (2.6 against 8.2 mV) and shd_psens_s, so on silicon some parts would miss more points than the schematic table shows.
-- The rppd sinks are typical at every point of the table. Their own corners, 234 to 286 ohm a square in the kit's resistor models, are not swept.
+- With rppd at its own corners F names 9 of 15 points and latches 0.702 (res_bcs) and 0.875 (res_wcs) on rise, section Resistor corners.
 - The node branch draws 28 uA in shd_psens_f and 32 uA in shd_nsens_f at tt and 27 C (from `make node-check`). The chain's current at its trip and the settle time are not measured yet; `bench/sensor_settle.sp` is step 6.
 - The first stage keeps its 10 um2. The node devices are far below it, since narrow fingers at the drift-matched density cost current for every um2 of gate.
 
@@ -95,9 +110,9 @@ All of these stay in `signoff/pending` (shard:case:sensor_ranked_by_spread, sens
 
 ### What a next candidate needs
 
-- shd_psens_s must read fs as slow at 125 C with margin, about 2 mV more than F plus its mismatch. The PMOS sensors see the NMOS step of the trip, so a node that also falls with a fast NMOS by about 21 mV a step, such as a small NMOS share of the sink current beside the resistor, is the next thing to try.
+- shd_psens_s must read fs as slow at 125 C with margin, about 2 mV more than F plus its mismatch. The PMOS sensors see the NMOS step of the trip, so the node should also fall with a fast NMOS by about 21 mV a step. A small diode-connected NMOS beside the resistor, tried only in the scratch harness, moved the least margin of shd_psens_s from -1.6 to -1.0 mV, which is not enough.
+- The sink current must not follow rppd's sheet resistance, or the node must move less with its current. F's PMOS nodes move by several mV across the resistor's corners, which is more than their margins.
 - shd_nsens_f needs more gate at the same bias. Its 0.36 um2 gives three sigma of 18.5 mV and its drift is 18 mV.
-- The resistor corners belong in the table, with rppd at 234 and 286 ohm a square.
 - Larger node devices at the same drift cost current. A PMOS sensor with 10 um2 of node gate at F's density would draw about 195 uA, three times the 60 uA limit, so longer narrow fingers at a lower density are the direction to try.
 
 ## Code table and spread
@@ -124,7 +139,7 @@ Both agree within 10 %. The hand figure lies low because 2 Id / gm overstates th
 
 | command | does |
 |---|---|
-| `make sensor-study` | all six candidates: schematics, sensor table with drift, 30 mismatch samples, latched spread, into build/sensor_study |
+| `make sensor-study` | all six candidates: schematics, sensor table with drift, 30 mismatch samples, latched spread, and the table and spread again with rppd at res_bcs and res_wcs, into build/sensor_study |
 | `make sensor-table` | the same for the parameter file's own sensor |
 | `make node-check` | the node against its hand figure |
 | `make driver-table` | extracts shd_tbuf3 and writes `bench/driver_table.csv` (105 transients) |

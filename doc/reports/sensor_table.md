@@ -75,8 +75,16 @@ The samples are seeds 1 to 30 of the mos_tt_mismatch and res_typ_mismatch sectio
 
 fs at 125 C latches as TYPICAL_FAST, which gives it the fall code of the fast NMOS rows and lifts the fall ratio above 0.6. Every other point latches its own corner's state.
 
+## Resistor corners
+
+The flags above hold rppd typical. With cornerRES at res_bcs and res_wcs, in the same run, the sensor names 9 of 15 points at each.
+
+| section | misses | rise ratio | fall ratio |
+|---|---|---|---|
+| res_bcs, 234 ohm a square | PS at tt, PF at sf, each at all three temperatures | 0.702 | 0.522 |
+| res_wcs, 286 ohm a square | PF at tt at all three temperatures, PS at fs at all three, PF at fs at 27 C | 0.875 | 0.613 |
+
 ## Not done
 
-- The resistor sinks are typical in every run. Their corners are not swept.
 - Supply current, settle time and the off current are the rows of `bench/sensor_settle.sp`, which is not written yet.
 - The table is on schematics. The extracted table follows once the sensors are drawn.
