@@ -48,7 +48,7 @@ Findings
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
-     - The CI script appends step times to runs/ci_times.csv. Its latest rows are run 20261220T024732Z of .ci/run on a clean clone with 8 cores, 235 s in all and 132 s of signoff run, before any characterisation. The characterisation that the budget concerns is step 3.
+     - The CI script appends step times to runs/ci_times.csv. Its latest rows are run 20261220T045628Z of .ci/run on a clean clone with 8 cores, 293 s in all and 182 s of signoff run, before any characterisation. The characterisation that the budget concerns is step 3.
    * - 7
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium
