@@ -17,15 +17,19 @@ proc node_check::fail {message} {
 
 # DIODE
 # The node device's line in the sensor's schematic: its type and sizes.
-proc node_check::diode {netlist cell} {
-    set handle [open $netlist r]
+proc node_check::read_file {path} {
+    set handle [open $path r]
     set text [read $handle]
     close $handle
-    foreach line [split $text \n] {
-        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
-            append text \n[read [set included [open $path r]]]
-            close $included
-        }
+    return $text
+}
+
+# The netlist may be the cells themselves or one file of .include lines, as
+# the sensor table takes, with paths from the netlist's own folder.
+proc node_check::diode {netlist cell} {
+    set text [read_file $netlist]
+    foreach {line path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+        append text \n[read_file [file join [file dirname $netlist] $path]]
     }
     if {![regexp -nocase "\\.subckt $cell \[^\\n\]*\\n(.*?)\\.ends" $text -> body]} {
         fail "no subcircuit $cell in $netlist"
