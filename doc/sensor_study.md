@@ -135,6 +135,17 @@ The driver table (`bench/driver_table.csv`, see `doc/reports/driver_table.md`) h
 
 Both agree within 10 %. The hand figure lies low because 2 Id / gm overstates the overdrive of a diode near moderate inversion.
 
+## Mismatch check
+
+The three sigma figures come from 30 samples. We held two of them against the threshold mismatch that the kit's models draw for the node device alone, sigma = delvto_mm / sqrt(W L), with delvto_mm 2.2 mV um for sg13_lv_pmos and 3.9 mV um for sg13_lv_nmos (sg13g2_moslv_mismatch.lib).
+
+| sensor of F | node device | hand sigma of its threshold | sigma of the node over 30 samples |
+|---|---|---|---|
+| shd_psens_f | 4.8 um by 0.3 um, 1.44 um2 | 1.8 mV | 2.0 mV |
+| shd_nsens_f | 2.4 um by 0.15 um, 0.36 um2 | 6.5 mV | 5.9 mV |
+
+The node sigmas lie within 15 % of the hand figures. The rest of the node's spread comes from the current factor, the rppd sink and the switch, which the hand figure leaves out.
+
 ## Commands
 
 | command | does |
