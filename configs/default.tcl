@@ -5,11 +5,4 @@ mux_width   4
 slices      8
 
 # CORNER SENSOR
-# Candidate F of the sensor study ("Corner sensor study", Choice): narrow diode
-# fingers over an rppd sink.
-skinv_hi    {p_width 9 p_length 1 p_fingers 6 n_width 1 n_length 1 n_fingers 1}
-skinv_lo    {p_width 0.5 p_length 0.5 p_fingers 1 n_width 2 n_length 0.5 n_fingers 2}
-psens_f     {diode_width 4.8 diode_length 0.3 diode_fingers 32 sink rppd sink_width 0.5 sink_length 41.8 sink_fingers 1}
-psens_s     {diode_width 4.8 diode_length 0.3 diode_fingers 32 sink rppd sink_width 0.5 sink_length 43.1 sink_fingers 1}
-nsens_f     {diode_width 2.4 diode_length 0.15 diode_fingers 16 sink rppd sink_width 0.5 sink_length 35 sink_fingers 1}
-nsens_s     {diode_width 2.4 diode_length 0.5 diode_fingers 16 sink rppd sink_width 0.5 sink_length 43.1 sink_fingers 1}
+# The sensor comes from the library's sensor file, named in gen/sizes.tcl.

@@ -18,8 +18,14 @@ namespace eval config {
         nsens_s  {diode_width diode_length diode_fingers sink sink_width sink_length sink_fingers}
     }
     # The sink is an NMOS with its gate on RST, an NMOS with its gate on the node
-    # (diode-connected), or an rppd resistor behind a switch on RST.
-    variable sinks {rst node rppd}
+    # (diode-connected), an rppd resistor behind a switch on RST, or that rppd
+    # with an NMOS on RST beside it (mixed).
+    variable sinks {rst node rppd mixed}
+
+    # Subkeys that only one sink kind takes, here the NMOS of the mixed sink.
+    variable sink_subkeys {
+        mixed {mos_width mos_length mos_fingers}
+    }
 
     # Lengths stay inside the range of the device models, 0.13 to 10 um. The
     # models take fingers down to 0.15 um (wmin), and we cap a finger at 10 um.
@@ -37,53 +43,18 @@ proc config::max_legs {} {
     return [llength [lsearch -all -inline [dict keys [dict get $::template bus_tracks]] {PG\[*}]]
 }
 
-# The parameter file is read as text, one "key value" pair a line, and never
-# sourced, so that a parameter file cannot run commands in the generator.
+# Driver keys are required. A sensor key that the file leaves out takes the
+# value of the library's sensor file, named in gen/sizes.tcl.
 proc config::load {path} {
     variable keys
+    variable subkeys
     variable max_slices
 
-    # READ
-    if {[file isdirectory $path]} {
-        fail "$path: is a folder, not a parameter file"
-    }
-    if {![file isfile $path]} {
-        fail "$path: no such parameter file"
-    }
-    if {[catch {
-        set channel [open $path r]
-        fconfigure $channel -encoding utf-8
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "$path: cannot read: $message"
-    }
+    set config [pairs $path]
 
-    # PARSE
-    set config [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {![string is list $line] || [llength $line] != 2} {
-            fail "$path: line $number: cannot parse '$line', expected a key and one value"
-        }
-        lassign $line key value
-        if {$key ni $keys} {
-            fail "$path: line $number: unknown key '$key'"
-        }
-        if {[dict exists $config $key]} {
-            fail "$path: line $number: key '$key' is given twice"
-        }
-        dict set config $key $value
-    }
-
-    # VALIDATE
+    # DRIVER
     foreach key $keys {
-        if {![dict exists $config $key]} {
+        if {![dict exists $config $key] && ![dict exists $subkeys $key]} {
             fail "$path: $key: missing"
         }
     }
@@ -122,17 +93,101 @@ proc config::load {path} {
     if {$slices > $max_slices} {
         fail "$path: slices: $slices is more than $max_slices"
     }
-    variable subkeys
+
+    # SENSOR
+    # Each sensor key is checked against the file it came from, so that a refusal
+    # of a library value names the library's sensor file.
+    set origins [dict create]
+    set library {}
+    foreach key [dict keys $subkeys] {
+        if {[dict exists $config $key]} {
+            dict set origins $key $path
+            continue
+        }
+        if {$library eq {}} {
+            set library [library_sensor]
+        }
+        dict set config $key [dict get $library $key]
+        dict set origins $key [library_path]
+    }
     dict for {key names} $subkeys {
-        dict set config $key [devices $path $key [dict get $config $key] $names]
+        dict set config $key [devices [dict get $origins $key] $key [dict get $config $key] $names]
     }
     return $config
+}
+
+# The parameter file is read as text, one "key value" pair a line, and never
+# sourced, so that a parameter file cannot run commands in the generator.
+proc config::pairs {path} {
+    variable keys
+
+    # READ
+    if {[file isdirectory $path]} {
+        fail "$path: is a folder, not a parameter file"
+    }
+    if {![file isfile $path]} {
+        fail "$path: no such parameter file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        fconfigure $channel -encoding utf-8
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "$path: cannot read: $message"
+    }
+
+    # PARSE
+    set config [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![string is list $line] || [llength $line] != 2} {
+            fail "$path: line $number: cannot parse '$line', expected a key and one value"
+        }
+        lassign $line key value
+        if {$key ni $keys} {
+            fail "$path: line $number: unknown key '$key'"
+        }
+        if {[dict exists $config $key]} {
+            fail "$path: line $number: key '$key' is given twice"
+        }
+        dict set config $key $value
+    }
+    return $config
+}
+
+# The library's sensor file, as gen/sizes.tcl names it from the repository.
+proc config::library_path {} {
+    variable here
+    return [file join [file dirname $here] $sizes::library_sensor]
+}
+
+# The six sensor keys of the library's sensor file. Its other keys are not used.
+proc config::library_sensor {} {
+    variable subkeys
+    set library [library_path]
+    set role "the library's sensor file named in gen/sizes.tcl"
+    if {[catch {pairs $library} config]} {
+        fail "$config ($role)"
+    }
+    foreach key [dict keys $subkeys] {
+        if {![dict exists $config $key]} {
+            fail "$library: $key: missing, and $role must set all six sensor keys"
+        }
+    }
+    return [dict filter $config script {key value} {dict exists $subkeys $key}]
 }
 
 # A skew inverter or sensor dict, refused by key and subkey. Numbers are checked
 # before the limits, so every limit compares two numbers.
 proc config::devices {path key value names} {
     variable sinks
+    variable sink_subkeys
     variable min_length
     variable max_length
     variable min_finger
@@ -142,9 +197,13 @@ proc config::devices {path key value names} {
     if {![string is list $value] || [llength $value] % 2} {
         fail "$path: $key: '$value' is not a dict of subkeys and values"
     }
+    set optional {}
+    if {"sink" in $names} {
+        set optional [concat {*}[dict values $sink_subkeys]]
+    }
     set given [dict create]
     foreach {subkey item} $value {
-        if {$subkey ni $names} {
+        if {$subkey ni $names && $subkey ni $optional} {
             fail "$path: $key: unknown subkey '$subkey'"
         }
         if {[dict exists $given $subkey]} {
@@ -152,6 +211,31 @@ proc config::devices {path key value names} {
         }
         dict set given $subkey $item
     }
+
+    # SINK KIND
+    # The kind decides which of the optional subkeys belong, so it is checked
+    # before any subkey is found missing.
+    if {[dict exists $given sink]} {
+        set sink [dict get $given sink]
+        if {$sink ni $sinks} {
+            fail "$path: $key: sink '$sink' is not [join $sinks {, }]"
+        }
+        if {[dict exists $sink_subkeys $sink]} {
+            lappend names {*}[dict get $sink_subkeys $sink]
+        }
+        foreach subkey [dict keys $given] {
+            if {$subkey in $names} {
+                continue
+            }
+            dict for {owner extra} $sink_subkeys {
+                if {$subkey in $extra} {
+                    fail "$path: $key: unknown subkey '$subkey' for sink $sink, as $subkey belongs to the $owner sink"
+                }
+            }
+        }
+    }
+
+    # MISSING
     foreach subkey $names {
         if {![dict exists $given $subkey]} {
             fail "$path: $key: subkey $subkey is missing"
@@ -167,10 +251,7 @@ proc config::devices {path key value names} {
             fail "$path: $key: $subkey '$item' is not a positive decimal number"
         }
     }
-    if {[dict exists $given sink] && [dict get $given sink] ni $sinks} {
-        fail "$path: $key: sink '[dict get $given sink]' is not [join $sinks {, }]"
-    }
-    set resistor [expr {[dict exists $given sink] && [dict get $given sink] eq "rppd"}]
+    set resistor [expr {[dict exists $given sink] && [dict get $given sink] in {rppd mixed}}]
 
     # LIMITS
     # A small tolerance lets a width at the limit, such as 0.45 um in three
@@ -206,8 +287,8 @@ proc config::devices {path key value names} {
     return $given
 }
 
-# An rppd sink is one straight resistor, no narrower than Rppd.a and no longer
-# than the sensor's own bound in gen/sizes.tcl.
+# An rppd sink, alone or in a mixed sink, is one straight resistor, no narrower
+# than Rppd.a and no longer than the sensor's own bound in gen/sizes.tcl.
 proc config::resistor {path key given tolerance} {
     set width [dict get $given sink_width]
     set length [dict get $given sink_length]

@@ -6,10 +6,61 @@ namespace eval config_test {
     variable cases [file join $root tests cases]
 }
 source [file join $config_test::root gen config.tcl]
+set config_test::library_sensor $sizes::library_sensor
 
 proc config_test::case {name} {
     variable cases
     return [file join $cases config_$name.tcl]
+}
+
+# The sensor keys that a parameter file sets, read from its text here, so that
+# no test names the library's sensor file or repeats its values.
+proc config_test::sensor {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sensor [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[lindex $line 0] in {skinv_hi skinv_lo psens_f psens_s nsens_f nsens_s}} {
+            dict set sensor [lindex $line 0] [dict create {*}[lindex $line 1]]
+        }
+    }
+    return $sensor
+}
+
+proc config_test::library {} {
+    variable root
+    return [sensor [file join $root $sizes::library_sensor]]
+}
+
+# For each sensor key of a loaded file, "file" when the value is the file's own,
+# "library" when the file leaves the key out and the value is the library's.
+proc config_test::taken {config path} {
+    set own [sensor $path]
+    set library [library]
+    lmap key {skinv_hi skinv_lo psens_f psens_s nsens_f nsens_s} {
+        if {[dict exists $own $key]} {
+            expr {[dict get $config $key] eq [dict get $own $key] ? "file" : "wrong"}
+        } else {
+            expr {[dict get $config $key] eq [dict get $library $key] ? "library" : "wrong"}
+        }
+    }
+}
+
+# Load a case with another library sensor file, given from the repository, and
+# return its refusal. The sizes variable is put back however the load ends.
+proc config_test::refusal_with {library name} {
+    set kept $sizes::library_sensor
+    set sizes::library_sensor $library
+    try {
+        return [refusal $name]
+    } finally {
+        set sizes::library_sensor $kept
+    }
 }
 
 # Load a case and return its error code and message, or "loaded" when no error is raised.
@@ -149,12 +200,15 @@ test config-4.8 {a command in the file is refused and never run} -body {
     list [config_test::refusal command] [info exists ::config_test::ran]
 } -match glob -result {{SHARD CONFIG / *: line 5: cannot parse *} 0}
 
+test config-4.9 {a driver key is still required in a file that sets no sensor key} -body {
+    config_test::refusal driver_missing_mux_width
+} -match glob -result {SHARD CONFIG / *config_driver_missing_mux_width.tcl: mux_width: missing}
+
 # SENSOR DEVICES
-test config-5.1 {the committed default file gives the chosen sensor's sizes} -body {
-    set config [config::load [file join $config_test::root configs default.tcl]]
-    list [dict get $config skinv_hi] [dict get $config skinv_lo] [dict get $config psens_f] \
-        [lmap key {psens_f psens_s nsens_f nsens_s} {dict get $config $key sink}]
-} -result {{p_width 9 p_length 1 p_fingers 6 n_width 1 n_length 1 n_fingers 1} {p_width 0.5 p_length 0.5 p_fingers 1 n_width 2 n_length 0.5 n_fingers 2} {diode_width 4.8 diode_length 0.3 diode_fingers 32 sink rppd sink_width 0.5 sink_length 41.8 sink_fingers 1} {rppd rppd rppd rppd}}
+test config-5.1 {the committed default file takes all six sensor keys from the library's sensor file} -body {
+    set path [file join $config_test::root configs default.tcl]
+    config_test::taken [config::load $path] $path
+} -result {library library library library library library}
 
 test config-5.2 {the second parameter file has the same sensor keys} -body {
     set default [config::load [file join $config_test::root configs default.tcl]]
@@ -219,9 +273,9 @@ test config-5.15 {zero fingers are refused} -body {
     config_test::refusal sensor_fingers_zero
 } -match glob -result {SHARD CONFIG / *: skinv_hi: p_fingers '0' is not a positive integer}
 
-test config-5.16 {a sink other than rst, node or rppd is refused} -body {
+test config-5.16 {a sink other than rst, node, rppd or mixed is refused} -body {
     config_test::refusal sensor_sink_kind
-} -match glob -result {SHARD CONFIG / *: nsens_s: sink 'vdd' is not rst, node, rppd}
+} -match glob -result {SHARD CONFIG / *: nsens_s: sink 'vdd' is not rst, node, rppd, mixed}
 
 test config-5.17 {a missing subkey is refused by name} -body {
     config_test::refusal sensor_missing_subkey
@@ -243,9 +297,10 @@ test config-5.21 {a sensor dict with an unclosed quote is refused as garbled} -b
     config_test::refusal sensor_garbled_quote
 } -match glob -result {SHARD CONFIG / *: skinv_lo: 'p_width "0.5 *' is not a dict of subkeys and values}
 
-test config-5.22 {a missing sensor dict is refused by name} -body {
-    config_test::refusal sensor_missing
-} -match glob -result {SHARD CONFIG / *config_sensor_missing.tcl: psens_s: missing}
+test config-5.22 {a file without psens_s takes the library's psens_s and keeps its other five} -body {
+    set config [config::load [config_test::case sensor_missing]]
+    list [config_test::taken $config [config_test::case sensor_missing]] [dict size $config]
+} -result {{file file file library file file} 10}
 
 # RESISTOR SINK
 test config-5.23 {an rppd sink of 0.5 um by 100 um, at both of its limits, is accepted} -body {
@@ -271,5 +326,122 @@ test config-5.27 {an rppd sink 0.995 um long and 1 um wide, under one square, is
 test config-5.28 {an rppd sink in two fingers is refused} -body {
     config_test::refusal sensor_rppd_fingers
 } -match glob -result {SHARD CONFIG / *: psens_f: an rppd sink is one resistor, so sink_fingers is 1, not 2}
+
+# MIXED SINK
+# An rppd of 0.5 by 100 um beside an NMOS of 0.13 um fingers of 0.15 um, and
+# an rppd of one square beside an NMOS 10 um long in fingers of 10 um.
+test config-5.29 {a mixed sink is accepted at the limits of its rppd and its NMOS} -body {
+    set config [config::load [config_test::case sensor_mixed_at_limits]]
+    list [dict get $config psens_f] [dict get $config nsens_s]
+} -result {{diode_width 2.4 diode_length 0.13 diode_fingers 16 sink mixed sink_width 0.5 sink_length 100 sink_fingers 1 mos_width 0.45 mos_length 0.13 mos_fingers 3} {diode_width 2.4 diode_length 0.15 diode_fingers 16 sink mixed sink_width 0.5 sink_length 0.5 sink_fingers 1 mos_width 20 mos_length 10 mos_fingers 2}}
+
+test config-5.30 {a mixed sink's NMOS 0.125 um long, just under the models' range, is refused} -body {
+    config_test::refusal sensor_mixed_length_short
+} -match glob -result {SHARD CONFIG / *: nsens_s: mos_length 0.125 is under 0.13 um, the shortest that the device models take}
+
+test config-5.31 {a mixed sink's NMOS 10.005 um long, just over the models' range, is refused} -body {
+    config_test::refusal sensor_mixed_length_long
+} -match glob -result {SHARD CONFIG / *: nsens_s: mos_length 10.005 is over 10 um, the longest that the device models take}
+
+test config-5.32 {a mixed sink's NMOS finger of 0.145 um, just under 0.15 um, is refused} -body {
+    config_test::refusal sensor_mixed_finger_narrow
+} -match glob -result {SHARD CONFIG / *: psens_f: mos_width 0.145 over mos_fingers 1 is 0.145 um a finger, narrower than 0.15 um}
+
+test config-5.33 {a mixed sink's NMOS finger of 10.005 um, just over 10 um, is refused} -body {
+    config_test::refusal sensor_mixed_finger_wide
+} -match glob -result {SHARD CONFIG / *: psens_f: mos_width 10.005 over mos_fingers 1 is 10.005 um a finger, wider than 10 um}
+
+test config-5.34 {a mixed sink's NMOS in zero fingers is refused} -body {
+    config_test::refusal sensor_mixed_fingers_zero
+} -match glob -result {SHARD CONFIG / *: psens_s: mos_fingers '0' is not a positive integer}
+
+test config-5.35 {a mixed sink without mos_length is refused by name} -body {
+    config_test::refusal sensor_mixed_missing_subkey
+} -match glob -result {SHARD CONFIG / *: nsens_f: subkey mos_length is missing}
+
+test config-5.36 {the mixed sink's subkeys are refused beside an rppd or an rst sink} -body {
+    list [config_test::refusal sensor_mixed_with_rppd] [config_test::refusal sensor_mixed_with_rst]
+} -match glob -result {{SHARD CONFIG / *: psens_f: unknown subkey 'mos_width' for sink rppd, as mos_width belongs to the mixed sink} {SHARD CONFIG / *: nsens_f: unknown subkey 'mos_length' for sink rst, as mos_length belongs to the mixed sink}}
+
+test config-5.37 {a mixed sink's rppd 0.495 um wide, just under Rppd.a, is refused} -body {
+    config_test::refusal sensor_mixed_rppd_narrow
+} -match glob -result {SHARD CONFIG / *: psens_f: sink_width 0.495 is under 0.5 um, the narrowest rppd (Rppd.a)}
+
+test config-5.38 {a mixed sink in the library's sensor file reaches a file that leaves the sensor out} -setup {
+    set kept $sizes::library_sensor
+    set sizes::library_sensor tests/cases/config_sensor_mixed_at_limits.tcl
+} -body {
+    set path [config_test::case driver_only_two_legs]
+    set config [config::load $path]
+    list [dict get $config psens_f sink] [dict get $config nsens_s mos_width] [config_test::taken $config $path]
+} -cleanup {
+    set sizes::library_sensor $kept
+} -result {mixed 20 {library library library library library library}}
+
+# LIBRARY SENSOR
+# A file that sets only the driver keys takes the library's sensor.
+foreach {number name legs weights mux_width slices} {
+    1 two_legs      2 {1 3}   4 8
+    2 mux2          3 {1 2 4} 2 16
+    3 one_leg       1 {1}     4 8
+    4 weights_421   3 {4 2 1} 4 8
+} {
+    test config-6.$number "the driver-only file $name loads with the library's six sensor keys" -body {
+        set path [config_test::case driver_only_$name]
+        set config [config::load $path]
+        list [dict get $config legs] [dict get $config leg_weights] [dict get $config mux_width] \
+            [dict get $config slices] [dict size $config] [config_test::taken $config $path]
+    } -result [list $legs $weights $mux_width $slices 10 {library library library library library library}]
+}
+
+test config-6.5 {a file that sets skinv_lo keeps its own and takes the library's other five} -body {
+    set path [config_test::case sensor_own_skinv_lo]
+    set config [config::load $path]
+    list [dict get $config skinv_lo] [expr {[dict get $config skinv_lo] ne [dict get [config_test::library] skinv_lo]}] \
+        [config_test::taken $config $path]
+} -result {{p_width 0.6 p_length 0.4 p_fingers 2 n_width 1.5 n_length 0.4 n_fingers 1} 1 {library file library library library library}}
+
+test config-6.6 {a bad subkey in the one sensor key a file sets is refused by key and subkey in that file} -body {
+    config_test::refusal sensor_own_length_short
+} -match glob -result {SHARD CONFIG / *config_sensor_own_length_short.tcl: psens_f: diode_length 0.125 is under 0.13 um, the shortest that the device models take}
+
+test config-6.7 {the sensor follows the file that gen/sizes.tcl names} -setup {
+    set kept $sizes::library_sensor
+    set sizes::library_sensor tests/cases/config_library_sensor_only.tcl
+} -body {
+    set path [config_test::case driver_only_two_legs]
+    set config [config::load $path]
+    list [dict get $config skinv_hi p_fingers] [dict get $config nsens_f sink] [config_test::taken $config $path]
+} -cleanup {
+    set sizes::library_sensor $kept
+} -result {4 node {library library library library library library}}
+
+test config-6.8 {a file that sets all six sensor keys does not read the library's sensor file} -body {
+    config_test::refusal_with tests/cases/config_library_absent.tcl good
+} -result loaded
+
+test config-6.9 {a missing library sensor file is refused by its name} -body {
+    config_test::refusal_with tests/cases/config_library_absent.tcl driver_only_two_legs
+} -match glob -result {SHARD CONFIG / */tests/cases/config_library_absent.tcl: no such parameter file (the library's sensor file named in gen/sizes.tcl)}
+
+test config-6.10 {a folder in place of the library sensor file is refused by its name} -body {
+    config_test::refusal_with tests/cases driver_only_two_legs
+} -match glob -result {SHARD CONFIG / */tests/cases: is a folder, not a parameter file (the library's sensor file named in gen/sizes.tcl)}
+
+test config-6.11 {a garbled line in the library sensor file is refused by its name and line} -body {
+    config_test::refusal_with tests/cases/config_library_garbled.tcl driver_only_two_legs
+} -match glob -result "SHARD CONFIG / */tests/cases/config_library_garbled.tcl: line 2: cannot parse 'skinv_lo *p_width 0.5 *', expected a key and one value (the library's sensor file named in gen/sizes.tcl)"
+
+test config-6.12 {a garbled sensor dict in the library sensor file is refused by its name and key} -body {
+    config_test::refusal_with tests/cases/config_library_garbled_sensor.tcl driver_only_two_legs
+} -match glob -result {SHARD CONFIG / */tests/cases/config_library_garbled_sensor.tcl: psens_s: '* sink_fingers' is not a dict of subkeys and values}
+
+test config-6.13 {a library sensor file without nsens_f is refused by its name} -body {
+    config_test::refusal_with tests/cases/config_library_missing_key.tcl driver_only_two_legs
+} -match glob -result {SHARD CONFIG / */tests/cases/config_library_missing_key.tcl: nsens_f: missing, and the library's sensor file named in gen/sizes.tcl must set all six sensor keys}
+
+test config-6.14 {the library sensor file is put back after the cases that change it} -body {
+    expr {$sizes::library_sensor eq $config_test::library_sensor}
+} -result 1
 
 cleanupTests

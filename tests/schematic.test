@@ -431,11 +431,6 @@ test schematic-4.5 {a run into an existing OUTDIR replaces the views and keeps o
         [schematic_test::entries $parent]
 } -result {0 earlier 12 views}
 
-# CLEANUP
-foreach folder $schematic_test::folders {
-    file delete -force $folder
-}
-
 # An rppd sink is written with its switch, in SPICE as the kit's subcircuit and
 # in CDL with its value, 260 ohm a square over 200 squares.
 test schematic-5.9 {an rppd sink and its switch are written in both views} -body {
@@ -454,5 +449,45 @@ test schematic-5.9 {an rppd sink and its switch are written in both views} -body
 test schematic-5.10 {a resistor of a body with no sheet resistance is refused} -body {
     schematic::spice_device {RSINK resistor rhigh NODE SINKX VSS 0.5 10}
 } -returnCodes error -match glob -result {device * is not {name resistor rppd plus minus body width length}}
+
+# A mixed sink is the rppd sink and its switch with an NMOS on RST from NODE
+# to VSS beside them, written last in the section.
+test schematic-5.11 {a mixed sink writes its rppd, its switch and its NMOS in both views} -body {
+    set outdir [schematic_test::build config_sensor_mixed_at_limits.tcl]
+    set lines {}
+    foreach view {cells/shd_psens_f.spice cdl/shd_psens_f.cdl} {
+        foreach line [split [schematic_test::read_text [file join $outdir $view]] \n] {
+            if {[string match *SINK* $line] && [string index $line 0] ne "*"} {
+                lappend lines $line
+            }
+        }
+    }
+    join $lines \n
+} -result {XRSINK NODE SINKX VSS rppd w=0.5u l=100u b=0 m=1
+XMSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSINKMOS NODE RST VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=3
+RRSINK NODE SINKX 52000 $SUB=VSS $[res_rppd] m=1 l=100.000u w=500.00n
+MSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos m=1 w=1.000u l=130.00n ng=1
+MSINKMOS NODE RST VSS VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=3}
+
+test schematic-5.12 {an NMOS sensor's mixed sink takes its own NMOS sizes, and rst and rppd sinks write no MSINKMOS} -body {
+    set outdir [schematic_test::build config_sensor_mixed_at_limits.tcl]
+    set result {}
+    foreach view {cells/shd_nsens_s.spice cdl/shd_nsens_s.cdl cells/shd_nsens_f.spice} {
+        set text [schematic_test::read_text [file join $outdir $view]]
+        lappend result [lsearch -all -inline -regexp [split $text \n] {^[XR]?(RSINK|MSINKMOS|MSINK )}]
+    }
+    set text [schematic_test::read_text [file join [schematic_test::build config_sensor_rppd_at_limits.tcl] cells shd_psens_f.spice]]
+    lappend result [regexp -all {MSINKMOS} $text]
+    join $result \n
+} -result {{XRSINK NODE SINKX VSS rppd w=0.5u l=0.5u b=0 m=1} {XMSINKMOS NODE RST VSS VSS sg13_lv_nmos w=20u l=10u ng=2}
+{RRSINK NODE SINKX 260 $SUB=VSS $[res_rppd] m=1 l=500.00n w=500.00n} {MSINKMOS NODE RST VSS VSS sg13_lv_nmos m=1 w=20.000u l=10.000u ng=2}
+{XMSINK NODE RST VSS VSS sg13_lv_nmos w=1.1u l=8u ng=1}
+0}
+
+# CLEANUP
+foreach folder $schematic_test::folders {
+    file delete -force $folder
+}
 
 cleanupTests

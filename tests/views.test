@@ -33,7 +33,8 @@ foreach {name key} {
     config_unknown_key.tcl colour
     config_sensor_length_short.tcl n_length
     config_sensor_garbled_odd.tcl nsens_f
-    config_sensor_missing.tcl psens_s
+    config_driver_missing_mux_width.tcl mux_width
+    config_sensor_own_length_short.tcl diode_length
 } {
     test shard-refuses-$name "bin/shard refuses $name by its key" -body {
         set before [view_state]

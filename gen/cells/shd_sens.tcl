@@ -34,13 +34,20 @@ proc shd_sens::devices {node_type values chain flag} {
 
     # SINK
     # A resistor sink cannot turn itself off, so a switch on RST sits under it.
+    # A mixed sink adds an NMOS on RST beside the resistor, so that part of the
+    # bias current follows the NMOS corner and less of it the rppd sheet.
     set sink [dict get $values sink]
     set width [dict get $values sink_width]
     set length [dict get $values sink_length]
-    if {$sink eq "rppd"} {
-        lappend sections SINK [list \
+    if {$sink in {rppd mixed}} {
+        set devices [list \
             [list RSINK resistor rppd NODE SINKX VSS $width $length] \
             [list MSINKSWITCH nmos SINKX RST VSS VSS {*}[dict get $fixed sink_switch]]]
+        if {$sink eq "mixed"} {
+            lappend devices [list MSINKMOS nmos NODE RST VSS VSS \
+                [dict get $values mos_width] [dict get $values mos_length] [dict get $values mos_fingers]]
+        }
+        lappend sections SINK $devices
     } else {
         set gate [dict get {rst RST node NODE} $sink]
         lappend sections SINK [list [list MSINK nmos NODE $gate VSS VSS \
