@@ -574,15 +574,9 @@ proc sensor_table::arguments {arguments} {
     if {[dict get $options drift] && [dict get $options samples] > 0} {
         fail "--drift reads the sweep, not the samples"
     }
-    if {[dict get $options folder] ne {} && [dict get $options netlist] eq {}} {
-        fail "--folder goes with a netlist; under signoff the folder is SIGNOFF_DIR"
-    }
     return $options
 }
 
-# Without a netlist the bench runs under signoff, which names the netlist and
-# the folder. With one, it works in the folder given, or in build/sensor_table,
-# emptied first.
 proc sensor_table::main {arguments} {
     variable root
     set usage "usage: tclsh bench/sensor_table.tcl \[--samples N | --drift\] \[--resistors SECTION\] \[--folder DIR\] \[NETLIST\]"
@@ -591,25 +585,12 @@ proc sensor_table::main {arguments} {
         puts stderr $usage
         exit 2
     }
-    set netlist [dict get $options netlist]
-    if {$netlist eq {}} {
-        foreach name {SIGNOFF_NETLIST SIGNOFF_DIR} {
-            if {![info exists ::env($name)] || $::env($name) eq {}} {
-                puts stderr "sensor_table: no netlist given and $name is not set"
-                puts stderr $usage
-                exit 2
-            }
-        }
-        set netlist $::env(SIGNOFF_NETLIST)
-        set folder [file normalize $::env(SIGNOFF_DIR)]
-    } else {
-        set folder [dict get $options folder]
-        if {$folder eq {}} {
-            set folder [file join $root build sensor_table]
-        }
-        set folder [file normalize $folder]
-        file delete -force $folder
+    if {[catch {sim::bench_place sensor_table [dict get $options netlist] [dict get $options folder] $root} place]} {
+        puts stderr "sensor_table: $place"
+        puts stderr $usage
+        exit 2
     }
+    lassign $place netlist folder
 
     set sim::resistors [dict get $options resistors]
     set start [clock milliseconds]

@@ -353,3 +353,27 @@ proc sim::figures {result {names {}}} {
     }
     return $figures
 }
+
+# COMMAND BENCHES
+# Without a netlist a bench runs under signoff, which names the netlist and the
+# folder. With one, it works in the folder given, or in build/NAME, emptied
+# first. Returns {netlist folder}.
+proc sim::bench_place {name netlist folder root} {
+    if {$netlist eq {} && $folder ne {}} {
+        error "--folder goes with a netlist; under signoff the folder is SIGNOFF_DIR"
+    }
+    if {$netlist eq {}} {
+        foreach variable {SIGNOFF_NETLIST SIGNOFF_DIR} {
+            if {![info exists ::env($variable)] || $::env($variable) eq {}} {
+                error "no netlist given and $variable is not set"
+            }
+        }
+        return [list $::env(SIGNOFF_NETLIST) [file normalize $::env(SIGNOFF_DIR)]]
+    }
+    if {$folder eq {}} {
+        set folder [file join $root build $name]
+    }
+    set folder [file normalize $folder]
+    file delete -force $folder
+    return [list $netlist $folder]
+}

@@ -313,9 +313,10 @@ test sensor_table-arguments {options are read, and counts and pairs that make no
 } -result {{netlist {} samples 0 drift 0 folder {} resistors res_typ} {netlist a.spice samples 0 drift 1 folder {} resistors res_typ} {netlist a.spice samples 2 drift 0 folder {} resistors res_typ} 1 1 1 1 1 1 1}
 
 test sensor_table-arguments-folder {a folder is taken with a netlist, and refused without one or without a name} -body {
+    lassign [command [run_folder lone_folder] --folder build/x] code output
     list [sensor_table::arguments {--folder build/x a.spice}] \
-        [catch {sensor_table::arguments {--folder build/x}}] [catch {sensor_table::arguments {a.spice --folder}}]
-} -result {{netlist a.spice samples 0 drift 0 folder build/x resistors res_typ} 1 1}
+        $code [string match "*--folder goes with a netlist*" $output] [catch {sensor_table::arguments {a.spice --folder}}]
+} -result {{netlist a.spice samples 0 drift 0 folder build/x resistors res_typ} 1 1 1}
 
 test sensor_table-arguments-resistors {a resistor section of cornerRES is taken, and any other refused} -body {
     list [dict get [sensor_table::arguments {--resistors res_wcs a.spice}] resistors] \

@@ -431,4 +431,22 @@ test sim-temperature-alone {tt at 125 C is slower than at -40 C} -body {
     expr {$hot > $cold}
 } -result 1
 
+# COMMAND BENCHES
+test sim-bench-place {a bench takes signoff's netlist and folder, or its own with an emptied build folder} -body {
+    set saved [array get ::env SIGNOFF_*]
+    array unset ::env SIGNOFF_*
+    set missing [catch {sim::bench_place demo {} {} [temporaryDirectory]} message]
+    set ::env(SIGNOFF_NETLIST) /signoff/cells.spice
+    set ::env(SIGNOFF_DIR) /signoff/run
+    set signoff [sim::bench_place demo {} {} [temporaryDirectory]]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    set root [makeDirectory place_root]
+    file mkdir [file join $root build demo stale]
+    set own [sim::bench_place demo cells.spice {} $root]
+    set lone [catch {sim::bench_place demo {} [file join $root elsewhere] $root} lone_message]
+    list $missing $message $signoff [lindex $own 0] [expr {[lindex $own 1] eq [file join $root build demo]}] \
+        [file exists [file join $root build demo]] $lone $lone_message
+} -result {1 {no netlist given and SIGNOFF_NETLIST is not set} {/signoff/cells.spice /signoff/run} cells.spice 1 0 1 {--folder goes with a netlist; under signoff the folder is SIGNOFF_DIR}}
+
 cleanupTests
