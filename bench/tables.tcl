@@ -470,19 +470,30 @@ proc tables::worse {rise fall} {
 # CODE TABLE
 # A model corner's row uses that corner alone. Another row takes, for its
 # Pcode, the corners that share its PMOS state, and for its Ncode those that
-# share its NMOS state.
-proc tables::row_corners {state edge} {
+# share its NMOS state. With reach, such a row also takes the model corners
+# that a one-step misread of that device lands on it, so that the misread
+# gets a code between its own and the row's.
+proc tables::row_corners {state edge {reach 0}} {
     variable corner_states
+    variable device_states
     foreach {corner own} $corner_states {
         if {$own eq $state} {
             return [list $corner]
         }
     }
     set side [expr {$edge eq "rise" ? 0 : 1}]
-    set part [lindex [split $state _] $side]
+    set other [expr {1 - $side}]
+    set parts [split $state _]
     set corners {}
     foreach {corner own} $corner_states {
-        if {[lindex [split $own _] $side] eq $part} {
+        set own_parts [split $own _]
+        if {[lindex $own_parts $side] eq [lindex $parts $side]} {
+            lappend corners $corner
+            continue
+        }
+        set step [expr {abs([lsearch $device_states [lindex $own_parts $side]] -
+            [lsearch $device_states [lindex $parts $side]])}]
+        if {$reach && $step == 1 && [lindex $own_parts $other] eq [lindex $parts $other]} {
             lappend corners $corner
         }
     }
@@ -513,12 +524,12 @@ proc tables::best_code {driver corners edge target} {
 }
 
 # The target of an edge is the nominal code's slew at tt and 27 C.
-proc tables::code_table {driver nominal} {
+proc tables::code_table {driver nominal {reach 0}} {
     set codes [dict create nominal $nominal]
     foreach state [all_states] {
         foreach edge {rise fall} {
             set target [slew $driver tt 27 [dict get $nominal $edge] $edge]
-            dict set codes rows $state $edge [best_code $driver [row_corners $state $edge] $edge $target]
+            dict set codes rows $state $edge [best_code $driver [row_corners $state $edge $reach] $edge $target]
         }
     }
     return $codes
