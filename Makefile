@@ -19,7 +19,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	exit $$status
 
 .PHONY: all views update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
-	node-check driver-table code-table
+	node-check driver-table code-table sensor-dies
 
 all: views
 
@@ -52,19 +52,23 @@ clean:
 keeper-sweep:
 	tclsh bench/keeper_sweep.tcl
 
-# Corner sensor candidates of the sensor study, each a parameter file. Each one's
-# DC table, drift, 30 mismatch samples and latched slew spread, with rppd typical
-# and at its two corners, go to build/sensor_study.
-SENSOR_CANDIDATES = configs/sensor_diode.tcl configs/sensor_diode_short.tcl configs/sensor_diode_sink.tcl \
-	configs/sensor_narrow_rst.tcl configs/sensor_narrow_rppd.tcl configs/sensor_narrow_rppd_long.tcl
+# Corner sensor candidates of the sensor study's second round, each a parameter
+# file, with candidate F of the first round as the baseline. Each one's DC table,
+# corner order at 27 C, latched spread and, where the order holds, 30 dies and
+# the rppd corners go to build/sensor_study.
+SENSOR_CANDIDATES = configs/sensor_narrow_rppd_long.tcl configs/sensor_stage_n2.tcl \
+	configs/sensor_stage_n3.tcl configs/sensor_stage_n2_margin2.tcl configs/sensor_stage_n2_wide_diode.tcl \
+	configs/sensor_stage_n2_wide_nsens.tcl configs/sensor_stage_n2_midpoint.tcl \
+	configs/sensor_stage_n2_short_diode.tcl configs/sensor_stage_n2_mixed_sink.tcl \
+	configs/sensor_stage_n2_extremes.tcl
 SENSOR_CELLS = shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s
 
 sensor-study:
-	tclsh bench/sensor_study.tcl --samples 30 $(SENSOR_CANDIDATES)
+	tclsh bench/sensor_study.tcl $(SENSOR_CANDIDATES)
 
 # The chosen sensor of the parameter file alone, with the same figures.
 sensor-table:
-	tclsh bench/sensor_study.tcl --samples 30 $(CONFIG)
+	tclsh bench/sensor_study.tcl $(CONFIG)
 
 # The node of each sensor kind against a hand figure from its diode's own operating point.
 build/sensors.spice: views
@@ -80,5 +84,11 @@ driver-table: views
 	signoff extract $(SIGNOFF_CONFIG) shd_tbuf3
 	tclsh bench/driver_table.tcl build/extracted/shd_tbuf3.spice bench/driver_table.csv
 
+# With --reach, a row that a one-step misread lands on also takes the corner
+# misread, so that the misread costs little.
 code-table:
-	tclsh bench/code_table.tcl bench/driver_table.csv block/rtl/shd_codes.vh
+	tclsh bench/code_table.tcl --reach bench/driver_table.csv block/rtl/shd_codes.vh
+
+# The die bench on the default build's schematics.
+sensor-dies: build/sensors.spice
+	tclsh bench/sensor_dies.tcl build/sensors.spice

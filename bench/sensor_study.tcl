@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sim.tcl]
+source [file join $root bench tables.tcl]
+source [file join $root gen config.tcl]
 
 namespace eval sensor_study {
     variable root $::root
@@ -8,10 +9,6 @@ namespace eval sensor_study {
     variable driver bench/driver_table.csv
     variable codes block/rtl/shd_codes.vh
     variable senses block/rtl/shd_flags.vh
-
-    # The fifteen points hold resistors typical. A sink made of rppd also meets
-    # its own corners, so each candidate's table is run again at both.
-    variable resistor_corners {res_bcs res_wcs}
 }
 
 proc sensor_study::fail {message} {
@@ -52,22 +49,81 @@ proc sensor_study::netlist {views folder} {
 }
 
 # Latched spread of one flag table, as its figures.
-proc sensor_study::spread {flags log} {
+proc sensor_study::spread {flags log codes} {
     variable root
     variable driver
-    variable codes
     variable senses
     return [step $log [info nameofexecutable] [file join $root bench latched_spread.tcl] \
-        [file join $root $driver] [file join $root $codes] [file join $root $senses] $flags]
+        [file join $root $driver] $codes [file join $root $senses] $flags]
+}
+
+# CORNER ORDER
+# Each sensor's node minus trip at 27 C must put its own device's fast corners
+# on one side of tt and its slow corners on the other. A candidate that fails
+# names no cross corner whatever its bias, so its dies are not drawn.
+proc sensor_study::corner_order {log} {
+    variable sensors
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set failures {}
+    foreach sensor $sensors {
+        set difference {}
+        foreach corner $sim::corners {
+            if {![regexp -line "^${corner}_27C shd_$sensor node (\\S+) switch \\S+ difference \\S+ trip (\\S+) margin" \
+                    $text -> node trip] || ![string is double -strict $node] || ![string is double -strict $trip]} {
+                fail "no reading of shd_$sensor at $corner and 27 C in $log"
+            }
+            dict set difference $corner [expr {$node - $trip}]
+        }
+        if {[string index $sensor 0] eq "p"} {
+            set fast {ff sf}
+            set slow {ss fs}
+        } else {
+            set fast {ff fs}
+            set slow {ss sf}
+        }
+        set sign [expr {[dict get $difference ff] > [dict get $difference ss] ? 1 : -1}]
+        set typical [dict get $difference tt]
+        foreach corner $fast {
+            if {$sign * ([dict get $difference $corner] - $typical) <= 0} {
+                lappend failures "shd_$sensor reads $corner as no faster than tt"
+            }
+        }
+        foreach corner $slow {
+            if {$sign * ([dict get $difference $corner] - $typical) >= 0} {
+                lappend failures "shd_$sensor reads $corner as no slower than tt"
+            }
+        }
+    }
+    return $failures
+}
+
+# GATE AREA
+# The node devices' gate area in um2, and the sink's MOS device where it has one.
+proc sensor_study::gate_area {config} {
+    set area 0.0
+    foreach sensor $::sensor_study::sensors {
+        set values [dict get $config $sensor]
+        set area [expr {$area + [dict get $values diode_width] * [dict get $values diode_length]}]
+        switch -- [dict get $values sink] {
+            rst - node {
+                set area [expr {$area + [dict get $values sink_width] * [dict get $values sink_length]}]
+            }
+            mixed {
+                set area [expr {$area + [dict get $values mos_width] * [dict get $values mos_length]}]
+            }
+        }
+    }
+    return $area
 }
 
 # CANDIDATE
-# Returns the candidate's figures: named counts, margins, drift, spread ratios,
-# the named count and ratios with resistors at each of their corners and, with
-# samples, three sigma of each sensor's difference.
-proc sensor_study::candidate {config folder samples} {
+# Returns the candidate's figures: named counts, margins and drift of the
+# nominal table, its latched ratios, the corner order and, where the order
+# holds, the die bench's figures.
+proc sensor_study::candidate {config folder codes} {
     variable root
-    variable resistor_corners
     set tclsh [info nameofexecutable]
 
     file delete -force $folder
@@ -76,28 +132,25 @@ proc sensor_study::candidate {config folder samples} {
         $config [file join $folder views]
     set netlist [netlist [file join $folder views] $folder]
 
-    set figures [step [file join $folder table.log] $tclsh [file join $root bench sensor_table.tcl] \
+    # NOMINAL TABLE
+    set log [file join $folder table.log]
+    set figures [step $log $tclsh [file join $root bench sensor_table.tcl] \
         --drift --folder [file join $folder table] $netlist]
-    set spread [spread [file join $folder table flags.csv] [file join $folder spread.log]]
+    set spread [spread [file join $folder table flags.csv] [file join $folder spread.log] $codes]
     foreach name {rise_ratio fall_ratio worst_ratio} {
         dict set figures $name [dict get $spread $name]
     }
-    foreach section $resistor_corners {
-        set table [step [file join $folder table_$section.log] $tclsh [file join $root bench sensor_table.tcl] \
-            --resistors $section --folder [file join $folder table_$section] $netlist]
-        set spread [spread [file join $folder table_$section flags.csv] [file join $folder spread_$section.log]]
-        dict set figures named_all_$section [dict get $table named_all]
-        foreach name {rise_ratio fall_ratio} {
-            dict set figures ${name}_$section [dict get $spread $name]
-        }
-    }
-    if {$samples > 0} {
-        set mismatch [step [file join $folder samples.log] $tclsh [file join $root bench sensor_table.tcl] \
-            --samples $samples --folder [file join $folder samples] $netlist]
-        set figures [dict merge $figures $mismatch]
-    }
+    set figures [dict merge $figures [drift $log]]
 
-    return [dict merge $figures [drift [file join $folder table.log]]]
+    # DIES
+    set order [corner_order $log]
+    dict set figures order $order
+    if {[llength $order] == 0} {
+        set dies [step [file join $folder dies.log] $tclsh [file join $root bench sensor_dies.tcl] \
+            --codes $codes --folder [file join $folder dies] $netlist]
+        set figures [dict merge $figures $dies]
+    }
+    return $figures
 }
 
 # DRIFT
@@ -120,46 +173,76 @@ proc sensor_study::drift {log} {
 }
 
 # SUMMARY
-proc sensor_study::row {name figures samples} {
+# Candidates rank by dies within the ratio, then by the least of the four
+# flags' margin over sigma where a misread costs, then by the resistor ratio,
+# then by gate area. A candidate whose corner order fails ranks last.
+proc sensor_study::least_sigmas {figures} {
+    variable sensors
+    return [tcl::mathfunc::min {*}[lmap sensor $sensors {dict get $figures ${sensor}_costly_margin_sigmas}]]
+}
+
+proc sensor_study::rank {results} {
+    set ordered {}
+    set failed {}
+    dict for {name figures} $results {
+        if {[llength [dict get $figures order]] > 0} {
+            lappend failed $name
+            continue
+        }
+        lappend ordered [list $name [dict get $figures dies_within_ratio] [least_sigmas $figures] \
+            [dict get $figures resistor_worst_ratio] [dict get $figures gate_area]]
+    }
+    set ordered [lsort -real -index 4 -increasing $ordered]
+    set ordered [lsort -real -index 3 -increasing $ordered]
+    set ordered [lsort -real -index 2 -decreasing $ordered]
+    set ordered [lsort -integer -index 1 -decreasing $ordered]
+    return [concat [lmap entry $ordered {lindex $entry 0}] $failed]
+}
+
+proc sensor_study::row {name figures} {
+    variable sensors
+    set cells [list $name]
+    if {[llength [dict get $figures order]] > 0} {
+        lappend cells "fails: [join [dict get $figures order] {, }]"
+        foreach column {1 2 3 4 5 6 7} {
+            lappend cells {}
+        }
+    } else {
+        lappend cells holds [dict get $figures dies_within_ratio] \
+            [format %.3f [dict get $figures median_worse_ratio]]
+        lappend cells [join [lmap sensor $sensors {format %.2f [dict get $figures ${sensor}_costly_margin_sigmas]}] { / }]
+        lappend cells [join [lmap sensor $sensors {format %.2f [dict get $figures ${sensor}_margin_sigmas]}] { / }]
+        lappend cells [format %.3f [dict get $figures resistor_worst_ratio]] \
+            [format %.2f [dict get $figures mean_named]]
+    }
+    lappend cells [format %.1f [dict get $figures gate_area]]
+    return "| [join $cells { | }] |"
+}
+
+proc sensor_study::nominal_row {name figures} {
     variable sensors
     set cells [list $name]
     foreach count {named_27C named_m40C named_125C named_all} {
         lappend cells [dict get $figures $count]
     }
     foreach sensor $sensors {
-        set text [format "%.1f / %.1f" [dict get $figures ${sensor}_margin_mv] \
+        lappend cells [format "%.1f / %.1f" [dict get $figures ${sensor}_margin_mv] \
             [dict get $figures ${sensor}_drift_mv]]
-        if {$samples > 0} {
-            append text [format " / %.1f" [dict get $figures ${sensor}_3sigma_mv]]
-        }
-        lappend cells $text
     }
-    foreach ratio {rise_ratio fall_ratio} {
-        lappend cells [format %.3f [dict get $figures $ratio]]
-    }
-    return "| [join $cells { | }] |"
-}
-
-proc sensor_study::resistor_row {name figures} {
-    variable resistor_corners
-    set cells [list $name]
-    foreach section $resistor_corners {
-        lappend cells [dict get $figures named_all_$section] \
-            [format %.3f [dict get $figures rise_ratio_$section]] \
-            [format %.3f [dict get $figures fall_ratio_$section]]
-    }
+    lappend cells [format %.3f [dict get $figures rise_ratio]] [format %.3f [dict get $figures fall_ratio]]
     return "| [join $cells { | }] |"
 }
 
 proc sensor_study::main {arguments} {
     variable root
-    set usage "usage: tclsh bench/sensor_study.tcl \[--samples N\] CONFIG..."
-    set samples 0
-    if {[lindex $arguments 0] eq "--samples"} {
-        set samples [lindex $arguments 1]
+    variable codes
+    set usage "usage: tclsh bench/sensor_study.tcl \[--codes CODES.vh\] CONFIG..."
+    set table [file join $root $codes]
+    if {[lindex $arguments 0] eq "--codes"} {
+        set table [file normalize [lindex $arguments 1]]
         set arguments [lrange $arguments 2 end]
-        if {![regexp {^[1-9][0-9]*$} $samples] || $samples < 2} {
-            puts stderr "sensor_study: --samples '$samples' is not a count of 2 or more"
+        if {![file isfile $table]} {
+            puts stderr "sensor_study: no code table $table"
             exit 2
         }
     }
@@ -168,39 +251,41 @@ proc sensor_study::main {arguments} {
         exit 2
     }
 
-    set rows {}
-    set resistor_rows {}
+    set start [clock seconds]
+    set results {}
     foreach config $arguments {
         set name [file rootname [file tail $config]]
         set folder [file join $root build sensor_study $name]
-        if {[catch {candidate [file normalize $config] $folder $samples} figures]} {
-            puts stderr "sensor_study: $name: $figures"
+        if {[catch {
+            set figures [candidate [file normalize $config] $folder $table]
+            dict set figures gate_area [gate_area [config::load [file normalize $config]]]
+        } message]} {
+            puts stderr "sensor_study: $name: $message"
             exit 1
         }
-        lappend rows [row $name $figures $samples]
-        lappend resistor_rows [resistor_row $name $figures]
+        dict set results $name $figures
         puts "$name done, runs in $folder"
     }
 
+    puts ""
+    puts "| candidate | corner order at 27 C | dies within 0.6 of 30 | median worse ratio | least margin over sigma where a misread costs, PF / PS / NF / NS | at every point | resistor worst ratio | mean points named | node gate area (um2) |"
+    puts "|[string repeat ---| 9]"
+    foreach name [rank $results] {
+        puts [row $name [dict get $results $name]]
+    }
+
+    puts ""
     set heading "| candidate | named 27 C | named -40 C | named 125 C | named of 15"
     foreach sensor {shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s} {
-        append heading " | $sensor margin / drift[expr {$samples > 0 ? { / 3 sigma} : {}}] (mV)"
+        append heading " | $sensor margin / drift (mV)"
     }
-    append heading " | rise ratio | fall ratio |"
-    puts ""
-    puts $heading
+    puts "$heading | rise ratio | fall ratio |"
     puts "|[string repeat ---| 11]"
-    puts [join $rows \n]
-
-    variable resistor_corners
-    set heading "| candidate"
-    foreach section $resistor_corners {
-        append heading " | named of 15, $section | rise ratio, $section | fall ratio, $section"
+    foreach name [rank $results] {
+        puts [nominal_row $name [dict get $results $name]]
     }
     puts ""
-    puts "$heading |"
-    puts "|[string repeat ---| [expr {1 + 3 * [llength $resistor_corners]}]]"
-    puts [join $resistor_rows \n]
+    puts "code table [tables::name $table], [llength $arguments] candidates in [expr {[clock seconds] - $start}] s"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

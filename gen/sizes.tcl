@@ -49,6 +49,11 @@ namespace eval sizes {
     # Typical sheet resistance of each resistor body in ohms, from the kit's
     # cornerRES.lib (res_typ), for the value that CDL writes.
     variable sheet_ohms {rppd 260}
+
+    # LIBRARY SENSOR
+    # The candidate parameter file, relative to the repository, whose sensor keys
+    # a parameter file takes for those it leaves out. Only this line names it.
+    variable library_sensor configs/sensor_stage_n2_extremes.tcl
 }
 
 proc sizes::predriver {weight} {
