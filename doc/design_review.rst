@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own.
+Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own. In the third round a draw of 40 dies showed that no die of the chosen sensor held the spread, and the plan now judges a sensor on 30 fixed-seed dies in one deck each and at the resistor corners.
 
-"Design review of the SHARD plan" gives nineteen findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
+"Design review of the SHARD plan" gives twenty-four findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
 
 Most tests that cover a finding belong to parts that are not built yet. There the entry names the step of "SHARD architecture", section Order of work, that builds the test, and the item stays on the pending list. "Parts not built yet" describes each of those parts as the plan now has it.
 
@@ -23,7 +23,7 @@ Findings
      - A sensor node near VDD - 2 Vthp sits at 0.10 to 0.43 V, far below any high-skew switching point (0.62 to 0.81 V), so PF and PS never change. A low-skew stage switches near the node but drifts the other way with temperature, and names at most 2 of 5 corners at -40 and 125 C. The NMOS sensors have the same fault in the other direction.
      - high
      - The node is designed together with the first stage, near its switching point and moving with it over temperature. A schematic DC table over the fifteen points must meet the sensor rows before any sensor is drawn. Finding 16 replaced the first round's 0.2 mV/K slope with a target of drift and mismatch together.
-     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. On the schematics the chosen sensor, candidate F of "Corner sensor study", names 5, 5 and 4 corners at 27, -40 and 125 C (make sensor-table). The rows are judged on extracted netlists and stay pending until all four sensors are drawn (steps 2 and 6).
+     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. On the schematics the first round's sensor, candidate F of "Corner sensor study", named 5, 5 and 4 corners at 27, -40 and 125 C. The second round's sensor, O, names 3, 3 and 2, since it reads sf and fs as a typical PMOS to hold the die rows (finding 20). The rows are judged on extracted netlists and stay pending, with O's counts, until all four sensors are drawn (steps 2 and 6).
    * - 2
      - Three inversions of a node that rises at a fast corner give a PF that is low when asserted, which the first flag table contradicted.
      - high
@@ -93,12 +93,12 @@ Findings
      - With the 45-combination spread, a one-step sensor miss that the sensor rows allow (ss latched at -40 C as typical) gives 0.76 rise and 0.79 fall against 0.6. Only 5 of 36 allowed miss pairs pass for rise and 1 for fall.
      - high
      - Sensor candidates are ranked by the 45-combination spread of their own table through the schematic driver, aiming at tt, ss and ff named at all fifteen points. The best is drawn, and a spread above 0.6 is listed with its value.
-     - The sensor study ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3 (make sensor-study, "Corner sensor study"). The best, F, gives 0.434 rise and 0.613 fall, so the fall stays above 0.6 and is listed as pending under shard:case:sensor_ranked_by_spread. bench/slew_spread.tcl is step 8.
+     - The sensor study's first round ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3, and F gave 0.434 rise and 0.613 fall. The second round ranks by the same spread on 30 dies (finding 20) with a code table that absorbs one-step misreads of the cross corners. Its choice, O, names tt, ss and ff at all fifteen points and latches 0.573 rise and 0.522 fall from its nominal table (make sensor-study, "Corner sensor study"). It stays pending under shard:case:sensor_ranked_by_spread until it is judged on extracted netlists. bench/slew_spread.tcl is step 8.
    * - 16
      - In cornerMOSlv the cross corners sit halfway between tt and the extremes (NMOS ctl 1.208 at tt, 0.851 at sf, 0.494 at ss), so a diode-connected device moves only 20 to 25 mV per half step and a threshold can sit only 10 to 13 mV from tt. The 0.2 mV/K drift of the first round allowed 13 to 20 mV at the temperature extremes, two misses each.
      - high
      - Drift over the range plus 3 sigma of mismatch under about 10 mV, about 10 um2 of gate per stage, and mismatch measured with mos_tt_mismatch at a fixed seed.
-     - The sensor study measures drift at tt and three sigma over 30 samples of mos_tt_mismatch at seeds 1 to 30. For F the sums are 11.1, 11.3, 36.7 and 16.0 mV, and the node devices hold 0.36 to 1.44 um2 of gate, so the targets are missed and listed under shard:case:sensor_half_step.
+     - The sensor study measures drift at tt and three sigma over 30 samples of mos_tt_mismatch at seeds 1 to 30. For F the sums were 11.1, 11.3, 36.7 and 16.0 mV. The second round replaced the samples by 30 dies: for O the drift at tt is 15.7, 1.9, 15.4 and 6.5 mV and the sigma of node minus trip 2.0 to 6.1 mV, and the node devices hold 0.36 to 1.44 um2 of gate, so the targets are missed and listed under shard:case:sensor_half_step. The die rows of finding 20 now judge the sensor on mismatch and drift together.
    * - 17
      - A code per device type gives ss and sf the same NMOS code, and the fall spread with a perfect sensor rose from 0.491 to 0.559.
      - medium
@@ -114,6 +114,31 @@ Findings
      - low
      - A separate MEAS input starts a re-measurement, and RST_N alone selects the nominal code.
      - bench/block_release.sp and the encoder's own test. Neither exists yet (steps 8 and 9). Pending as shard:case:meas_input.
+   * - 20
+     - Candidate F names 14 of 15 points with flag margins of 1 to 4 mV at tt and -40 C and at fs, against 2 to 6 mV of mismatch sigma. Forty dies drawn with one seed each at all fifteen points held the 0.6 ratio on none, naming 12.7 points on average, and rppd at either of its corners leaves 9 of 15 named.
+     - high
+     - The sensor is judged on 30 fixed-seed dies (at least 27 hold 0.6) and at the resistor corners (at most 0.6), and a second round of candidates is ranked by those rows.
+     - bench/sensor_dies.tcl runs in every signoff run as the bench of rows sensor_dies_within_ratio and sensor_resistor_ratio. Our own draw of F gives 0 of 30 with the first code table, as the review found. The second round (make sensor-study, "Corner sensor study", Second round) chose candidate O, which holds 30 of 30 dies and a resistor ratio of 0.575 on the schematics. Both rows are judged on extracted netlists, so they stay pending until the sensors are drawn. The review's own figures stay under shard:case:sensor_review_draw until the die row passes on extracted netlists.
+   * - 21
+     - A stack of two NMOS diodes up from VSS, biased at 3 uA into a high-skew stage, falls 28.8 mV at fs while the stage's trip falls 36.5 mV, so fs reads as a slower NMOS than tt, no threshold names both cross corners, and node minus trip drifts 156 mV from -40 to 125 C.
+     - high
+     - The stack is dropped from the candidates. A node that rises at its own fast corner keeps the trip's shift on its side, and each candidate's corner order at 27 C is checked before any die is drawn.
+     - bench/sensor_study.tcl checks each sensor's corner order at 27 C from the nominal table before it draws dies, and tests sensor_study-order-* hold the check on a good table, one with fs on the wrong side of tt, and a cut and a garbled one. All eleven candidates of both rounds hold the order. No stack of NMOS diodes was built.
+   * - 22
+     - With seed 7, a PMOS in two different decks got the same offset (3.908 mV) because ngspice hands out draws by position in the deck, and swapping two instance lines moved a diode's offset from -0.10 to +8.74 mV. Sensors run in separate decks would share one offset pattern and understate die failures.
+     - medium
+     - A die is one deck holding all four sensors, run at all fifteen points with the die's seed. The same seed gives the same offset at tt, ss and ff.
+     - The die deck holds the four sensors first, in the sensor table's order. Test sensor_dies-die-is-sample holds die 2 at tt and 27 C equal to sample 2 of the sensor table, node and flag of every sensor, and sensor_dies-offsets-same holds sixteen probed offsets of one seed equal at all fifteen points (bench/sensor_dies.tcl --offsets).
+   * - 23
+     - At least 27 good dies of 30 happens with probability 0.12 at a true yield of 80 %, 0.65 at 90 % and 0.94 at 95 %, so the row separates yields only loosely.
+     - medium
+     - The row stays. Candidates are ranked by each flag's least margin over its sigma across the dies, aiming at 3 sigma on all four flags.
+     - The die bench prints each flag's least margin over sigma at every point and at the points whose misread costs the ratio, and the study ranks by the latter after the die count. For O they are 6.0, 10.8, 6.9 and 16.3 where a misread costs, so the aim of 3 is met there. At every point they are negative for PF, PS and NF, since O reads sf and fs as a typical PMOS and NF reads tt as fast on purpose, misreads that the code table absorbs.
+   * - 24
+     - Thirty dies at 12 s each on 8 cores, with the trip sweeps of the sensor table in every deck, take 6 minutes on 8 cores and 24 on 2, which the budget table did not hold.
+     - medium
+     - The die deck reads only flags and nodes, so it leaves out the trip sweeps, and the budget table gains 2 minutes for it. The driver table already holds every code at every point, so a misread die needs no new transient.
+     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run.
 
 The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound.
 

@@ -21,13 +21,15 @@ On the last clean-clone run of `.ci/run` (run 20261220T045628Z in `runs/ci_times
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
-`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the six sensor candidates through the sensor table, 30 mismatch samples and the latched slew spread, with rppd typical and at both of its corners, and `make sensor-table` does the same for the parameter file's own sensor. `make node-check` holds a sensor node against its hand figure. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
+`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
 
 `make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
 
 ## Parameter files
 
 A parameter file sets the driver and the corner sensor, one key and value a line. The generator refuses, by key and subkey, what it cannot draw well.
+
+The four driver keys are required and the six sensor keys are optional. A sensor key that a file leaves out takes the library's sensor, from the parameter file that `gen/sizes.tcl` names as `library_sensor`.
 
 | key | accepted |
 |---|---|
@@ -36,9 +38,9 @@ A parameter file sets the driver and the corner sensor, one key and value a line
 | mux_width | 2 or 4 |
 | slices | 1 to 64 |
 | skinv_hi, skinv_lo | width, length and fingers of the PMOS and the NMOS |
-| psens_f, psens_s, nsens_f, nsens_s | width, length and fingers of the node device and of the sink, and the sink's kind: rst, node or rppd |
+| psens_f, psens_s, nsens_f, nsens_s | width, length and fingers of the node device and of the sink, and the sink's kind: rst, node, rppd or mixed, with the mixed sink's NMOS in mos_width, mos_length and mos_fingers |
 
-Transistor lengths run from 0.13 to 10 um, the range of the device models, and fingers from 0.15 to 10 um wide. An rppd sink is one resistor at least 0.5 um wide (Rppd.a), one square long and at most 100 um long. The six `configs/sensor_*.tcl` files are the candidates of the sensor study.
+Transistor lengths run from 0.13 to 10 um, the range of the device models, and fingers from 0.15 to 10 um wide. An rppd sink is one resistor at least 0.5 um wide (Rppd.a), one square long and at most 100 um long. A mixed sink is an rppd sink with an NMOS on RST beside it, so that part of the node's current follows the NMOS corner. The `configs/sensor_*.tcl` files are the candidates of the sensor study's two rounds.
 
 Weights 1, 2 and 4 build shd_tbuf3. Other weights are written into the driver's name, so {4 2 1} builds shd_tbuf3_w421 and {1 3} builds shd_tbuf2_w13. Cells that do not depend on the parameter file come out the same from any of them.
 

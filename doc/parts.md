@@ -28,7 +28,7 @@ Three inversions fix each flag's sense by the direction of its node. With nodes 
 
 When RST falls, a minimum-length switch in series with the bias path opens and the node is parked at the rail that leaves no large NMOS with VDD on its gate (finding 7). The sensor is on only at power-up, and its limit is 60 uA while on (finding 9).
 
-The schematic study is done, and "Corner sensor study" gives its candidates and the chosen sensor. `bench/sensor_table.tcl` gives the rows sensor_named_27C, sensor_named_m40C and sensor_named_125C, and runs on the schematics until the sensors are drawn. `bench/sensor_settle.sp`, for the settle and current rows, does not exist yet.
+The schematic study is done in two rounds, and "Corner sensor study" gives its candidates and the chosen sensor. `bench/sensor_table.tcl` gives the rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. `bench/sensor_dies.tcl` gives sensor_dies_within_ratio and sensor_resistor_ratio from 30 dies, each one mismatch seed in one deck at all fifteen points, and from rppd at its two corners (findings 20 to 24). Both run on the schematics until the sensors are drawn. `bench/sensor_settle.sp`, for the settle and current rows, does not exist yet.
 
 ## Encoder and control row
 

@@ -1,6 +1,6 @@
 # Corner sensor study
 
-The four corner sensors are designed here as schematics, before any of them is drawn. Each candidate is held to the DC table over the fifteen process and temperature points and ranked by the slew spread that its own flags give once latched, as "SHARD architecture" asks in section Corner sensor. The chosen candidate, F, is the default parameter file's sensor.
+The four corner sensors are designed here as schematics, before any of them is drawn. The first round held each candidate to the DC table over the fifteen process and temperature points and ranked it by the slew spread that its own flags give once latched, as "SHARD architecture" asks in section Corner sensor. The second round judges each candidate on 30 dies and at the resistor corners, as the same section now asks. The second round's choice, candidate O, is the library's sensor.
 
 ## The sensor
 
@@ -32,7 +32,7 @@ A flag turns where NODE crosses its chain's trip point. The sensor table measure
 - The trip also falls with a fast NMOS. A node made of one PMOS device does not follow that, so a PMOS sensor sees the sum of both steps rather than the PMOS step alone. At sf and fs the sum is near zero and the PMOS sensors read them almost as tt.
 - A node that matches the trip's drift within a few mV must drift about 0.29 mV/K itself.
 
-## Candidates
+## First round
 
 Each candidate is a parameter file. The sink size of each sensor was swept in steps of 3 to 5 %, and for D and F also the diode's finger count and length over a handful of values, with a scratch harness that computed the node alone at the fifteen points against the same trip points. The size with the widest least margin over the fifteen points was kept. That harness is not committed. Every figure below is from the committed bench on the resulting parameter files.
 
@@ -49,7 +49,7 @@ D is our own candidate aimed at the drift. Its sink is a resistor, which carries
 
 ### Results
 
-From `make sensor-study`, which runs `bench/sensor_study.tcl --samples 30` on the six files. Each sensor cell gives its least margin over the fifteen points, its drift at tt from -40 to 125 C (the range of node minus trip) and three sigma of node minus trip over 30 samples, all in mV. The ratios are latched spread over fixed spread.
+From `make sensor-study` as it stood in the first round, which ran `bench/sensor_study.tcl --samples 30` on the six files. The study now runs the second round's candidates, and these figures were not run again. Each sensor cell gives its least margin over the fifteen points, its drift at tt from -40 to 125 C (the range of node minus trip) and three sigma of node minus trip over 30 samples, all in mV. The ratios are latched spread over fixed spread.
 
 | candidate | named at 27 C | at -40 C | at 125 C | of 15 | shd_psens_f | shd_psens_s | shd_nsens_f | shd_nsens_s | rise ratio | fall ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -82,13 +82,13 @@ The fifteen points hold the kit's resistors typical. `make sensor-study` also ru
 
 The MOS-only candidates do not change. The rppd candidates move with the sink current. At res_bcs the lower resistance draws more current, the PMOS nodes fall, and F reads tt as a slow PMOS (PS) and sf as a typical one (PF) at all three temperatures. At res_wcs the PMOS nodes rise and F reads tt as a fast PMOS (PF) and fs as typical. D names 12 and 13 points there, and its worse ratio over all three resistor sections is 0.676 against F's 0.875. We have not worked out why D's nodes keep more of their margin, since its PMOS margins at res_typ were the smaller ones.
 
-## Choice
+### First choice
 
-We choose F, by the ranking the plan sets, the latched spread over the fifteen points. It names tt, ss and ff at all fifteen points, gives the best latched spread of the six (0.434 on rise, and 0.613 on fall, which D shares), and names 5, 5 and 4 corners at 27, -40 and 125 C on the schematics, which meets all three sensor rows as written. It is the sensor of `configs/default.tcl` and `configs/two_legs.tcl`. `doc/reports/sensor_table.md` gives its full table.
+We chose F, by the ranking the plan set, the latched spread over the fifteen points. It names tt, ss and ff at all fifteen points, gives the best latched spread of the six (0.434 on rise, and 0.613 on fall, which D shares), and names 5, 5 and 4 corners at 27, -40 and 125 C on the schematics, which meets all three sensor rows as written. It was the library's sensor until the second round.
 
 At the resistor corners the order turns over. F falls to 9 points and 0.875 on rise at res_wcs, while D holds 0.676. Neither stays within 0.6 there, so the resistor's spread decides the next candidate as much as the MOS corners do.
 
-### What F misses
+#### What F misses
 
 | target | F | aim |
 |---|---|---|
@@ -106,20 +106,141 @@ At the resistor corners the order turns over. F falls to 9 points and 0.875 on r
 - The node branch draws 28 uA in shd_psens_f and 32 uA in shd_nsens_f at tt and 27 C (from `make node-check`). The chain's current at its trip and the settle time are not measured yet; `bench/sensor_settle.sp` is step 6.
 - The first stage keeps its 10 um2. The node devices are far below it, since narrow fingers at the drift-matched density cost current for every um2 of gate.
 
-All of these stay in `signoff/pending` (shard:case:sensor_ranked_by_spread, sensor_half_step and sensor_resistor_corners).
-
-### What a next candidate needs
+#### What the first round asked of the next candidate
 
 - shd_psens_s must read fs as slow at 125 C with margin, about 2 mV more than F plus its mismatch. The PMOS sensors see the NMOS step of the trip, so the node should also fall with a fast NMOS by about 21 mV a step. A small diode-connected NMOS beside the resistor, tried only in the scratch harness, moved the least margin of shd_psens_s from -1.6 to -1.0 mV, which is not enough.
 - The sink current must not follow rppd's sheet resistance, or the node must move less with its current. F's PMOS nodes move by several mV across the resistor's corners, which is more than their margins.
 - shd_nsens_f needs more gate at the same bias. Its 0.36 um2 gives three sigma of 18.5 mV and its drift is 18 mV.
 - Larger node devices at the same drift cost current. A PMOS sensor with 10 um2 of node gate at F's density would draw about 195 uA, three times the 60 uA limit, so longer narrow fingers at a lower density are the direction to try.
 
+## Second round
+
+"Design review of the SHARD plan", third round, drew 40 dies of F and found that none held the 0.6 ratio. A die keeps its device offsets at every corner and temperature, and its resistors move together. The second round therefore judges each candidate with `bench/sensor_dies.tcl`, on 30 dies and at the resistor corners.
+
+### Die bench
+
+A die is one ngspice deck that holds the four sensors, run at each of the fifteen points with the kit's mos_CORNER_mismatch and res_typ_mismatch sections and the die's seed. Dies are the seeds 1 to 30.
+
+- The deck reads each node and flag at the operating point. Each node also has a probe, a voltage-controlled current that pulls the node toward a source of its own. The probe's gain is zero for the reading, so it draws nothing, and then 100 S, which holds the node within a microvolt of the source. The deck bisects the source in 18 steps until the flag turns, which gives the trip point of the die's own chain to 5 uV. The flag is read again 0.1 mV either side of it, and a flag that does not turn there fails the run.
+- The probe reaches the node by the name that ngspice gives it when it flattens the sensor (xpsens_f.node). The test sensor_dies-search-vs-sweep holds the trip found this way within 0.2 mV of the sensor table's swept chain copy, with no mismatch drawn.
+- Per die the bench latches the flags at each point and reads the code table and the driver table as `bench/latched_spread.tcl` does. A die holds when its worse latched ratio is at most 0.6.
+- Two more sets of fifteen runs hold nominal devices with rppd at res_bcs and at res_wcs. The worse of their four ratios is `resistor_worst_ratio`.
+- A run that fails, is missing, cannot be read or was drawn with another seed or section fails the bench. It is never counted as a die.
+
+The 480 runs of candidate O took 62 s on 8 cores in the study below. The deck has no sweep, which is where the sensor table spends its time.
+
+One seed gives a die the same silicon at every point. `tclsh bench/sensor_dies.tcl --offsets 4 build/sensors.spice` prints the threshold offset of each sensor's node device and first-stage devices and the current factor of each node device. All sixteen were equal at all fifteen points on O's schematics, for example 0.724 mV for the node device of shd_psens_f and 14.3 mV for that of shd_nsens_f. The first-stage NMOS offsets are half of what the same seed gives F's 1 by 1 um NMOS, as the 4 um2 gate predicts. The sensors come first in the deck, in the sensor table's order, so die k at tt and 27 C reads exactly as sample k of `bench/sensor_table.tcl --samples`, which the test sensor_dies-die-is-sample holds for k = 2.
+
+### A code table that absorbs misreads
+
+The first code table gave each row that is not a model corner the codes of the corners that share its device states. A one-step misread of a cross corner then often took a code of another corner. `bench/code_table.tcl --reach` also gives such a row the model corners that a one-step misread of that edge's device lands on it. The five model rows do not change, so the perfect-sensor ratios stay 0.434 on rise and 0.522 on fall. `make code-table` now writes this table into `block/rtl/shd_codes.vh`, and the Ncodes of TYPICAL_FAST and SLOW_TYPICAL change from 5 to 6 and from 6 to 7.
+
+With this table, a flag misread at one point alone costs nothing at some points and pushes the ratio over 0.6 at others. The die bench works this out from the tables for every flag and point.
+
+| flag | points where a misread alone keeps the ratio within 0.6 | points where it does not |
+|---|---|---|
+| PF, PS | sf and fs | tt, ff and ss |
+| NF | tt, ss and sf | ff and fs |
+| NS | ss and sf | tt, ff and fs |
+
+A PMOS flag that misreads tt moves the rise code of tt, the median corner, and costs 0.672. The cross corners are the cheap misreads. The bench gives each flag's least margin over sigma both at every point and at the points where a misread costs, and the study ranks by the second.
+
+### Candidates
+
+Each candidate is a parameter file. F is the baseline. Every second-round candidate starts from F's node devices and changes one thing. Their sink lengths were set with a scratch harness, not committed, that ran the sensor table and moved each sink until its threshold sat where the candidate asks. Every figure below is from the committed benches on the resulting files.
+
+| candidate | file | change from F |
+|---|---|---|
+| G | `configs/sensor_stage_n2.tcl` | the first stage's NMOS at 2 by 2 um (4 um2), and each threshold 1 mV past the corner whose misread is cheap at 27 C (sf for PF, fs for PS, tt for NF, ss or sf for NS) |
+| H | `configs/sensor_stage_n3.tcl` | G with the first stage's NMOS at 3 by 3 um |
+| I | `configs/sensor_stage_n2_margin2.tcl` | G with 2 mV in place of 1 |
+| J | `configs/sensor_stage_n2_wide_diode.tcl` | G with PMOS node devices of 9.6 by 0.6 um, four times the gate at a lower current density |
+| K | `configs/sensor_stage_n2_wide_nsens.tcl` | G with shd_nsens_f's node device at 4.8 by 0.3 um, four times the gate |
+| L | `configs/sensor_stage_n2_midpoint.tcl` | G's devices with each threshold midway between the corners it separates, as in the first round |
+| M | `configs/sensor_stage_n2_short_diode.tcl` | L with 0.15 um PMOS node devices, which move more between corners |
+| N | `configs/sensor_stage_n2_mixed_sink.tcl` | G with mixed sinks in the PMOS sensors, an NMOS on RST of 0.3 by 4 um beside a longer rppd |
+| O | `configs/sensor_stage_n2_extremes.tcl` | G with the PMOS thresholds midway between tt and ff or ss over the three temperatures |
+
+N is the mixed sink that the plan suggests. Its NMOS makes the PMOS node fall at a fast NMOS, which cancels part of the trip's NMOS step, and it takes part of the current away from rppd.
+
+### Results
+
+From `make sensor-study` on the committed files, 745 s on 8 cores with the code table above. Every candidate holds its corner order at 27 C. Margins over sigma are for PF, PS, NF and NS, across the 30 dies.
+
+| candidate | dies within 0.6 | median worse ratio | least margin over sigma where a misread costs | at every point | resistor worst ratio | mean points named | node gate (um2) |
+|---|---|---|---|---|---|---|---|
+| O | 30 | 0.573 | 6.00 / 10.77 / 6.85 / 16.26 | -8.27 / -8.80 / -0.49 / 0.44 | 0.575 | 7.47 | 4.4 |
+| G | 26 | 0.575 | 2.51 / 0.23 / 6.85 / 16.26 | -2.88 / 0.00 / -0.49 / 0.44 | 0.849 | 11.03 | 4.4 |
+| I | 24 | 0.575 | 2.12 / -0.33 / 6.70 / 15.85 | -2.36 / -0.33 / -0.29 / 0.76 | 0.849 | 11.67 | 4.4 |
+| H | 24 | 0.575 | 2.04 / -0.50 / 7.10 / 15.40 | -4.01 / -0.95 / -0.10 / 0.46 | 0.849 | 10.83 | 4.4 |
+| K | 17 | 0.575 | 2.51 / 0.23 / 8.49 / 16.26 | -2.88 / 0.00 / 0.18 / 0.44 | 0.849 | 11.43 | 5.5 |
+| F | 11 | 0.672 | 1.56 / -0.11 / 2.74 / 7.44 | 0.71 / -0.44 / 2.74 / 7.44 | 0.875 | 12.47 | 4.4 |
+| L | 6 | 0.674 | 0.32 / -0.19 / 3.55 / 7.43 | 0.00 / -0.19 / 3.55 / 7.43 | 0.875 | 12.83 | 4.4 |
+| M | 4 | 0.672 | 0.99 / -0.70 / 3.55 / 7.43 | 0.92 / -0.70 / 3.55 / 7.43 | 0.693 | 13.13 | 2.3 |
+| N | 4 | 0.676 | 4.07 / -1.36 / 7.78 / 17.48 | -2.16 / -6.14 / -0.49 / 0.34 | 0.693 | 9.80 | 6.8 |
+| J | 0 | 1.298 | -2.39 / -4.55 / 6.85 / 16.26 | -4.99 / -4.55 / -0.49 / 0.44 | 0.875 | 8.87 | 13.1 |
+
+The same run's nominal tables, margins and drift in mV as in the first round:
+
+| candidate | named 27 C | -40 C | 125 C | of 15 | shd_psens_f | shd_psens_s | shd_nsens_f | shd_nsens_s | rise ratio | fall ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| O | 3 | 3 | 2 | 8 | -21.2 / 15.7 | -18.8 / 1.9 | -3.3 / 15.4 | 1.0 / 6.5 | 0.573 | 0.522 |
+| G | 5 | 4 | 3 | 12 | -7.1 / 12.3 | -0.5 / 4.1 | -3.3 / 15.4 | 1.0 / 6.5 | 0.575 | 0.522 |
+| I | 5 | 5 | 3 | 13 | -5.7 / 12.0 | -0.2 / 4.4 | -2.1 / 15.1 | 2.0 / 6.7 | 0.575 | 0.522 |
+| H | 5 | 4 | 3 | 12 | -9.5 / 16.8 | -2.3 / 8.0 | -0.9 / 11.4 | 1.1 / 9.0 | 0.575 | 0.522 |
+| K | 5 | 4 | 4 | 13 | -7.1 / 12.3 | -0.5 / 4.1 | 0.5 / 9.7 | 1.0 / 6.5 | 0.575 | 0.522 |
+| F | 5 | 5 | 4 | 14 | 2.6 / 2.9 | -1.6 / 5.0 | 18.2 / 18.1 | 26.0 / 6.3 | 0.434 | 0.522 |
+| L | 5 | 5 | 5 | 15 | 0.4 / 10.4 | 0.1 / 4.3 | 21.8 / 10.5 | 23.5 / 10.7 | 0.434 | 0.522 |
+| M | 5 | 4 | 4 | 13 | 4.1 / 6.5 | -1.1 / 14.2 | 21.8 / 10.5 | 23.5 / 10.7 | 0.672 | 0.635 |
+| N | 5 | 3 | 3 | 11 | -4.4 / 8.5 | -11.1 / 20.6 | -3.3 / 15.4 | 1.0 / 6.5 | 0.676 | 0.635 |
+| J | 4 | 3 | 3 | 10 | -9.0 / 17.6 | -7.2 / 12.7 | -3.3 / 15.4 | 1.0 / 6.5 | 1.298 | 0.722 |
+
+- **The code table.** F holds 11 dies with the new table and none with the first, both from `bench/sensor_dies.tcl --codes` on the study's netlists (the first table written by `bench/code_table.tcl` without --reach into build/codes_first.vh). None of 30 matches the review's none of 40.
+- **The first stage.** A 4 um2 NMOS in the first stage (G) takes its share of the trip's mismatch down, and moving each threshold toward the cheap misread gives tt more room. 26 dies hold. H's larger NMOS does not add to that.
+- **Larger node devices.** J's PMOS diodes at a quarter of the current density drift 17.6 and 12.7 mV over the range against G's 12.3 and 4.1. Every die then reads tt at -40 C as a fast PMOS and fs at -40 C as FAST_FAST, two steps away, and no die holds. K's larger NMOS diode halves shd_nsens_f's sigma (2.9 against 6.1 mV). NF then reads tt at 125 C as typical more often, and a die whose PS misreads tt there latches SLOW_TYPICAL, whose rise code costs (13 of 30 dies). In G the same misread mostly came with NF fast and latched SLOW_FAST, whose codes equal tt's.
+- **Mixed sink.** N moves PF's tt margin from 9.1 to 12.1 mV at 27 C, as the NMOS step it cancels predicts, and cuts the resistor ratio from 0.849 to 0.693. But PS reads tt at -40 C as slow even nominally (-2.3 mV) and in 26 of 30 dies, and PS's drift at tt grows to 20.6 mV. We expect the sink NMOS's current, which rises as it cools, to be the cause, and did not check it further.
+- **Midpoint thresholds.** L names all fifteen points nominally, but at each temperature tt sits only 0.1 to 4.4 mV from the nearer PMOS threshold, under 2 sigma, so only 6 dies hold. M's short diodes leave PS reading tt at -40 C as slow nominally (-1.1 mV) and hold 4 dies.
+- **Thresholds past the cross corners.** O puts each PMOS threshold midway between tt and its extreme corner, over all three temperatures. tt then sits 16 to 32 mV from both thresholds, and the least margin where a misread costs is 16 mV on PF (ff at 125 C) and 21 mV on PS (tt at -40 C), 6 and 11 sigma. sf and fs read as a typical PMOS, whose misread the code table absorbs. Every die holds, and at both resistor corners the ratio stays within 0.575.
+
+### Choice
+
+We choose O, by the ranking the issue and the plan set: dies within 0.6 first, then the least margin over sigma where a misread costs, then the resistor ratio. O is the only candidate that meets both new rows, and its flags keep at least 6 sigma wherever a misread would cost. `gen/sizes.tcl` names it as the library's sensor, so `configs/default.tcl`, `configs/two_legs.tcl` and every parameter file that leaves the sensor keys out build it. `doc/reports/sensor_table.md` gives its full table.
+
+O gives up the named-count rows on purpose. Its PMOS sensors read sf and fs as a typical PMOS, so on the schematics it names 3, 3 and 2 corners at 27, -40 and 125 C against 5, 4 and 4. No candidate of this round meets the named rows and the die row together. To name sf and fs at 27 C a PMOS threshold must sit between tt and the cross corner, 9 to 11 mV apart in G, and tt is then at most 4 sigma from it before drift. The candidates that meet all three named rows (F, K and L) hold 11, 17 and 6 dies. The named rows stay in `signoff/pending` with O's counts.
+
+### Mismatch check
+
+The die bench gives the sigma of node minus trip at tt and 27 C over the 30 dies. We held it against a hand figure from the kit's threshold mismatch, delvto_mm / sqrt(W L), with 2.2 mV um for sg13_lv_pmos and 3.9 mV um for sg13_lv_nmos. The node device counts fully. The first stage's NMOS (2 by 2 um, 1.95 mV) and PMOS (9 by 1 um, 0.73 mV) count with the trip's share of a threshold step, 0.47 for the NMOS and 0.66 for the PMOS, from the first round's 21 and 31 mV per step against steps of about 45 mV.
+
+| sensor of O | node device | hand sigma | die bench sigma | ratio |
+|---|---|---|---|---|
+| shd_psens_f | 4.8 by 0.3 um, 1.83 mV | 2.09 mV | 2.52 mV | 1.21 |
+| shd_psens_s | 4.8 by 0.3 um, 1.83 mV | 2.09 mV | 2.01 mV | 0.96 |
+| shd_nsens_f | 2.4 by 0.15 um, 6.50 mV | 6.58 mV | 6.14 mV | 0.93 |
+| shd_nsens_s | 2.4 by 0.5 um, 3.56 mV | 3.70 mV | 3.16 mV | 0.85 |
+
+All four lie within 25 % of the hand figure. The hand figure leaves out the current factor and the sink.
+
+### What O misses and what a next candidate needs
+
+| target | O | aim |
+|---|---|---|
+| dies within 0.6 | 30 of 30 | at least 27 |
+| resistor worst ratio | 0.575 | at most 0.6 |
+| least margin over sigma where a misread costs | 6.0 / 10.8 / 6.9 / 16.3 | 3 |
+| named at 27, -40 and 125 C, schematics | 3, 3, 2 | 5, 4, 4 |
+| node drift at tt, shd_psens_f and shd_nsens_f | 15.7 and 15.4 mV | about 10 mV |
+
+- All figures are on the schematics. The die and resistor rows are judged again on the extracted netlists once all four sensors are drawn.
+- A sensor that meets the named rows as well must separate tt from sf and fs in the PMOS sensors by about 6 sigma plus drift, 25 mV or more against G's 9 to 11 mV. The trip's NMOS step is what takes the PMOS signal away at the cross corners. N's mixed sink cancels part of it, and a sink whose NMOS current does not rise on cooling, or a first stage whose trip does not follow the NMOS, is the direction to try.
+- The resistor ratio holds with 0.025 to spare. At res_bcs and res_wcs O names 9 and 5 points, so the margin that keeps the ratio is the code table's, not the flags'.
+- The sensors' current and settle time are not measured yet. The settle bench comes with the drawn sensor.
+
 ## Code table and spread
 
 The driver table (`bench/driver_table.csv`, see `doc/reports/driver_table.md`) holds the extracted shd_tbuf3 at 0.25 pF, every code, the fifteen points. `bench/code_table.tcl` chooses from it the nine rows of `block/rtl/shd_codes.vh`.
 
-- A row that is a model corner takes the code whose slews over that corner's three temperatures stay closest to the nominal code's slew at tt and 27 C. Each of the other four rows takes its Pcode from the corners of its PMOS state and its Ncode from the corners of its NMOS state.
+- A row that is a model corner takes the code whose slews over that corner's three temperatures stay closest to the nominal code's slew at tt and 27 C. Each of the other four rows takes its Pcode from the corners of its PMOS state and its Ncode from the corners of its NMOS state. With --reach, as committed since the second round, each of those four also takes the model corners that a one-step misread lands on it.
 - Each edge's nominal code is the one whose own table gives the lowest perfect-sensor ratio, Pcode 5 and Ncode 6.
 
 `bench/latched_spread.tcl` reads the flag table of a candidate, latches a state at each corner and latch temperature, and reads the code's slews at all three operating temperatures, 45 per edge. Over the fifteen points the fixed code gives a rise spread of 0.5205. By hand from three entries of the driver table, code 5 rises in 0.2181 ns at ss and 125 C, the largest, in 0.1291 ns at ff and -40 C, the smallest, and in 0.1710 ns at tt and 27 C, the median, and (0.2181 - 0.1291) / 0.1710 = 0.5205.
@@ -150,10 +271,11 @@ The node sigmas lie within 15 % of the hand figures. The rest of the node's spre
 
 | command | does |
 |---|---|
-| `make sensor-study` | all six candidates: schematics, sensor table with drift, 30 mismatch samples, latched spread, and the table and spread again with rppd at res_bcs and res_wcs, into build/sensor_study |
+| `make sensor-study` | F and the second round's candidates: schematics, sensor table with drift, corner order at 27 C, latched spread and the die bench, into build/sensor_study |
 | `make sensor-table` | the same for the parameter file's own sensor |
+| `make sensor-dies` | the die bench alone on the default build's schematics |
 | `make node-check` | the node against its hand figure |
 | `make driver-table` | extracts shd_tbuf3 and writes `bench/driver_table.csv` (105 transients) |
-| `make code-table` | writes `block/rtl/shd_codes.vh` from the driver table |
+| `make code-table` | writes `block/rtl/shd_codes.vh` from the driver table, with --reach |
 
-`signoff run` runs the sensor table on the schematics too, as the bench of the three sensor rows, until the sensors are drawn.
+`signoff run` runs the sensor table and the die bench on the schematics too, as the benches of the five sensor rows, until the sensors are drawn.

@@ -1,6 +1,6 @@
 # Sensor table of the chosen sensor
 
-The table holds candidate F of "Corner sensor study", the sensor of `configs/default.tcl`, on its schematics. `make sensor-table` made every figure here. It runs `bench/sensor_table.tcl` with its drift lines, 30 mismatch samples and `bench/latched_spread.tcl`, and the logs lie in build/sensor_study/default.
+The table holds candidate O of "Corner sensor study", the library's sensor, which `configs/default.tcl` builds, on its schematics. `make sensor-table` made every figure here. It runs `bench/sensor_study.tcl configs/default.tcl`, which writes the schematics and runs `bench/sensor_table.tcl` with its drift lines, `bench/latched_spread.tcl` on the committed code table and `bench/sensor_dies.tcl` on 30 dies and the two resistor corners. The logs lie in build/sensor_study/default.
 
 ## Flags
 
@@ -8,30 +8,34 @@ Each flag is its level at the sensor's output (1 above VDD/2) with its margin in
 
 | point | PF | PS | NF | NS | named |
 |---|---|---|---|---|---|
-| tt, -40 C | 1 (+5.8) | 0 (+0.3) | 1 (+38.0) | 0 (+27.3) | yes |
-| tt, 27 C | 1 (+4.4) | 0 (+3.2) | 1 (+25.5) | 0 (+33.6) | yes |
-| tt, 125 C | 1 (+7.4) | 0 (+5.3) | 1 (+19.9) | 0 (+27.8) | yes |
-| ss, -40 C | 1 (+55.0) | 1 (+49.9) | 1 (+97.4) | 1 (+37.2) | yes |
-| ss, 27 C | 1 (+53.2) | 1 (+46.9) | 1 (+84.0) | 1 (+28.3) | yes |
-| ss, 125 C | 1 (+52.5) | 1 (+43.2) | 1 (+73.7) | 1 (+29.2) | yes |
-| ff, -40 C | 0 (+54.9) | 0 (+62.4) | 0 (+20.7) | 0 (+89.6) | yes |
-| ff, 27 C | 0 (+54.9) | 0 (+64.5) | 0 (+30.1) | 0 (+92.6) | yes |
-| ff, 125 C | 0 (+45.5) | 0 (+64.8) | 0 (+26.9) | 0 (+81.6) | yes |
-| sf, -40 C | 0 (+2.8) | 0 (+8.9) | 1 (+95.2) | 1 (+32.3) | yes |
-| sf, 27 C | 0 (+4.6) | 0 (+12.1) | 1 (+83.5) | 1 (+26.0) | yes |
-| sf, 125 C | 0 (+2.6) | 0 (+14.2) | 1 (+77.8) | 1 (+31.7) | yes |
-| fs, -40 C | 1 (+9.1) | 1 (+3.0) | 0 (+18.2) | 0 (+85.0) | yes |
-| fs, 27 C | 1 (+8.2) | 1 (+0.4) | 0 (+30.9) | 0 (+91.3) | yes |
-| fs, 125 C | 1 (+12.5) | 0 (-1.6), miss | 0 (+35.4) | 0 (+85.3) | no |
+| tt, -40 C | 1 (+16.3) | 0 (+21.9) | 1 (+12.1) | 0 (+52.6) | yes |
+| tt, 27 C | 1 (+21.0) | 0 (+23.1) | 1 (+1.0) | 0 (+57.5) | yes |
+| tt, 125 C | 1 (+32.0) | 0 (+23.8) | 0 (-3.3), miss | 0 (+51.0) | no |
+| ss, -40 C | 1 (+62.2) | 1 (+26.4) | 1 (+69.8) | 1 (+10.1) | yes |
+| ss, 27 C | 1 (+66.0) | 1 (+24.6) | 1 (+57.6) | 1 (+2.1) | yes |
+| ss, 125 C | 1 (+72.8) | 1 (+22.1) | 1 (+48.0) | 1 (+3.6) | yes |
+| ff, -40 C | 0 (+41.1) | 0 (+82.0) | 0 (+44.8) | 0 (+112.9) | yes |
+| ff, 27 C | 0 (+34.8) | 0 (+82.2) | 0 (+52.5) | 0 (+114.3) | yes |
+| ff, 125 C | 0 (+16.4) | 0 (+81.0) | 0 (+47.3) | 0 (+102.6) | yes |
+| sf, -40 C | 1 (-6.7), miss | 0 (+32.1) | 1 (+68.2) | 1 (+5.8) | no |
+| sf, 27 C | 1 (-11.1), miss | 0 (+33.6) | 1 (+58.2) | 1 (+1.0) | no |
+| sf, 125 C | 1 (-21.2), miss | 0 (+34.2) | 1 (+53.7) | 1 (+7.5) | no |
+| fs, -40 C | 1 (+20.6) | 0 (-17.0), miss | 0 (+43.1) | 0 (+109.2) | no |
+| fs, 27 C | 1 (+25.6) | 0 (-17.9), miss | 0 (+54.4) | 0 (+114.1) | no |
+| fs, 125 C | 1 (+38.0) | 0 (-18.8), miss | 0 (+57.6) | 0 (+107.7) | no |
 
 | figure | value | row |
 |---|---|---|
-| named_27C | 5 corners | sensor_named_27C, at least 5 |
-| named_m40C | 5 corners | sensor_named_m40C, at least 4 |
-| named_125C | 4 corners | sensor_named_125C, at least 4 |
-| named_all | 14 points | sensor_named_all_stretch, 15 |
+| named_27C | 3 corners | sensor_named_27C, at least 5 |
+| named_m40C | 3 corners | sensor_named_m40C, at least 4 |
+| named_125C | 2 corners | sensor_named_125C, at least 4 |
+| named_all | 8 points | sensor_named_all_stretch, 15 |
 
-The only miss is PS at fs and 125 C, by 1.6 mV. The rows are judged on extracted netlists, so they stay pending until all four sensors are drawn.
+O misses the three named rows on purpose. Its PMOS sensors read sf and fs as a typical PMOS, since the committed code table (`block/rtl/shd_codes.vh`, written by `bench/code_table.tcl --reach`) gives those misreads the codes that hold the spread ("Corner sensor study", Choice). PF reads sf as slow by 6.7 to 21.2 mV and PS reads fs as fast by 17.0 to 18.8 mV, so O names only tt, ss and ff at 27 and -40 C.
+
+At 125 C tt is missed as well. NF reads tt as typical by only 1.0 mV at 27 C, where a misread is free, and at 125 C it reads tt as a fast NMOS by 3.3 mV. That leaves ss and ff, 2 corners.
+
+The rows are judged on extracted netlists, so they stay in `signoff/pending` with O's counts until all four sensors are drawn.
 
 ## Nodes
 
@@ -39,52 +43,110 @@ Node voltages in V with the first stage's switching point, the input at which a 
 
 | point | switching point | shd_psens_f | shd_psens_s | shd_nsens_f | shd_nsens_s |
 |---|---|---|---|---|---|
-| tt, -40 C | 0.6091 | 0.6069 | 0.6094 | 0.5747 | 0.6363 |
-| tt, 27 C | 0.6199 | 0.6201 | 0.6229 | 0.5991 | 0.6534 |
-| tt, 125 C | 0.6510 | 0.6527 | 0.6561 | 0.6402 | 0.6786 |
-| ss, -40 C | 0.6037 | 0.5514 | 0.5537 | 0.5090 | 0.5664 |
-| ss, 27 C | 0.6124 | 0.5628 | 0.5655 | 0.5319 | 0.5841 |
-| ss, 125 C | 0.6402 | 0.5936 | 0.5968 | 0.5724 | 0.6108 |
-| ff, -40 C | 0.6168 | 0.6765 | 0.6791 | 0.6422 | 0.7063 |
-| ff, 27 C | 0.6300 | 0.6915 | 0.6944 | 0.6667 | 0.7225 |
-| ff, 125 C | 0.6649 | 0.7257 | 0.7292 | 0.7072 | 0.7460 |
-| sf, -40 C | 0.6354 | 0.6417 | 0.6442 | 0.5437 | 0.6030 |
-| sf, 27 C | 0.6466 | 0.6557 | 0.6586 | 0.5677 | 0.6205 |
-| sf, 125 C | 0.6786 | 0.6892 | 0.6926 | 0.6088 | 0.6467 |
-| fs, -40 C | 0.5843 | 0.5789 | 0.5813 | 0.6062 | 0.6693 |
-| fs, 27 C | 0.5945 | 0.5912 | 0.5939 | 0.6303 | 0.6856 |
-| fs, 125 C | 0.6247 | 0.6228 | 0.6261 | 0.6707 | 0.7098 |
+| tt, -40 C | 0.5939 | 0.5805 | 0.6157 | 0.5847 | 0.6464 |
+| tt, 27 C | 0.6072 | 0.5901 | 0.6302 | 0.6100 | 0.6646 |
+| tt, 125 C | 0.6411 | 0.6174 | 0.6647 | 0.6527 | 0.6919 |
+| ss, -40 C | 0.5862 | 0.5261 | 0.5598 | 0.5186 | 0.5761 |
+| ss, 27 C | 0.5971 | 0.5339 | 0.5724 | 0.5424 | 0.5949 |
+| ss, 125 C | 0.6274 | 0.5596 | 0.6051 | 0.5844 | 0.6237 |
+| ff, -40 C | 0.6038 | 0.6488 | 0.6857 | 0.6525 | 0.7166 |
+| ff, 27 C | 0.6198 | 0.6601 | 0.7020 | 0.6778 | 0.7340 |
+| ff, 125 C | 0.6575 | 0.6890 | 0.7382 | 0.7199 | 0.7597 |
+| sf, -40 C | 0.6186 | 0.6147 | 0.6507 | 0.5532 | 0.6127 |
+| sf, 27 C | 0.6325 | 0.6251 | 0.6660 | 0.5781 | 0.6314 |
+| sf, 125 C | 0.6674 | 0.6533 | 0.7014 | 0.6207 | 0.6597 |
+| fs, -40 C | 0.5706 | 0.5530 | 0.5875 | 0.6166 | 0.6797 |
+| fs, 27 C | 0.5832 | 0.5617 | 0.6011 | 0.6416 | 0.6973 |
+| fs, 125 C | 0.6161 | 0.5881 | 0.6346 | 0.6837 | 0.7236 |
 
-## Margins, drift and mismatch
+## Margins and drift
 
-| sensor | least margin | drift at tt, -40 to 125 C | three sigma of 30 samples | drift plus three sigma |
-|---|---|---|---|---|
-| shd_psens_f | 2.6 mV | 2.9 mV | 8.2 mV | 11.1 mV |
-| shd_psens_s | -1.6 mV | 5.0 mV | 6.3 mV | 11.3 mV |
-| shd_nsens_f | 18.2 mV | 18.1 mV | 18.5 mV | 36.7 mV |
-| shd_nsens_s | 26.0 mV | 6.3 mV | 9.7 mV | 16.0 mV |
+The drift lines give node minus trip in mV at tt over the three temperatures. The least margin is over all fifteen points, and for every sensor but shd_nsens_s it is one of the misses above.
 
-The samples are seeds 1 to 30 of the mos_tt_mismatch and res_typ_mismatch sections at 27 C. Three sigma combines the sigma of each node with that of a separate copy of its chain, since the two are different devices.
+| sensor | -40 C | 27 C | 125 C | drift at tt, -40 to 125 C | least margin |
+|---|---|---|---|---|---|
+| shd_psens_f | -16.3 | -21.0 | -32.0 | 15.7 mV | -21.2 mV |
+| shd_psens_s | +21.9 | +23.1 | +23.8 | 1.9 mV | -18.8 mV |
+| shd_nsens_f | -12.1 | -1.0 | +3.3 | 15.4 mV | -3.3 mV |
+| shd_nsens_s | +52.6 | +57.5 | +51.0 | 6.5 mV | 1.0 mV |
+
+shd_psens_f and shd_nsens_f drift about 15 mV over the range. At tt that costs nothing in shd_psens_f, which keeps 16 mV or more, and takes shd_nsens_f past its threshold at 125 C.
 
 ## Latched spread
 
 | edge | fixed spread | latched spread | ratio | perfect sensor |
 |---|---|---|---|---|
-| rise | 0.5205 | 0.2258 | 0.434 | 0.434 |
-| fall | 0.5270 | 0.3230 | 0.613 | 0.522 |
+| rise | 0.5205 | 0.2982 | 0.573 | 0.434 |
+| fall | 0.5270 | 0.2753 | 0.522 | 0.522 |
 
-fs at 125 C latches as TYPICAL_FAST, which gives it the fall code of the fast NMOS rows and lifts the fall ratio above 0.6. Every other point latches its own corner's state.
+sf latches as TYPICAL_SLOW and fs as TYPICAL_FAST at all three temperatures, and tt at 125 C latches as TYPICAL_FAST. Every other point latches its own corner's state.
 
-## Resistor corners
+- TYPICAL_FAST carries the codes of SLOW_FAST and of TYPICAL_TYPICAL, so the fs and tt misreads cost nothing.
+- TYPICAL_SLOW keeps sf's fall code and gives it the nominal rise code. That lifts the rise ratio from the perfect sensor's 0.434 to 0.573, within 0.6.
+- The fall ratio is the perfect sensor's.
 
-The flags above hold rppd typical. With cornerRES at res_bcs and res_wcs, in the same run, the sensor names 9 of 15 points at each.
+## Dies
 
-| section | misses | rise ratio | fall ratio |
+A die is one seed of the kit's mos_CORNER_mismatch and res_typ_mismatch sections, seeds 1 to 30, run at all fifteen points and latched with the committed code table. A die holds when its worse ratio is at most 0.6.
+
+| figure | value | row |
+|---|---|---|
+| dies_within_ratio | 30 of 30 | sensor_dies_within_ratio, at least 27 |
+| median_worse_ratio | 0.573 | |
+| largest_worse_ratio | 0.573 | |
+| mean_named | 7.47 points | |
+| least_named | 5 points | |
+| resistor_worst_ratio | 0.575 | sensor_resistor_ratio, at most 0.6 |
+
+Every die rises at 0.573. Seven dies fall at 0.516 and the other 23 at 0.522.
+
+| point | latched as | dies of 30 |
+|---|---|---|
+| fs, 125 C | TYPICAL_FAST | 30 |
+| fs, 27 C | TYPICAL_FAST | 30 |
+| fs, -40 C | TYPICAL_FAST | 30 |
+| sf, 125 C | TYPICAL_SLOW | 30 |
+| sf, -40 C | TYPICAL_SLOW | 28 |
+| sf, 27 C | TYPICAL_SLOW | 23 |
+| tt, 125 C | TYPICAL_FAST | 20 |
+| tt, 27 C | TYPICAL_FAST | 15 |
+| sf, 27 C | TYPICAL_TYPICAL | 7 |
+| ss, 27 C | SLOW_TYPICAL | 7 |
+| ss, 125 C | SLOW_TYPICAL | 4 |
+| sf, -40 C | TYPICAL_TYPICAL | 2 |
+
+Every die misreads sf and fs at all three temperatures, as the nominal table does. Where sf latches as TYPICAL_TYPICAL, NS reads it as typical too. The other misreads are NF at tt and NS at ss, both points where a misread alone is free.
+
+The next table gives each flag's least margin over sigma across the dies, with the mean margin and its sigma, once over every point and once over the points where a misread costs.
+
+| flag | at every point | where a misread costs | misread free at |
 |---|---|---|---|
-| res_bcs, 234 ohm a square | PS at tt, PF at sf, each at all three temperatures | 0.702 | 0.522 |
-| res_wcs, 286 ohm a square | PF at tt at all three temperatures, PS at fs at all three, PF at fs at 27 C | 0.875 | 0.613 |
+| PF | -8.27 at sf, 125 C (-21.6 mV, sigma 2.6 mV) | 6.00 at ff, 125 C (+16.0 mV, sigma 2.7 mV) | sf and fs |
+| PS | -8.80 at fs, 125 C (-18.2 mV, sigma 2.1 mV) | 10.77 at tt, -40 C (+21.3 mV, sigma 2.0 mV) | sf and fs |
+| NF | -0.49 at tt, 125 C (-2.9 mV, sigma 6.0 mV) | 6.85 at fs, -40 C (+42.7 mV, sigma 6.2 mV) | tt, ss and sf |
+| NS | 0.44 at sf, 27 C (+1.4 mV, sigma 3.1 mV) | 16.26 at tt, 125 C (+50.7 mV, sigma 3.1 mV) | ss and sf |
+
+Each flag's least margin over all points falls where its misread is free. Where a misread costs, every flag keeps at least 6 sigma.
+
+| sensor | node minus trip at tt and 27 C, mean | sigma over 30 dies |
+|---|---|---|
+| shd_psens_f | -21.4 mV | 2.52 mV |
+| shd_psens_s | +22.5 mV | 2.01 mV |
+| shd_nsens_f | -1.4 mV | 6.14 mV |
+| shd_nsens_s | +57.1 mV | 3.16 mV |
+
+The flags above hold rppd typical. In the same run, two more sets of fifteen points hold nominal devices with rppd at its two corners.
+
+| section | rise ratio | fall ratio | worse ratio | named of 15 |
+|---|---|---|---|---|
+| res_bcs | 0.573 | 0.522 | 0.573 | 9 |
+| res_wcs | 0.575 | 0.486 | 0.575 | 5 |
+
+The worse of the four ratios is 0.575, within sensor_resistor_ratio's 0.6. O names only 9 and 5 points at the resistor corners, so the code table holds the ratio there rather than the flags.
+
+Both die rows hold on the schematics. They are judged on extracted netlists too, so they stay in `signoff/pending` until all four sensors are drawn.
 
 ## Not done
 
 - Supply current, settle time and the off current are the rows of `bench/sensor_settle.sp`, which is not written yet.
-- The table is on schematics. The extracted table follows once the sensors are drawn.
+- The table and the dies are on schematics. The extracted figures follow once the sensors are drawn.
