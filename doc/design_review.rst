@@ -138,7 +138,7 @@ Findings
      - Thirty dies at 12 s each on 8 cores, with the trip sweeps of the sensor table in every deck, take 6 minutes on 8 cores and 24 on 2, which the budget table did not hold.
      - medium
      - The die deck reads only flags and nodes, so it leaves out the trip sweeps, and the budget table gains 2 minutes for it. The driver table already holds every code at every point, so a misread die needs no new transient.
-     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run.
+     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, beside its other checks, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run. On the clean-clone run 20261220T094309Z that was 213 s, inside a signoff step of 316 s and a whole run of 450 s.
 
 The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound.
 
