@@ -234,7 +234,7 @@ All four lie within 25 % of the hand figure. The hand figure leaves out the curr
 - All figures are on the schematics. The die and resistor rows are judged again on the extracted netlists once all four sensors are drawn.
 - A sensor that meets the named rows as well must separate tt from sf and fs in the PMOS sensors by about 6 sigma plus drift, 25 mV or more against G's 9 to 11 mV. The trip's NMOS step is what takes the PMOS signal away at the cross corners. N's mixed sink cancels part of it, and a sink whose NMOS current does not rise on cooling, or a first stage whose trip does not follow the NMOS, is the direction to try.
 - The resistor ratio holds with 0.025 to spare. At res_bcs and res_wcs O names 9 and 5 points, so the margin that keeps the ratio is the code table's, not the flags'.
-- The sensors' current and settle time are not measured yet. The settle bench comes with the drawn sensor.
+- The node branch draws 36.0 uA in shd_psens_f and 27.8 uA in shd_nsens_f at tt and 27 C (`make node-check`). The chain's current at its trip, the whole sensor's current and the settle time are not measured yet. The settle bench comes with the drawn sensor.
 
 ## Code table and spread
 
@@ -249,12 +249,21 @@ The driver table (`bench/driver_table.csv`, see `doc/reports/driver_table.md`) h
 
 `make node-check` holds the node of one sensor of each kind against a hand figure. It reads the diode's current and TOP from the sensor at tt and 27 C, takes the threshold and gm of the same diode alone at that current from an ngspice operating point, and puts the node one threshold and one overdrive (2 Id / gm) below TOP.
 
+On candidate F in the first round:
+
 | sensor | node in the netlist | hand figure | ratio |
 |---|---|---|---|
 | shd_psens_f | 0.6201 V | 0.5783 V | 0.933 |
 | shd_nsens_f | 0.5991 V | 0.5640 V | 0.941 |
 
-Both agree within 10 %. The hand figure lies low because 2 Id / gm overstates the overdrive of a diode near moderate inversion.
+On candidate O, the library's sensor since the second round, where the node branch draws 36.0 uA in shd_psens_f and 27.8 uA in shd_nsens_f:
+
+| sensor | node in the netlist | hand figure | ratio |
+|---|---|---|---|
+| shd_psens_f | 0.5901 V | 0.5525 V | 0.936 |
+| shd_nsens_f | 0.6100 V | 0.5721 V | 0.938 |
+
+All four agree within 10 %. The hand figure lies low because 2 Id / gm overstates the overdrive of a diode near moderate inversion.
 
 ## Mismatch check
 
