@@ -19,7 +19,8 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	exit $$status
 
 .PHONY: all views update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
-	node-check driver-table code-table sensor-dies
+	node-check settle-check driver-table code-table sensor-dies \
+	sensor-extracted
 
 all: views
 
@@ -78,6 +79,11 @@ node-check: build/sensors.spice
 	tclsh bench/node_check.tcl build/sensors.spice shd_psens_f
 	tclsh bench/node_check.tcl build/sensors.spice shd_nsens_f
 
+# The node settle of shd_psens_f in the settle bench against a hand figure from
+# its capacitance and conductance at the operating point.
+settle-check: build/sensors.spice
+	tclsh bench/settle_check.tcl build/sensors.spice shd_psens_f
+
 # The driver table of the extracted shd_tbuf3 and the nine-row code table made
 # from it. Both are committed, and the code table is the encoder's.
 driver-table: views
@@ -92,3 +98,20 @@ code-table:
 # The die bench on the default build's schematics.
 sensor-dies: build/sensors.spice
 	tclsh bench/sensor_dies.tcl build/sensors.spice
+
+# EXTRACTED SENSORS
+# The drawn sensor cells as signoff extracts them, beside the schematics of the
+# sensors not drawn yet. signoff judges a sensor row on the schematics alone
+# until all four are drawn, so these figures are the project's own runs.
+SENSOR_DRAWN = shd_skinv_hi shd_skinv_lo shd_psens_f
+SENSOR_SCHEMATIC = shd_psens_s shd_nsens_f shd_nsens_s
+
+build/sensors_extracted.spice: views
+	signoff extract $(SIGNOFF_CONFIG) $(SENSOR_DRAWN)
+	printf '.include %s\n' $(abspath $(SENSOR_DRAWN:%=build/extracted/%.spice) \
+		$(SENSOR_SCHEMATIC:%=build/cells/%.spice)) > $@
+
+sensor-extracted: build/sensors_extracted.spice
+	tclsh bench/sensor_table.tcl --drift --folder build/sensor_extracted/table build/sensors_extracted.spice
+	tclsh bench/sensor_dies.tcl --folder build/sensor_extracted/dies build/sensors_extracted.spice
+	tclsh bench/settle_check.tcl build/sensors_extracted.spice shd_psens_f

@@ -14,6 +14,7 @@ proc fail {message} {
 proc draw_cell {cell config outdir notice} {
     set name [dict get $cell name]
     set row::record $cell
+    set row::hints {}
     drc off
     load $name -silent
     select top cell

@@ -237,12 +237,13 @@ registry::record shd_tbuf {
     parameters yes
 }
 
-# The skew inverters and the sensors are designed as schematics first. Their
-# sizes come from the parameter file, and their layouts follow the sensor study.
+# The skew inverters and the sensors take their sizes from the parameter file.
+# The inverters and shd_psens_f are drawn, and the other sensors stay schematics
+# until they are drawn in their own step.
 registry::record shd_skinv_hi {
     about "High-skew inverter, switching above VDD/2: ZN is the inverse of A."
     file shd_skinv
-    layout none
+    layout drawn
     ports {
         A input signal
         ZN output signal
@@ -257,7 +258,7 @@ registry::record shd_skinv_hi {
 registry::record shd_skinv_lo {
     about "Low-skew inverter, switching below VDD/2: ZN is the inverse of A."
     file shd_skinv
-    layout none
+    layout drawn
     ports {
         A input signal
         ZN output signal
@@ -272,7 +273,7 @@ registry::record shd_skinv_lo {
 registry::record shd_psens_f {
     about "PMOS fast sensor: while RST is high, PF is asserted at a fast PMOS corner."
     file shd_sens
-    layout none
+    layout drawn
     ports {
         RST input signal
         PF output signal

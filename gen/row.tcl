@@ -1,6 +1,7 @@
 namespace eval row {
     variable template {}
     variable record {}
+    variable hints {}
 }
 
 # UNITS
@@ -181,6 +182,14 @@ proc row::rail_pins {width} {
     pin VSS metal1 0 [expr {[t vss_y] - $half_rail}] $width [expr {[t vss_y] + $half_rail}]
 }
 
+# MASK HINTS
+# Rectangles of a GDS layer that Magic has no paint for, kept as MASKHINTS_LAYER
+# in the saved layout.
+proc row::hint {layer x0 y0 x1 y1} {
+    variable hints
+    dict lappend hints $layer [list $x0 $y0 $x1 $y1]
+}
+
 proc row::properties {width} {
     set height [t height]
     property FIXED_BBOX "0 0 [expr {$width / 1000.0}] [expr {$height / 1000.0}]"
@@ -211,6 +220,23 @@ proc row::psd_hint_line {width scale} {
     return "string MASKHINTS_PSD [join $values { }]"
 }
 
+# Hint lines of the rectangles that the draw proc gave, one line per layer.
+proc row::hint_lines {scale} {
+    variable hints
+    set lines {}
+    dict for {layer rectangles} $hints {
+        set values {}
+        foreach v [concat {*}$rectangles] {
+            if {$v % $scale != 0} {
+                error "$layer hint $v nm is not a whole number of $scale nm units"
+            }
+            lappend values [expr {$v / $scale}]
+        }
+        lappend lines "string MASKHINTS_$layer [join $values { }]"
+    }
+    return $lines
+}
+
 proc row::finish_saved_layout {path width notice} {
     set handle [open $path r]
     set text [read $handle]
@@ -221,12 +247,12 @@ proc row::finish_saved_layout {path width notice} {
     if {[regexp -line {^magscale 1 2$} $text]} {
         set scale 5
     }
-    set line [psd_hint_line $width $scale]
+    set line [join [list [psd_hint_line $width $scale] {*}[hint_lines $scale]] \n]
 
     if {[string first "<< properties >>" $text] < 0} {
         error "$path has no properties section for the pSD hint"
     }
-    regsub -line {^string MASKHINTS_PSD.*\n} $text {} text
+    regsub -all -line {^string MASKHINTS_.*\n} $text {} text
     regsub -line {^string GENERATED .*\n} $text {} text
     regsub {<< properties >>\n} $text "<< properties >>\nstring GENERATED $notice\n$line\n" text
     if {![regsub -line {^timestamp \d+$} $text {timestamp 0} text]} {

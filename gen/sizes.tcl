@@ -36,9 +36,9 @@ namespace eval sizes {
     variable sensor_fixed {
         reset_n {0.42 0.13 1}
         reset_p {0.55 0.13 1}
-        switch  {4 0.13 2}
+        switch  {4 0.13 4}
         park    {0.3 0.13 1}
-        sink_switch {1 0.13 1}
+        sink_switch {1 0.13 2}
     }
 
     # An rppd sink keeps the kit's narrowest width (Rppd.a). The longest one

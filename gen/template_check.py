@@ -14,6 +14,8 @@ LAYERS = {
     "Metal1": [(8, 0)],
     "Metal1.pin": [(8, 2)],
     "Metal2": [(10, 0), (10, 2)],
+    "GatPoly": [(5, 0)],
+    "PolyRes": [(128, 0)],
     "pSD": [(14, 0)],
     "NWell": [(31, 0)],
 }
@@ -158,10 +160,29 @@ def band_rule(report, rule, label, shapes, width, y0, y1):
                          f"template {report.um(y0)}..{report.um(y1)}")
 
 
-def exact_rule(report, rule, label, shapes, boxes):
+def exact_rule(report, rule, label, shapes, boxes, allowed=None):
     template = db.Region(boxes)
-    report.each_area(rule, shapes - template, label + " at {area} lies outside the template")
+    beyond = shapes - template
+    if allowed is not None:
+        beyond -= allowed
+    report.each_area(rule, beyond, label + " at {area} lies outside the template")
     report.each_area(rule, template - shapes, label + " leaves {area} of its template box uncovered")
+
+
+# An rppd takes pSD around its poly, and Magic closes the gap between that pSD
+# and the lower band, so pSD may also fill each resistor's span from its grown
+# poly down to the band.
+def resistor_psd(layout, cell, figures):
+    enclosure = figures.dbu_count("rppd_psd.enclosure")
+    band_top = figures.dbu_count("psd_lower.y1")
+    bodies = region(layout, cell, "PolyRes")
+    allowed = db.Region()
+    # Magic writes an rppd's body on PolyRes alone and its heads on GatPoly.
+    for piece in (region(layout, cell, "GatPoly") + bodies).merged().interacting(bodies).each():
+        box = piece.bbox()
+        allowed.insert(db.Box(box.left - enclosure, min(band_top, box.bottom - enclosure),
+                              box.right + enclosure, box.top + enclosure))
+    return allowed
 
 
 # THE CHECK
@@ -232,7 +253,7 @@ def check_leaf(layout, cell, values):
         overhang = figures.dbu_count(f"{item}.overhang")
         boxes.append(db.Box(-overhang, figures.dbu_count(f"{item}.y0"),
                             width + overhang, figures.dbu_count(f"{item}.y1")))
-    exact_rule(report, "psd", "pSD", region(layout, cell, "pSD"), boxes)
+    exact_rule(report, "psd", "pSD", region(layout, cell, "pSD"), boxes, resistor_psd(layout, cell, figures))
 
     # tap: ptap1 and ntap1 strips with a Cont on every site
     activ = region(layout, cell, "Activ")

@@ -1,6 +1,6 @@
 # The NWell, pSD and tap figures, in micrometres, are those of the kit's own row,
 # read from its cells, because a cell that differs there fails abutment with kit
-# cells (pSD.b).
+# cells (pSD.b). An rppd takes pSD Rppd.b around its poly, beyond the rows.
 set template [dict create \
     site_width      0.48 \
     height          3.78 \
@@ -16,6 +16,7 @@ set template [dict create \
     ntap            {y0 3.63 y1 3.93} \
     tap_cont        {size 0.16 pitch 0.48 offset 0.24} \
     metal2_track    {pitch 0.48 offset 0.24 width 0.20} \
+    rppd_psd        {enclosure 0.18} \
     pin_layer       metal1 \
     bus_pin_layer   metal2 \
 ]

@@ -146,13 +146,13 @@ test registry-1.17 {the skew inverters invert and the sensors have no function} 
 } -result {{ZN {!A}} {ZN {!A}} {} {} {} {}}
 
 # DRAWN CELLS
-test registry-1.18 {only the end cap and the drivers are drawn} -body {
+test registry-1.18 {the end cap, the drivers, the skew inverters and shd_psens_f are drawn} -body {
     list [registry::drawn [case good]] [registry::drawn [case good_mux2]]
-} -result {{shd_endcap shd_tbuf_leg shd_tbuf3} {shd_endcap shd_tbuf_leg shd_tbuf2_w13}}
+} -result {{shd_endcap shd_tbuf_leg shd_tbuf3 shd_skinv_hi shd_skinv_lo shd_psens_f} {shd_endcap shd_tbuf_leg shd_tbuf2_w13 shd_skinv_hi shd_skinv_lo shd_psens_f}}
 
-test registry-1.19 {the skew inverters and sensors are schematic only} -body {
+test registry-1.19 {the other three sensors are schematic only} -body {
     registry::schematic_only [case good]
-} -result {shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
+} -result {shd_psens_s shd_nsens_f shd_nsens_s}
 
 test registry-1.20 {drawn and schematic-only cells together are every cell} -body {
     set config [case good]
@@ -206,17 +206,24 @@ test registry-3.1 {signoff's cell list is the registry's drawn cells for the def
 
 # A schematic-only cell has no layout and no LEF. A sensor names the bench that
 # stands in for the logic check, with its reason.
+# An entry with no layout key gives a drawn cell its own values. The others are
+# the schematic-only cells, with an empty layout and no LEF.
 test registry-3.4 {signoff's extra cells are the registry's schematic-only cells, without layout or LEF} -body {
     set toml [read_toml [file join $root signoff shd.toml]]
     set result {}
+    set unlaid {}
     foreach cell [dict get $toml cell] {
-        lappend result [dict get $cell name] [dict get $cell layout] [dict get $cell lef] \
+        set layout [expr {[dict exists $cell layout] ? [dict get $cell layout] : "-"}]
+        set lef [expr {[dict exists $cell lef] ? [dict get $cell lef] : "-"}]
+        lappend result [dict get $cell name] $layout $lef \
             [expr {[dict exists $cell bench] ? [dict get $cell bench] : "-"}] \
             [expr {[dict exists $cell reason] && [dict get $cell reason] ne ""}]
+        if {$layout eq ""} {
+            lappend unlaid [dict get $cell name]
+        }
     }
-    list [expr {[lmap {name layout lef bench reason} $result {set name}] \
-        eq [registry::schematic_only [config::load [file join $root configs default.tcl]]]}] $result
-} -result {1 {shd_skinv_hi {} {} - 0 shd_skinv_lo {} {} - 0 shd_psens_f {} {} sensor_table 1 shd_psens_s {} {} sensor_table 1 shd_nsens_f {} {} sensor_table 1 shd_nsens_s {} {} sensor_table 1}}
+    list [expr {$unlaid eq [registry::schematic_only [config::load [file join $root configs default.tcl]]]}] $result
+} -result {1 {shd_psens_f - - sensor_table 1 shd_psens_s {} {} sensor_table 1 shd_nsens_f {} {} sensor_table 1 shd_nsens_s {} {} sensor_table 1}}
 
 test registry-3.2 {the Makefile names the second build's driver as the registry does} -body {
     regexp -line {^TWO_LEGS_DRIVER = (\S+)$} [read_file [file join $root Makefile]] -> driver

@@ -444,7 +444,7 @@ test schematic-5.9 {an rppd sink and its switch are written in both views} -body
         }
     }
     set lines
-} -result {{XRSINK NODE SINKX VSS rppd w=0.5u l=100u b=0 m=1} {XMSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1} {RRSINK NODE SINKX 52000 $SUB=VSS $[res_rppd] m=1 l=100.000u w=500.00n} {MSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos m=1 w=1.000u l=130.00n ng=1}}
+} -result {{XRSINK NODE SINKX VSS rppd w=0.5u l=100u b=0 m=1} {XMSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2} {RRSINK NODE SINKX 52000 $SUB=VSS $[res_rppd] m=1 l=100.000u w=500.00n} {MSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos m=1 w=1.000u l=130.00n ng=2}}
 
 test schematic-5.10 {a resistor of a body with no sheet resistance is refused} -body {
     schematic::spice_device {RSINK resistor rhigh NODE SINKX VSS 0.5 10}
@@ -464,10 +464,10 @@ test schematic-5.11 {a mixed sink writes its rppd, its switch and its NMOS in bo
     }
     join $lines \n
 } -result {XRSINK NODE SINKX VSS rppd w=0.5u l=100u b=0 m=1
-XMSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XMSINKMOS NODE RST VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=3
 RRSINK NODE SINKX 52000 $SUB=VSS $[res_rppd] m=1 l=100.000u w=500.00n
-MSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos m=1 w=1.000u l=130.00n ng=1
+MSINKSWITCH SINKX RST VSS VSS sg13_lv_nmos m=1 w=1.000u l=130.00n ng=2
 MSINKMOS NODE RST VSS VSS sg13_lv_nmos m=1 w=450.00n l=130.00n ng=3}
 
 test schematic-5.12 {an NMOS sensor's mixed sink takes its own NMOS sizes, and rst and rppd sinks write no MSINKMOS} -body {

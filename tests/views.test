@@ -104,15 +104,15 @@ test shard-independent-cells {another parameter file leaves shd_endcap and shd_t
         }
     }
     list $differ [lsort [glob -tails -directory [file join $other mag] *.mag]]
-} -result {{} {shd_endcap.mag shd_tbuf2_w13.mag shd_tbuf_leg.mag}}
+} -result {{} {shd_endcap.mag shd_psens_f.mag shd_skinv_hi.mag shd_skinv_lo.mag shd_tbuf2_w13.mag shd_tbuf_leg.mag}}
 
 # SCHEMATIC-ONLY CELLS
-# The skew inverters and sensors get a schematic, a CDL view and a Verilog model,
-# and no layout view, and the build says so.
+# The sensors get a schematic, a CDL view and a Verilog model, and no layout
+# view, and the build says so.
 test shard-schematic-only {schematic-only cells get no layout views and are listed as such} -body {
     set folder [makeDirectory build_schematic_only]
     set output [exec tclsh [file join $root bin shard] build [file join $root configs default.tcl] $folder]
-    set cells {shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
+    set cells {shd_psens_s shd_nsens_f shd_nsens_s}
     set present {}
     set absent {}
     foreach cell $cells {
@@ -127,6 +127,6 @@ test shard-schematic-only {schematic-only cells get no layout views and are list
     }
     list [lsort -unique $present] $absent [lindex [split $output \n] end] \
         [lsort [glob -tails -directory [file join $folder gds] *.gds]]
-} -result {1 {} {shard: schematic only, no layout yet: shd_skinv_hi, shd_skinv_lo, shd_psens_f, shd_psens_s, shd_nsens_f, shd_nsens_s} {shd_endcap.gds shd_tbuf3.gds shd_tbuf_leg.gds}}
+} -result {1 {} {shard: schematic only, no layout yet: shd_psens_s, shd_nsens_f, shd_nsens_s} {shd_endcap.gds shd_psens_f.gds shd_skinv_hi.gds shd_skinv_lo.gds shd_tbuf3.gds shd_tbuf_leg.gds}}
 
 cleanupTests

@@ -16,6 +16,7 @@ LAYERS = {
     "Metal2.pin": (10, 2),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "PolyRes": (128, 0),
 }
 
 CASES = []
@@ -162,6 +163,19 @@ def metal1_strap_on_rail(leaf):
 def magic_psd_inside_boxes(leaf):
     leaf.add("pSD", db.DBox(0, -0.15, 0.96, 0.15))
     leaf.add("pSD", db.DBox(0.10, 1.90, 0.80, 3.40))
+
+
+# An rppd with the pSD that Magic writes around it, closed down to the lower band.
+def add_rppd(leaf, psd_left=0.02):
+    leaf.add("GatPoly", db.DBox(0.20, 0.68, 0.35, 1.18))
+    leaf.add("PolyRes", db.DBox(0.35, 0.68, 0.61, 1.18))
+    leaf.add("GatPoly", db.DBox(0.61, 0.68, 0.76, 1.18))
+    leaf.add("pSD", db.DBox(psd_left, 0.18, 0.94, 1.36))
+
+
+@clean
+def rppd_with_its_psd(leaf):
+    add_rppd(leaf)
 
 
 @clean
@@ -333,6 +347,16 @@ def metal2_diagonal_edge_5nm_off_track(leaf):
            "grid: 8/0 vertex at (0.402, 1.000) is off the 0.005 grid")
 def vertex_off_grid(leaf):
     leaf.add("Metal1", db.DBox(0.202, 0.22, 0.402, 1.00))
+
+
+@violation("psd: pSD at x 0.015..0.020 y 0.180..1.360 lies outside the template")
+def rppd_psd_5nm_wide(leaf):
+    add_rppd(leaf, psd_left=0.015)
+
+
+@violation("psd: pSD at x 0.200..0.700 y 0.600..1.200 lies outside the template")
+def psd_without_rppd(leaf):
+    leaf.add("pSD", db.DBox(0.20, 0.60, 0.70, 1.20))
 
 
 @violation("metal1_outside: Metal1 at x 0.960..1.160 y 1.000..2.000 lies outside the cell and its rails")
