@@ -23,7 +23,7 @@ Findings
      - A sensor node near VDD - 2 Vthp sits at 0.10 to 0.43 V, far below any high-skew switching point (0.62 to 0.81 V), so PF and PS never change. A low-skew stage switches near the node but drifts the other way with temperature, and names at most 2 of 5 corners at -40 and 125 C. The NMOS sensors have the same fault in the other direction.
      - high
      - The node is designed together with the first stage, near its switching point and moving with it over temperature. A schematic DC table over the fifteen points must meet the sensor rows before any sensor is drawn. Finding 16 replaced the first round's 0.2 mV/K slope with a target of drift and mismatch together.
-     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. On the schematics the first round's sensor, candidate F of "Corner sensor study", named 5, 5 and 4 corners at 27, -40 and 125 C. The second round's sensor, O, names 3, 3 and 2, since it reads sf and fs as a typical PMOS to hold the die rows (finding 20). The rows are judged on extracted netlists and stay pending, with O's counts, until all four sensors are drawn (steps 2 and 6).
+     - bench/sensor_table.tcl, rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. On the schematics the first round's sensor, candidate F of "Corner sensor study", named 5, 5 and 4 corners at 27, -40 and 125 C. The second round's sensor, O, names 3, 3 and 2, since it reads sf and fs as a typical PMOS to hold the die rows (finding 20). shd_psens_f is drawn, and with its extracted netlist beside the other three's schematics O names the same 3, 3 and 2 (make sensor-extracted, "Sensor table of the chosen sensor"). signoff judges the rows on the schematics until all four sensors are drawn, so they stay pending with O's counts (step 6).
    * - 2
      - Three inversions of a node that rises at a fast corner give a PF that is low when asserted, which the first flag table contradicted.
      - high
@@ -53,7 +53,7 @@ Findings
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium
      - A minimum-length switch in series with the bias path, and parking that leaves no large NMOS with VDD on its gate.
-     - bench/sensor_settle.sp, row sensor_current_off. Not written yet (step 6).
+     - bench/sensor_settle.sp, row sensor_current_off, run with the extracted shd_psens_f beside the other three's schematics (signoff sim, "Corner sensor cells"). Candidate O draws 4.0 nA at typ_1p20V_25C, 14.8 nA at slow_1p08V_125C and 10.4 nA at fast_1p32V_m40C, so the row is missed at two corners and stays pending with those values. The leakage is that of the first and last stages' NMOS, the switch and the node device with RST low.
    * - 8
      - The flags were latched on the same RST edge that parks the node, so the latch could catch a moving flag.
      - medium
@@ -63,7 +63,7 @@ Findings
      - A sensor with its first stage at threshold drew 39 uA at ff, 1.32 V and -40 C against 40 uA.
      - low
      - The sensor is on only at power-up, so the limit is 60 uA per sensor.
-     - bench/sensor_settle.sp, row sensor_current_on. Not written yet (step 6).
+     - bench/sensor_settle.sp, row sensor_current_on. Candidate O's extracted shd_psens_f draws 58.5 uA at typ_1p20V_25C and 77.6 uA at fast_1p32V_m40C, of which its first stage takes about 30 uA near its trip, so the row is missed and stays pending with that value ("Corner sensor cells").
    * - 10
      - The slew bench re-sensed the corner at each temperature, but the chip latches its code once. An ss part that powers up at -40 C and reads as typical keeps the nominal code at 125 C, which the bench never simulated.
      - high
@@ -93,12 +93,12 @@ Findings
      - With the 45-combination spread, a one-step sensor miss that the sensor rows allow (ss latched at -40 C as typical) gives 0.76 rise and 0.79 fall against 0.6. Only 5 of 36 allowed miss pairs pass for rise and 1 for fall.
      - high
      - Sensor candidates are ranked by the 45-combination spread of their own table through the schematic driver, aiming at tt, ss and ff named at all fifteen points. The best is drawn, and a spread above 0.6 is listed with its value.
-     - The sensor study's first round ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3, and F gave 0.434 rise and 0.613 fall. The second round ranks by the same spread on 30 dies (finding 20) with a code table that absorbs one-step misreads of the cross corners. Its choice, O, names tt, ss and ff at all fifteen points and latches 0.573 rise and 0.522 fall from its nominal table (make sensor-study, "Corner sensor study"). It stays pending under shard:case:sensor_ranked_by_spread until it is judged on extracted netlists. bench/slew_spread.tcl is step 8.
+     - The sensor study's first round ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3, and F gave 0.434 rise and 0.613 fall. The second round ranks by the same spread on 30 dies (finding 20) with a code table that absorbs one-step misreads of the cross corners. Its choice, O, names tt, ss and ff at all fifteen points and latches 0.573 rise and 0.522 fall from its nominal table (make sensor-study, "Corner sensor study"). With the drawn finger counts the schematics and the extracted shd_psens_f give the same 0.573 and 0.522. It stays pending under shard:case:sensor_ranked_by_spread until all four sensors are drawn. bench/slew_spread.tcl is step 8.
    * - 16
      - In cornerMOSlv the cross corners sit halfway between tt and the extremes (NMOS ctl 1.208 at tt, 0.851 at sf, 0.494 at ss), so a diode-connected device moves only 20 to 25 mV per half step and a threshold can sit only 10 to 13 mV from tt. The 0.2 mV/K drift of the first round allowed 13 to 20 mV at the temperature extremes, two misses each.
      - high
      - Drift over the range plus 3 sigma of mismatch under about 10 mV, about 10 um2 of gate per stage, and mismatch measured with mos_tt_mismatch at a fixed seed.
-     - The sensor study measures drift at tt and three sigma over 30 samples of mos_tt_mismatch at seeds 1 to 30. For F the sums were 11.1, 11.3, 36.7 and 16.0 mV. The second round replaced the samples by 30 dies: for O the drift at tt is 15.7, 1.9, 15.4 and 6.5 mV and the sigma of node minus trip 2.0 to 6.1 mV, and the node devices hold 0.36 to 1.44 um2 of gate, so the targets are missed and listed under shard:case:sensor_half_step. The die rows of finding 20 now judge the sensor on mismatch and drift together.
+     - The sensor study measures drift at tt and three sigma over 30 samples of mos_tt_mismatch at seeds 1 to 30. For F the sums were 11.1, 11.3, 36.7 and 16.0 mV. The second round replaced the samples by 30 dies: for O the drift at tt is 15.7, 1.9, 15.4 and 6.5 mV (11.7, 6.0, 19.2 and 6.9 mV with the drawn finger counts) and the sigma of node minus trip 2.0 to 6.1 mV, and the node devices hold 0.36 to 1.44 um2 of gate, so the targets are missed and listed under shard:case:sensor_half_step. The die rows of finding 20 now judge the sensor on mismatch and drift together.
    * - 17
      - A code per device type gives ss and sf the same NMOS code, and the fall spread with a perfect sensor rose from 0.491 to 0.559.
      - medium
@@ -118,7 +118,7 @@ Findings
      - Candidate F names 14 of 15 points with flag margins of 1 to 4 mV at tt and -40 C and at fs, against 2 to 6 mV of mismatch sigma. Forty dies drawn with one seed each at all fifteen points held the 0.6 ratio on none, naming 12.7 points on average, and rppd at either of its corners leaves 9 of 15 named.
      - high
      - The sensor is judged on 30 fixed-seed dies (at least 27 hold 0.6) and at the resistor corners (at most 0.6), and a second round of candidates is ranked by those rows.
-     - bench/sensor_dies.tcl runs in every signoff run as the bench of rows sensor_dies_within_ratio and sensor_resistor_ratio. Our own draw of F gives 0 of 30 with the first code table, as the review found. The second round (make sensor-study, "Corner sensor study", Second round) chose candidate O, which holds 30 of 30 dies and a resistor ratio of 0.575 on the schematics. Both rows are judged on extracted netlists, so they stay pending until the sensors are drawn. The review's own figures stay under shard:case:sensor_review_draw until the die row passes on extracted netlists.
+     - bench/sensor_dies.tcl runs in every signoff run as the bench of rows sensor_dies_within_ratio and sensor_resistor_ratio. Our own draw of F gives 0 of 30 with the first code table, as the review found. The second round (make sensor-study, "Corner sensor study", Second round) chose candidate O, which holds 30 of 30 dies and a resistor ratio of 0.575 on the schematics. With the drawn finger counts it holds 30 of 30 and 0.573 on the schematics and with the extracted shd_psens_f beside the other three's schematics (make sensor-extracted). signoff judges both rows on the schematics until all four sensors are drawn, so they stay pending. The review's own figures stay under shard:case:sensor_review_draw until the die row passes on extracted netlists.
    * - 21
      - A stack of two NMOS diodes up from VSS, biased at 3 uA into a high-skew stage, falls 28.8 mV at fs while the stage's trip falls 36.5 mV, so fs reads as a slower NMOS than tt, no threshold names both cross corners, and node minus trip drifts 156 mV from -40 to 125 C.
      - high

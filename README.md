@@ -6,7 +6,7 @@ Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script fr
 
 ## Cells
 
-`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. shd_skinv_hi, shd_skinv_lo and the four corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives their design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
+`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. It also draws the skew inverters shd_skinv_hi and shd_skinv_lo and the PMOS fast sensor shd_psens_f, which `doc/sensor_cells.md` describes. The other three corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives the sensors' design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
 
 ## Use
 
@@ -21,7 +21,7 @@ On the last clean-clone run of `.ci/run` (run 20261220T094309Z in `runs/ci_times
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
-`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
+`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
 
 `make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
 
@@ -40,7 +40,7 @@ The four driver keys are required and the six sensor keys are optional. A sensor
 | skinv_hi, skinv_lo | width, length and fingers of the PMOS and the NMOS |
 | psens_f, psens_s, nsens_f, nsens_s | width, length and fingers of the node device and of the sink, and the sink's kind: rst, node, rppd or mixed, with the mixed sink's NMOS in mos_width, mos_length and mos_fingers |
 
-Transistor lengths run from 0.13 to 10 um, the range of the device models, and fingers from 0.15 to 10 um wide. An rppd sink is one resistor at least 0.5 um wide (Rppd.a), one square long and at most 100 um long. A mixed sink is an rppd sink with an NMOS on RST beside it, so that part of the node's current follows the NMOS corner. The `configs/sensor_*.tcl` files are the candidates of the sensor study's two rounds.
+Transistor lengths run from 0.13 to 10 um, the range of the device models, and fingers from 0.15 to 10 um wide. An rppd sink is one resistor at least 0.5 um wide (Rppd.a), one square long and at most 100 um long. A mixed sink is an rppd sink with an NMOS on RST beside it, so that part of the node's current follows the NMOS corner. The `configs/sensor_*.tcl` files are the candidates of the sensor study's two rounds. A parameter file loads with any of these, but the drawn cells refuse what they cannot draw: a skew inverter finger wider than its half of the row holds (0.96 um NMOS, 1.24 um PMOS), a node finger of shd_psens_f wider than 0.30 um, a sink other than rppd, or an rppd body wider than 0.51 um.
 
 Weights 1, 2 and 4 build shd_tbuf3. Other weights are written into the driver's name, so {4 2 1} builds shd_tbuf3_w421 and {1 3} builds shd_tbuf2_w13. Cells that do not depend on the parameter file come out the same from any of them.
 
@@ -66,6 +66,7 @@ The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and T
 ## Notes
 
 - `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
+- `doc/sensor_cells.md` describes the drawn skew inverters and shd_psens_f, with their settle and current figures.
 - `doc/design_review.rst` keeps the nineteen findings of both rounds of the design review, with the test or step that covers each.
 - `doc/sensor_study.md` gives the corner sensor candidates, their tables and the chosen design.
 - `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.

@@ -1,6 +1,6 @@
 # Corner sensor study
 
-The four corner sensors are designed here as schematics, before any of them is drawn. The first round held each candidate to the DC table over the fifteen process and temperature points and ranked it by the slew spread that its own flags give once latched, as "SHARD architecture" asks in section Corner sensor. The second round judges each candidate on 30 dies and at the resistor corners, as the same section now asks. The second round's choice, candidate O, is the library's sensor.
+The four corner sensors are designed here as schematics, before any of them is drawn. "Corner sensor cells" describes the cells drawn since, shd_skinv_hi, shd_skinv_lo and shd_psens_f. The first round held each candidate to the DC table over the fifteen process and temperature points and ranked it by the slew spread that its own flags give once latched, as "SHARD architecture" asks in section Corner sensor. The second round judges each candidate on 30 dies and at the resistor corners, as the same section now asks. The second round's choice, candidate O, is the library's sensor.
 
 ## The sensor
 
@@ -23,6 +23,8 @@ With RST low the switch is off and NODE sits at VSS. The first stage's NMOS then
 | shd_skinv_lo | 0.5 um by 0.5 um | 2 um by 0.5 um in 2 fingers | below VDD/2 |
 
 Both nodes rise at their own device's fast corner, so PF and NF are low when asserted and PS and NS high, as `block/rtl/shd_flags.vh` holds.
+
+The figures of this study were taken with the finger counts above. To fit the row the drawn cells split the same widths into more fingers ("Corner sensor cells", Sizes as drawn), which moves the chains' trips by a few mV. "Sensor table of the chosen sensor" gives O's figures as drawn.
 
 ## What the first stage reads
 
@@ -234,7 +236,7 @@ All four lie within 25 % of the hand figure. The hand figure leaves out the curr
 - All figures are on the schematics. The die and resistor rows are judged again on the extracted netlists once all four sensors are drawn.
 - A sensor that meets the named rows as well must separate tt from sf and fs in the PMOS sensors by about 6 sigma plus drift, 25 mV or more against G's 9 to 11 mV. The trip's NMOS step is what takes the PMOS signal away at the cross corners. N's mixed sink cancels part of it, and a sink whose NMOS current does not rise on cooling, or a first stage whose trip does not follow the NMOS, is the direction to try.
 - The resistor ratio holds with 0.025 to spare. At res_bcs and res_wcs O names 9 and 5 points, so the margin that keeps the ratio is the code table's, not the flags'.
-- The node branch draws 36.0 uA in shd_psens_f and 27.8 uA in shd_nsens_f at tt and 27 C (`make node-check`). The chain's current at its trip, the whole sensor's current and the settle time are not measured yet. The settle bench comes with the drawn sensor.
+- The node branch draws 36.0 uA in shd_psens_f and 27.8 uA in shd_nsens_f at tt and 27 C (`make node-check`). The whole sensor's current and the settle time came with the drawn sensor, in "Corner sensor cells". shd_psens_f draws 58.5 uA at typ_1p20V_25C and 77.6 uA at fast_1p32V_m40C, where its first stage takes about 30 uA near its trip, so O misses the 60 uA row there.
 
 ## Code table and spread
 
@@ -284,7 +286,9 @@ The node sigmas lie within 15 % of the hand figures. The rest of the node's spre
 | `make sensor-table` | the same for the parameter file's own sensor |
 | `make sensor-dies` | the die bench alone on the default build's schematics |
 | `make node-check` | the node against its hand figure |
+| `make sensor-extracted` | the sensor table, the die bench and the settle check with the extracted shd_psens_f and inverters beside the other sensors' schematics |
+| `make settle-check` | the node settle of shd_psens_f against its hand figure, on the schematics |
 | `make driver-table` | extracts shd_tbuf3 and writes `bench/driver_table.csv` (105 transients) |
 | `make code-table` | writes `block/rtl/shd_codes.vh` from the driver table, with --reach |
 
-`signoff run` runs the sensor table and the die bench on the schematics too, as the benches of the five sensor rows, until the sensors are drawn.
+`signoff run` runs the sensor table and the die bench on the schematics, as the benches of the five sensor rows, until all four sensors are drawn.

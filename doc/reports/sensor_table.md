@@ -1,6 +1,11 @@
 # Sensor table of the chosen sensor
 
-The table holds candidate O of "Corner sensor study", the library's sensor, which `configs/default.tcl` builds, on its schematics. `make sensor-table` made every figure here. It runs `bench/sensor_study.tcl configs/default.tcl`, which writes the schematics and runs `bench/sensor_table.tcl` with its drift lines, `bench/latched_spread.tcl` on the committed code table and `bench/sensor_dies.tcl` on 30 dies and the two resistor corners. The logs lie in build/sensor_study/default.
+The table holds candidate O of "Corner sensor study", the library's sensor, which `configs/default.tcl` builds, with the finger counts that the layout draws ("Corner sensor cells", Sizes as drawn). Two runs made every figure here.
+
+- `make sensor-table` runs `bench/sensor_study.tcl configs/default.tcl` on the schematics. It writes them and runs `bench/sensor_table.tcl` with its drift lines, `bench/latched_spread.tcl` on the committed code table and `bench/sensor_dies.tcl` on 30 dies and the two resistor corners. The logs lie in build/sensor_study/default.
+- `make sensor-extracted` runs the same sensor table and die bench on the extracted shd_skinv_hi, shd_skinv_lo and shd_psens_f beside the schematics of the other three sensors, whose chains are then the extracted inverters. The logs lie in build/sensor_extracted.
+
+The DC table of the extracted run equals the schematics' to the 0.1 mV that the bench prints, at every point, for every node, trip and flag. The extracted shd_psens_f has the schematic's devices split into fingers of the same width, and its wiring adds no DC path. The tables below therefore stand for both runs, and only the dies differ.
 
 ## Flags
 
@@ -8,21 +13,21 @@ Each flag is its level at the sensor's output (1 above VDD/2) with its margin in
 
 | point | PF | PS | NF | NS | named |
 |---|---|---|---|---|---|
-| tt, -40 C | 1 (+16.3) | 0 (+21.9) | 1 (+12.1) | 0 (+52.6) | yes |
-| tt, 27 C | 1 (+21.0) | 0 (+23.1) | 1 (+1.0) | 0 (+57.5) | yes |
-| tt, 125 C | 1 (+32.0) | 0 (+23.8) | 0 (-3.3), miss | 0 (+51.0) | no |
-| ss, -40 C | 1 (+62.2) | 1 (+26.4) | 1 (+69.8) | 1 (+10.1) | yes |
-| ss, 27 C | 1 (+66.0) | 1 (+24.6) | 1 (+57.6) | 1 (+2.1) | yes |
-| ss, 125 C | 1 (+72.8) | 1 (+22.1) | 1 (+48.0) | 1 (+3.6) | yes |
-| ff, -40 C | 0 (+41.1) | 0 (+82.0) | 0 (+44.8) | 0 (+112.9) | yes |
-| ff, 27 C | 0 (+34.8) | 0 (+82.2) | 0 (+52.5) | 0 (+114.3) | yes |
-| ff, 125 C | 0 (+16.4) | 0 (+81.0) | 0 (+47.3) | 0 (+102.6) | yes |
-| sf, -40 C | 1 (-6.7), miss | 0 (+32.1) | 1 (+68.2) | 1 (+5.8) | no |
-| sf, 27 C | 1 (-11.1), miss | 0 (+33.6) | 1 (+58.2) | 1 (+1.0) | no |
-| sf, 125 C | 1 (-21.2), miss | 0 (+34.2) | 1 (+53.7) | 1 (+7.5) | no |
-| fs, -40 C | 1 (+20.6) | 0 (-17.0), miss | 0 (+43.1) | 0 (+109.2) | no |
-| fs, 27 C | 1 (+25.6) | 0 (-17.9), miss | 0 (+54.4) | 0 (+114.1) | no |
-| fs, 125 C | 1 (+38.0) | 0 (-18.8), miss | 0 (+57.6) | 0 (+107.7) | no |
+| tt, -40 C | 1 (+22.0) | 0 (+15.8) | 1 (+18.1) | 0 (+46.5) | yes |
+| tt, 27 C | 1 (+24.7) | 0 (+19.1) | 1 (+5.0) | 0 (+53.4) | yes |
+| tt, 125 C | 1 (+33.7) | 0 (+21.8) | 0 (-1.2), miss | 0 (+49.0) | no |
+| ss, -40 C | 1 (+71.0) | 1 (+35.5) | 1 (+78.9) | 1 (+19.3) | yes |
+| ss, 27 C | 1 (+72.9) | 1 (+31.9) | 1 (+64.8) | 1 (+9.5) | yes |
+| ss, 125 C | 1 (+77.3) | 1 (+27.3) | 1 (+53.0) | 1 (+8.8) | yes |
+| ff, -40 C | 0 (+38.2) | 0 (+79.0) | 0 (+41.7) | 0 (+109.8) | yes |
+| ff, 27 C | 0 (+33.8) | 0 (+81.3) | 0 (+51.2) | 0 (+113.3) | yes |
+| ff, 125 C | 0 (+16.1) | 0 (+82.0) | 0 (+46.7) | 0 (+103.5) | yes |
+| sf, -40 C | 1 (-14.9), miss | 0 (+23.6) | 1 (+76.8) | 1 (+14.4) | no |
+| sf, 27 C | 1 (-17.1), miss | 0 (+27.2) | 1 (+64.6) | 1 (+7.5) | no |
+| sf, 125 C | 1 (-24.9), miss | 0 (+30.0) | 1 (+57.9) | 1 (+11.9) | no |
+| fs, -40 C | 1 (+24.0) | 0 (-13.3), miss | 0 (+39.4) | 0 (+105.5) | no |
+| fs, 27 C | 1 (+27.1) | 0 (-16.2), miss | 0 (+52.6) | 0 (+112.4) | no |
+| fs, 125 C | 1 (+38.1) | 0 (-19.0), miss | 0 (+57.2) | 0 (+107.9) | no |
 
 | figure | value | row |
 |---|---|---|
@@ -31,33 +36,33 @@ Each flag is its level at the sensor's output (1 above VDD/2) with its margin in
 | named_125C | 2 corners | sensor_named_125C, at least 4 |
 | named_all | 8 points | sensor_named_all_stretch, 15 |
 
-O misses the three named rows on purpose. Its PMOS sensors read sf and fs as a typical PMOS, since the committed code table (`block/rtl/shd_codes.vh`, written by `bench/code_table.tcl --reach`) gives those misreads the codes that hold the spread ("Corner sensor study", Choice). PF reads sf as slow by 6.7 to 21.2 mV and PS reads fs as fast by 17.0 to 18.8 mV, so O names only tt, ss and ff at 27 and -40 C.
+O misses the three named rows on purpose. Its PMOS sensors read sf and fs as a typical PMOS, since the committed code table (`block/rtl/shd_codes.vh`, written by `bench/code_table.tcl --reach`) gives those misreads the codes that hold the spread ("Corner sensor study", Choice). PF reads sf as slow by 14.9 to 24.9 mV and PS reads fs as fast by 13.3 to 19.0 mV, so O names only tt, ss and ff at 27 and -40 C.
 
-At 125 C tt is missed as well. NF reads tt as typical by only 1.0 mV at 27 C, where a misread is free, and at 125 C it reads tt as a fast NMOS by 3.3 mV. That leaves ss and ff, 2 corners.
+At 125 C tt is missed as well. NF reads tt as typical by 5.0 mV at 27 C, where a misread is free, and at 125 C it reads tt as a fast NMOS by 1.2 mV. That leaves ss and ff, 2 corners.
 
-The rows are judged on extracted netlists, so they stay in `signoff/pending` with O's counts until all four sensors are drawn.
+signoff judges the named rows on the schematics until all four sensors are drawn, so they stay in `signoff/pending` with O's counts.
 
 ## Nodes
 
-Node voltages in V with the first stage's switching point, the input at which a shd_skinv_hi with its input on its output settles.
+Node voltages in V with the first stage's switching point, the input at which a shd_skinv_hi with its input on its output settles, and the trip of the hi, lo, lo chain, the node voltage at which PF changes. The trip lies 2 to 17 mV above the switching point, since the second stage loads the first.
 
-| point | switching point | shd_psens_f | shd_psens_s | shd_nsens_f | shd_nsens_s |
-|---|---|---|---|---|---|
-| tt, -40 C | 0.5939 | 0.5805 | 0.6157 | 0.5847 | 0.6464 |
-| tt, 27 C | 0.6072 | 0.5901 | 0.6302 | 0.6100 | 0.6646 |
-| tt, 125 C | 0.6411 | 0.6174 | 0.6647 | 0.6527 | 0.6919 |
-| ss, -40 C | 0.5862 | 0.5261 | 0.5598 | 0.5186 | 0.5761 |
-| ss, 27 C | 0.5971 | 0.5339 | 0.5724 | 0.5424 | 0.5949 |
-| ss, 125 C | 0.6274 | 0.5596 | 0.6051 | 0.5844 | 0.6237 |
-| ff, -40 C | 0.6038 | 0.6488 | 0.6857 | 0.6525 | 0.7166 |
-| ff, 27 C | 0.6198 | 0.6601 | 0.7020 | 0.6778 | 0.7340 |
-| ff, 125 C | 0.6575 | 0.6890 | 0.7382 | 0.7199 | 0.7597 |
-| sf, -40 C | 0.6186 | 0.6147 | 0.6507 | 0.5532 | 0.6127 |
-| sf, 27 C | 0.6325 | 0.6251 | 0.6660 | 0.5781 | 0.6314 |
-| sf, 125 C | 0.6674 | 0.6533 | 0.7014 | 0.6207 | 0.6597 |
-| fs, -40 C | 0.5706 | 0.5530 | 0.5875 | 0.6166 | 0.6797 |
-| fs, 27 C | 0.5832 | 0.5617 | 0.6011 | 0.6416 | 0.6973 |
-| fs, 125 C | 0.6161 | 0.5881 | 0.6346 | 0.6837 | 0.7236 |
+| point | switching point | trip of the psens_f chain | shd_psens_f | shd_psens_s | shd_nsens_f | shd_nsens_s |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 0.6003 | 0.6032 | 0.5812 | 0.6161 | 0.5851 | 0.6468 |
+| tt, 27 C | 0.6117 | 0.6155 | 0.5908 | 0.6307 | 0.6105 | 0.6650 |
+| tt, 125 C | 0.6437 | 0.6521 | 0.6183 | 0.6653 | 0.6532 | 0.6924 |
+| ss, -40 C | 0.5959 | 0.5979 | 0.5269 | 0.5603 | 0.5190 | 0.5765 |
+| ss, 27 C | 0.6049 | 0.6076 | 0.5348 | 0.5730 | 0.5429 | 0.5954 |
+| ss, 125 C | 0.6332 | 0.6380 | 0.5606 | 0.6058 | 0.5850 | 0.6243 |
+| ff, -40 C | 0.6072 | 0.6111 | 0.6493 | 0.6861 | 0.6528 | 0.7169 |
+| ff, 27 C | 0.6212 | 0.6269 | 0.6608 | 0.7024 | 0.6782 | 0.7344 |
+| ff, 125 C | 0.6571 | 0.6737 | 0.6898 | 0.7387 | 0.7203 | 0.7602 |
+| sf, -40 C | 0.6276 | 0.6303 | 0.6154 | 0.6512 | 0.5536 | 0.6131 |
+| sf, 27 C | 0.6394 | 0.6430 | 0.6259 | 0.6665 | 0.5785 | 0.6318 |
+| sf, 125 C | 0.6722 | 0.6791 | 0.6542 | 0.7020 | 0.6212 | 0.6602 |
+| fs, -40 C | 0.5746 | 0.5776 | 0.5536 | 0.5879 | 0.6170 | 0.6800 |
+| fs, 27 C | 0.5854 | 0.5894 | 0.5624 | 0.6015 | 0.6421 | 0.6977 |
+| fs, 125 C | 0.6165 | 0.6271 | 0.5889 | 0.6352 | 0.6842 | 0.7241 |
 
 ## Margins and drift
 
@@ -65,12 +70,12 @@ The drift lines give node minus trip in mV at tt over the three temperatures. Th
 
 | sensor | -40 C | 27 C | 125 C | drift at tt, -40 to 125 C | least margin |
 |---|---|---|---|---|---|
-| shd_psens_f | -16.3 | -21.0 | -32.0 | 15.7 mV | -21.2 mV |
-| shd_psens_s | +21.9 | +23.1 | +23.8 | 1.9 mV | -18.8 mV |
-| shd_nsens_f | -12.1 | -1.0 | +3.3 | 15.4 mV | -3.3 mV |
-| shd_nsens_s | +52.6 | +57.5 | +51.0 | 6.5 mV | 1.0 mV |
+| shd_psens_f | -22.0 | -24.7 | -33.7 | 11.7 mV | -24.9 mV |
+| shd_psens_s | +15.8 | +19.1 | +21.8 | 6.0 mV | -19.0 mV |
+| shd_nsens_f | -18.1 | -5.0 | +1.2 | 19.2 mV | -1.2 mV |
+| shd_nsens_s | +46.5 | +53.4 | +49.0 | 6.9 mV | 7.5 mV |
 
-shd_psens_f and shd_nsens_f drift about 15 mV over the range. At tt that costs nothing in shd_psens_f, which keeps 16 mV or more, and takes shd_nsens_f past its threshold at 125 C.
+With the drawn fingers shd_psens_f drifts 11.7 mV over the range and shd_nsens_f 19.2 mV. At tt that costs nothing in shd_psens_f, which keeps 22 mV or more, and takes shd_nsens_f past its threshold at 125 C.
 
 ## Latched spread
 
@@ -79,7 +84,7 @@ shd_psens_f and shd_nsens_f drift about 15 mV over the range. At tt that costs n
 | rise | 0.5205 | 0.2982 | 0.573 | 0.434 |
 | fall | 0.5270 | 0.2753 | 0.522 | 0.522 |
 
-sf latches as TYPICAL_SLOW and fs as TYPICAL_FAST at all three temperatures, and tt at 125 C latches as TYPICAL_FAST. Every other point latches its own corner's state.
+sf latches as TYPICAL_SLOW and fs as TYPICAL_FAST at all three temperatures, and tt at 125 C latches as TYPICAL_FAST. Every other point latches its own corner's state. The extracted run latches the same states, so its ratios are these.
 
 - TYPICAL_FAST carries the codes of SLOW_FAST and of TYPICAL_TYPICAL, so the fs and tt misreads cost nothing.
 - TYPICAL_SLOW keeps sf's fall code and gives it the nominal rise code. That lifts the rise ratio from the perfect sensor's 0.434 to 0.573, within 0.6.
@@ -89,64 +94,58 @@ sf latches as TYPICAL_SLOW and fs as TYPICAL_FAST at all three temperatures, and
 
 A die is one seed of the kit's mos_CORNER_mismatch and res_typ_mismatch sections, seeds 1 to 30, run at all fifteen points and latched with the committed code table. A die holds when its worse ratio is at most 0.6.
 
-| figure | value | row |
-|---|---|---|
-| dies_within_ratio | 30 of 30 | sensor_dies_within_ratio, at least 27 |
-| median_worse_ratio | 0.573 | |
-| largest_worse_ratio | 0.573 | |
-| mean_named | 7.47 points | |
-| least_named | 5 points | |
-| resistor_worst_ratio | 0.575 | sensor_resistor_ratio, at most 0.6 |
-
-Every die rises at 0.573. Seven dies fall at 0.516 and the other 23 at 0.522.
-
-| point | latched as | dies of 30 |
-|---|---|---|
-| fs, 125 C | TYPICAL_FAST | 30 |
-| fs, 27 C | TYPICAL_FAST | 30 |
-| fs, -40 C | TYPICAL_FAST | 30 |
-| sf, 125 C | TYPICAL_SLOW | 30 |
-| sf, -40 C | TYPICAL_SLOW | 28 |
-| sf, 27 C | TYPICAL_SLOW | 23 |
-| tt, 125 C | TYPICAL_FAST | 20 |
-| tt, 27 C | TYPICAL_FAST | 15 |
-| sf, 27 C | TYPICAL_TYPICAL | 7 |
-| ss, 27 C | SLOW_TYPICAL | 7 |
-| ss, 125 C | SLOW_TYPICAL | 4 |
-| sf, -40 C | TYPICAL_TYPICAL | 2 |
-
-Every die misreads sf and fs at all three temperatures, as the nominal table does. Where sf latches as TYPICAL_TYPICAL, NS reads it as typical too. The other misreads are NF at tt and NS at ss, both points where a misread alone is free.
-
-The next table gives each flag's least margin over sigma across the dies, with the mean margin and its sigma, once over every point and once over the points where a misread costs.
-
-| flag | at every point | where a misread costs | misread free at |
+| figure | schematics | extracted shd_psens_f | row |
 |---|---|---|---|
-| PF | -8.27 at sf, 125 C (-21.6 mV, sigma 2.6 mV) | 6.00 at ff, 125 C (+16.0 mV, sigma 2.7 mV) | sf and fs |
-| PS | -8.80 at fs, 125 C (-18.2 mV, sigma 2.1 mV) | 10.77 at tt, -40 C (+21.3 mV, sigma 2.0 mV) | sf and fs |
-| NF | -0.49 at tt, 125 C (-2.9 mV, sigma 6.0 mV) | 6.85 at fs, -40 C (+42.7 mV, sigma 6.2 mV) | tt, ss and sf |
-| NS | 0.44 at sf, 27 C (+1.4 mV, sigma 3.1 mV) | 16.26 at tt, 125 C (+50.7 mV, sigma 3.1 mV) | ss and sf |
+| dies_within_ratio | 30 of 30 | 30 of 30 | sensor_dies_within_ratio, at least 27 |
+| median_worse_ratio | 0.573 | 0.573 | |
+| largest_worse_ratio | 0.573 | 0.573 | |
+| mean_named | 8.17 points | 8.47 points | |
+| least_named | 7 points | 7 points | |
+| resistor_worst_ratio | 0.573 | 0.573 | sensor_resistor_ratio, at most 0.6 |
 
-Each flag's least margin over all points falls where its misread is free. Where a misread costs, every flag keeps at least 6 sigma.
+Every die rises at 0.573. On the schematics every die falls at 0.522, and with the extracted shd_psens_f one die falls at 0.516 and the other 29 at 0.522.
 
-| sensor | node minus trip at tt and 27 C, mean | sigma over 30 dies |
+| point | latched as | schematics, dies of 30 | extracted, dies of 30 |
+|---|---|---|---|
+| fs at -40, 27 and 125 C | TYPICAL_FAST | 30 each | 30 each |
+| sf, -40 and 125 C | TYPICAL_SLOW | 30 each | 30 each |
+| sf, 27 C | TYPICAL_SLOW | 30 | 29 |
+| sf, 27 C | TYPICAL_TYPICAL | 0 | 1 |
+| tt, 125 C | TYPICAL_FAST | 19 | 14 |
+| tt, 27 C | TYPICAL_FAST | 6 | 2 |
+
+Every die misreads sf and fs at all three temperatures, as the nominal table does. The other misreads are NF at tt, where a misread alone is free.
+
+The next table gives each flag's least margin over sigma across the dies where a misread costs, with the mean margin and its sigma. The least over every point falls where a misread is free, as in the nominal table.
+
+| flag | schematics | extracted shd_psens_f |
 |---|---|---|
-| shd_psens_f | -21.4 mV | 2.52 mV |
-| shd_psens_s | +22.5 mV | 2.01 mV |
-| shd_nsens_f | -1.4 mV | 6.14 mV |
-| shd_nsens_s | +57.1 mV | 3.16 mV |
+| PF, at ff and 125 C | 5.75 (+15.5 mV, sigma 2.7 mV) | 7.60 (+17.2 mV, sigma 2.3 mV) |
+| PS, at tt and -40 C | 9.00 (+15.5 mV, sigma 1.7 mV) | 8.02 (+15.2 mV, sigma 1.9 mV) |
+| NF, at fs and -40 C | 6.26 (+39.1 mV, sigma 6.3 mV) | 9.51 (+38.0 mV, sigma 4.0 mV) |
+| NS, at tt and -40 C | 14.19 (+46.4 mV, sigma 3.3 mV) | 15.56 (+46.1 mV, sigma 3.0 mV) |
 
-The flags above hold rppd typical. In the same run, two more sets of fifteen points hold nominal devices with rppd at its two corners.
+| sensor | node minus trip at tt and 27 C, mean | sigma over 30 dies, schematics | extracted shd_psens_f |
+|---|---|---|---|
+| shd_psens_f | -25.3 mV | 2.45 mV | 2.19 mV |
+| shd_psens_s | +18.7 mV | 1.75 mV | 1.82 mV |
+| shd_nsens_f | -5.3 mV | 6.18 mV | 3.91 mV |
+| shd_nsens_s | +53.3 mV | 3.23 mV | 2.90 mV |
+
+shd_nsens_f's sigma changes from 6.2 to 3.9 mV although that sensor is a schematic in both runs. ngspice hands out a seed's draws in the order in which the deck's devices are read, and the extracted shd_psens_f, first in the deck, holds 53 devices where its schematic holds 8 devices and 3 inverter instances, so every sensor after it gets other draws. Thirty dies give each sigma to about 13 %. We take the two columns as two samples of the same spread rather than an effect of the layout, though no run isolates the draw order.
+
+The flags above hold rppd typical. In the same runs two more sets of fifteen points hold nominal devices with rppd at its two corners.
 
 | section | rise ratio | fall ratio | worse ratio | named of 15 |
 |---|---|---|---|---|
 | res_bcs | 0.573 | 0.522 | 0.573 | 9 |
-| res_wcs | 0.575 | 0.486 | 0.575 | 5 |
+| res_wcs | 0.573 | 0.516 | 0.573 | 6 |
 
-The worse of the four ratios is 0.575, within sensor_resistor_ratio's 0.6. O names only 9 and 5 points at the resistor corners, so the code table holds the ratio there rather than the flags.
+Both runs give the same resistor figures. The worse of the four ratios is 0.573, within sensor_resistor_ratio's 0.6.
 
-Both die rows hold on the schematics. They are judged on extracted netlists too, so they stay in `signoff/pending` until all four sensors are drawn.
+Both die rows hold on the schematics and with the extracted shd_psens_f. signoff judges them on the schematics until all four sensors are drawn, so they stay in `signoff/pending`.
 
 ## Not done
 
-- Supply current, settle time and the off current are the rows of `bench/sensor_settle.sp`, which is not written yet.
-- The table and the dies are on schematics. The extracted figures follow once the sensors are drawn.
+- shd_psens_s, shd_nsens_f and shd_nsens_s are schematics in both runs. Their extracted figures follow when step 6 draws them.
+- The settle time and the supply currents are in "Corner sensor cells", Settle and current.
