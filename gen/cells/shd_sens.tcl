@@ -137,6 +137,7 @@ proc shd_sens::floorplan {} {
     dict set plan top_low [list $low [expr {$low + $line}]]
     set vdd_bottom [expr {[row::t vdd_y] - [row::t rail_width] / 2}]
     dict set plan vdd_bottom $vdd_bottom
+
     # TOP runs beside the rail for the whole node device, so it keeps M1.e from it.
     set beside_rail [rules::rule M1.e]
     dict set plan top [list [expr {$vdd_bottom - $beside_rail - $line}] [expr {$vdd_bottom - $beside_rail}]]
@@ -153,7 +154,7 @@ proc shd_sens::floorplan {} {
 
     # RESISTOR
     # The rppd's pSD and EXTBlock keep pSD.b and EXTB.c from the tap's pSD below and
-    # the PMOS row's pSD above, and the body sits midway between those bounds.
+    # the PMOS row's pSD above. These bound the body, which pmos_sizes places.
     set around [expr {max([rules::rule Rppd.b], [rules::rule Rppd.d])}]
     set apart [expr {max([rules::rule pSD.b], [rules::rule EXTB.c])}]
     dict set plan resistor_low [expr {[row::t psd_lower y1] + $apart + $around}]
@@ -236,7 +237,7 @@ proc shd_sens::pmos_sizes {config key chain} {
     set to_contact [row::rule diffusion_past_contact]
     set n_room [expr {$n_top - $n_bottom}]
     set p_room [expr {$p_top - $p_bottom}]
-    set sizes [dict create]
+    set drawn [dict create]
 
     if {[dict get $values sink] ne "rppd"} {
         error "$key: only an rppd sink is drawn, not [dict get $values sink]"
@@ -244,20 +245,20 @@ proc shd_sens::pmos_sizes {config key chain} {
     foreach {device name room} [list reset_n "reset NMOS" $n_room reset_p "reset PMOS" $p_room \
             switch switch $p_room sink_switch "sink switch" $n_room park park $n_room] {
         lassign [dict get $fixed $device] width - fingers
-        dict set sizes $device [finger_width "$key: $name" $width $fingers $room]
-        dict set sizes ${device}_fingers $fingers
+        dict set drawn $device [finger_width "$key: $name" $width $fingers $room]
+        dict set drawn ${device}_fingers $fingers
     }
 
     # The switch's first and last contacts are TOP, so its fingers come in pairs.
-    if {[dict get $sizes switch_fingers] % 2 != 0} {
-        error "$key: the switch is drawn in pairs of fingers, not [dict get $sizes switch_fingers]"
+    if {[dict get $drawn switch_fingers] % 2 != 0} {
+        error "$key: the switch is drawn in pairs of fingers, not [dict get $drawn switch_fingers]"
     }
 
     # A node finger narrower than a contact's diffusion widens to it at each contact.
-    dict set sizes diode [finger_width "$key: node device" [dict get $values diode_width] \
+    dict set drawn diode [finger_width "$key: node device" [dict get $values diode_width] \
         [dict get $values diode_fingers] [expr {2 * $to_contact}]]
-    dict set sizes diode_length [row::nm [dict get $values diode_length]]
-    dict set sizes diode_fingers [dict get $values diode_fingers]
+    dict set drawn diode_length [row::nm [dict get $values diode_length]]
+    dict set drawn diode_fingers [dict get $values diode_fingers]
 
     # The body sits midway between its bounds, or lower where the poly pads on
     # RSTB come within resistor_clear of it.
@@ -271,9 +272,9 @@ proc shd_sens::pmos_sizes {config key chain} {
     if {$r_bottom < $resistor_low} {
         error "$key: an rppd [expr {$body_width / 1000.0}] um wide comes within [expr {$resistor_clear / 1000.0}] um of the RSTB pads"
     }
-    dict set sizes body_width $body_width
-    dict set sizes body_length [row::nm [dict get $values sink_length]]
-    dict set sizes body_bottom $r_bottom
+    dict set drawn body_width $body_width
+    dict set drawn body_length [row::nm [dict get $values sink_length]]
+    dict set drawn body_bottom $r_bottom
 
     # The chain's fingers are the skew inverters' own to refuse.
     set inverter_plan [shd_skinv::floorplan]
@@ -284,14 +285,14 @@ proc shd_sens::pmos_sizes {config key chain} {
             }
         }
     }
-    return $sizes
+    return $drawn
 }
 
 # DRAW
 # A PMOS sensor with an rppd sink, from left to right: reset inverter, switch
 # above the sink switch, node device above the resistor, park device and chain.
-proc shd_sens::draw_pmos {config key chain flag} {
-    set sizes [pmos_sizes $config $key $chain]
+proc shd_sens::draw_pmos {config key chain} {
+    set drawn [pmos_sizes $config $key $chain]
     set plan [floorplan]
     dict with plan {}
     set length [row::nm $sizes::length]
@@ -303,8 +304,8 @@ proc shd_sens::draw_pmos {config key chain flag} {
     set half_line [row::rule metal_half_width]
 
     # RESET INVERTER
-    set n_width [dict get $sizes reset_n]
-    set p_width [dict get $sizes reset_p]
+    set n_width [dict get $drawn reset_n]
+    set p_width [dict get $drawn reset_p]
     set x0 $first_contact
     set n [fingers nmos $x0 1 $length $n_bottom [expr {$n_bottom + $n_width}]]
     set p [fingers pmos $x0 1 $length [expr {$p_top - $p_width}] $p_top]
@@ -326,8 +327,8 @@ proc shd_sens::draw_pmos {config key chain flag} {
 
     # SWITCH AND SINK SWITCH
     set x1 [expr {$drain + $break}]
-    set p_width [dict get $sizes switch]
-    set switch [fingers pmos $x1 [dict get $sizes switch_fingers] $length [expr {$p_top - $p_width}] $p_top]
+    set p_width [dict get $drawn switch]
+    set switch [fingers pmos $x1 [dict get $drawn switch_fingers] $length [expr {$p_top - $p_width}] $p_top]
     lassign [dict get $switch column] low high
     foreach x [dict get $switch gates] {
         gate $x $length [expr {[row::mid $rstb] - [row::rule poly_past_contact]}] [expr {$p_top + $extension}]
@@ -346,8 +347,8 @@ proc shd_sens::draw_pmos {config key chain flag} {
     row::hline $top_low [expr {$x1 - $half_line}] [expr {$switch_last + $half_line}]
     row::stub $switch_last [lindex $top_low 0] [lindex $top 1]
 
-    set n_width [dict get $sizes sink_switch]
-    set sink [fingers nmos $x1 [dict get $sizes sink_switch_fingers] $length $n_bottom [expr {$n_bottom + $n_width}]]
+    set n_width [dict get $drawn sink_switch]
+    set sink [fingers nmos $x1 [dict get $drawn sink_switch_fingers] $length $n_bottom [expr {$n_bottom + $n_width}]]
     lassign [dict get $sink column] low high
     foreach x [dict get $sink gates] {
         gate $x $length [lindex $strip 0] [expr {$n_bottom + $n_width + $extension}]
@@ -369,11 +370,11 @@ proc shd_sens::draw_pmos {config key chain flag} {
 
     # NODE DEVICE
     # Each gate keeps Gat.d from the widened diffusion around its contacts.
-    set finger [dict get $sizes diode]
-    set diode_length [dict get $sizes diode_length]
+    set finger [dict get $drawn diode]
+    set diode_length [dict get $drawn diode_length]
     set step [expr {max($diode_length / 2 + [rules::kit gate_to_diffcont], \
         $diode_length / 2 + [rules::rule Gat.d] + $to_contact)}]
-    set count [dict get $sizes diode_fingers]
+    set count [dict get $drawn diode_fingers]
     set x2 [expr {$switch_last + $break}]
     set contacts {}
     set gates {}
@@ -417,9 +418,9 @@ proc shd_sens::draw_pmos {config key chain flag} {
 
     # RESISTOR
     # A straight rppd body with a poly head at each end, SINKX on the left.
-    set body_width [dict get $sizes body_width]
-    set body_length [dict get $sizes body_length]
-    set r_bottom [dict get $sizes body_bottom]
+    set body_width [dict get $drawn body_width]
+    set body_length [dict get $drawn body_length]
+    set r_bottom [dict get $drawn body_bottom]
     set r_top [expr {$r_bottom + $body_width}]
     set r_mid [expr {($r_bottom + $r_top) / 2}]
     set r0 [expr {$sink_right + [rules::rule pSD.d] + $resistor_around}]
@@ -448,9 +449,9 @@ proc shd_sens::draw_pmos {config key chain flag} {
     row::hline $node [expr {[lindex $drains 0] - $metal_end}] [expr {max($last_node, $right_contact) + $half_line}]
 
     # PARK
-    set n_width [dict get $sizes park]
+    set n_width [dict get $drawn park]
     set x3 [expr {$body1 + $head + $resistor_around + [rules::rule pSD.d] + $to_contact}]
-    set park [fingers nmos $x3 [dict get $sizes park_fingers] $length $n_bottom [expr {$n_bottom + $n_width}]]
+    set park [fingers nmos $x3 [dict get $drawn park_fingers] $length $n_bottom [expr {$n_bottom + $n_width}]]
     lassign [dict get $park column] low high
     set park_gate [lindex [dict get $park gates] 0]
     set pad_half [row::rule poly_past_contact]
@@ -498,7 +499,7 @@ proc shd_sens::bridge {link from to} {
 }
 
 proc shd_psens_f::draw {config} {
-    set info [shd_sens::draw_pmos $config psens_f {hi lo lo} PF]
+    set info [shd_sens::draw_pmos $config psens_f {hi lo lo}]
     set width [dict get $info width]
     row::frame $width
     row::track_pin RST [dict get [shd_sens::floorplan] rstb] [dict get $info rst_x]
