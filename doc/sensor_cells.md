@@ -46,7 +46,7 @@ Three things about the resistor are not what one would expect.
 
 ## Checks
 
-On a run of `signoff run signoff/shd.toml` from this working tree, all three cells passed drc, lvs, lef, abutment, original and pex, and the template check passes them. The CI run that carries these cells is named in the closing note of the change and in `runs/ci_times.csv`.
+On the clean-clone CI run 20261220T114834Z all three cells passed drc, lvs, lef, abutment, original and pex in `signoff run signoff/shd.toml`, and the template check passed them in the build.
 
 | cell | devices matched | wiring | area |
 |---|---|---|---|
