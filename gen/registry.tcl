@@ -237,6 +237,23 @@ registry::record shd_tbuf {
     parameters yes
 }
 
+registry::record shd_mux2 {
+    about "Two-input multiplexer: X is A1 while S is high and A0 otherwise."
+    file shd_mux2
+    layout drawn
+    ports {
+        A0 input signal
+        A1 input signal
+        S input signal
+        X output signal
+        VDD inout power
+        VSS inout ground
+    }
+    function {X {S ? A1 : A0}}
+    enable {}
+    parameters no
+}
+
 # The skew inverters and the sensors take their sizes from the parameter file.
 # The inverters and shd_psens_f are drawn, and the other sensors stay schematics
 # until they are drawn in their own step.

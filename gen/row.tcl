@@ -124,6 +124,23 @@ proc row::nearest_track {x} {
     return [track_at_or_after [expr {$x - [t metal2_track pitch] / 2}]]
 }
 
+# DEVICE ROWS
+# The lowest edge of an NMOS and the highest edge of a PMOS that a row cell may
+# draw. Below, the gate stays pSD.j from the lower pSD band and the diffusion and
+# its end cap clear the ptap strip. Above, the gate stays pSD.i inside pSD and the
+# diffusion and its end cap clear the ntap strip.
+proc row::nmos_floor {} {
+    return [expr {max([t psd_lower y1] + [rules::rule pSD.j], \
+        [t ptap y1] + [rules::rule Act.b], \
+        [t ptap y1] + [rules::rule Gat.d] + [rules::rule Gat.c])}]
+}
+
+proc row::pmos_ceiling {} {
+    return [expr {min([t psd_upper y1] - [rules::rule pSD.i], \
+        [t ntap y0] - [rules::rule Act.b], \
+        [t ntap y0] - [rules::rule Gat.d] - [rules::rule Gat.c])}]
+}
+
 # ROW FRAME
 # Rails, tap strips with their contacts, NWell, and the cell boundary.
 proc row::frame {width} {

@@ -30,6 +30,22 @@ namespace eval sizes {
     # the parameter file refuses heavier legs.
     variable max_weight 5
 
+    # SELECT
+    # Widths of shd_mux2, in micrometres, all at the gate length above. The select
+    # inverter makes SB, the stack is the two clocked inverters that share Y, and
+    # the output inverter drives X. A wider NMOS lifts the poly contacts between
+    # the rows and leaves less room for the PMOS, so an NMOS stack of 0.80 um allows
+    # a PMOS of 1.10 um at most. Of the sizes tried against sg13g2_mux2_1
+    # ("shd_mux2", Sizes) these left the widest margin to both ratio limits.
+    variable mux2 {
+        select_n 0.42
+        select_p 0.70
+        stack_n  0.80
+        stack_p  1.10
+        output_n 0.74
+        output_p 1.10
+    }
+
     # SENSOR
     # Fixed devices around each sensor's node, as width, length and fingers. Only
     # the node device, the sink and the skew inverters come from the parameter file.

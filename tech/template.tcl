@@ -24,8 +24,13 @@ set template [dict create \
 # METAL2 BUS TRACKS
 # Track k lies at x = 0.24 + 0.48 k from the left edge of the slice. The slice is
 # shd_mux4, three shd_mux2 and shd_tbuf3 from left to right, and the select cells put
-# their code and select pins on these tracks when they are drawn. The offsets reserve
-# 24 sites for shd_mux4 and 12 for each shd_mux2, the area goals of those cells.
+# their code and select pins on these tracks. The offsets reserve 24 sites for
+# shd_mux4 and 12 for each shd_mux2, the area goals of those cells.
+#
+# The shd_mux2 in slot i takes NG[i] on A0 and PG[i] on A1, each a Metal2 pin that
+# crosses the whole cell, so its enable is EN[i] = A ? PG[i] : NG[i]. Its S takes
+# the slice's data bit A, the output of shd_mux4, on Metal1 like A of shd_tbuf3, and
+# its X drives EN[i] of shd_tbuf3. The router joins those three nets in the slice.
 dict set template slice_plan {
     shd_mux4   {offset 0  sites 24}
     shd_mux2_0 {offset 24 sites 12}

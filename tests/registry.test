@@ -47,9 +47,9 @@ set good_fields {
 }
 
 # RECORDS
-test registry-1.1 {the default parameter file gives the nine cells in build order} -body {
+test registry-1.1 {the default parameter file gives the ten cells in build order} -body {
     registry::names [config::load [file join $root configs default.tcl]]
-} -result {shd_endcap shd_tbuf_leg shd_tbuf3 shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
+} -result {shd_endcap shd_tbuf_leg shd_tbuf3 shd_mux2 shd_skinv_hi shd_skinv_lo shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
 
 test registry-1.2 {a record without a function is refused} -body {
     try_record [dict remove $good_fields function]
@@ -123,7 +123,7 @@ test registry-1.15 {a schematic-only cell needs no draw proc} -setup {
 
 test registry-1.16 {the skew inverters and sensors have their ports in order} -body {
     set result {}
-    foreach cell [lrange [registry::cells [case good]] 3 end] {
+    foreach cell [lrange [registry::cells [case good]] 4 end] {
         lappend result [dict get $cell name] \
             [join [lmap port [dict get $cell ports] {list [dict get $port name] [dict get $port direction]}]]
     }
@@ -142,13 +142,19 @@ shd_nsens_s
 RST input NS output VDD inout VSS inout}
 
 test registry-1.17 {the skew inverters invert and the sensors have no function} -body {
-    lmap cell [lrange [registry::cells [case good]] 3 end] {dict get $cell function}
+    lmap cell [lrange [registry::cells [case good]] 4 end] {dict get $cell function}
 } -result {{ZN {!A}} {ZN {!A}} {} {} {} {}}
 
 # DRAWN CELLS
-test registry-1.18 {the end cap, the drivers, the skew inverters and shd_psens_f are drawn} -body {
+test registry-1.18 {the end cap, the drivers, shd_mux2, the skew inverters and shd_psens_f are drawn} -body {
     list [registry::drawn [case good]] [registry::drawn [case good_mux2]]
-} -result {{shd_endcap shd_tbuf_leg shd_tbuf3 shd_skinv_hi shd_skinv_lo shd_psens_f} {shd_endcap shd_tbuf_leg shd_tbuf2_w13 shd_skinv_hi shd_skinv_lo shd_psens_f}}
+} -result {{shd_endcap shd_tbuf_leg shd_tbuf3 shd_mux2 shd_skinv_hi shd_skinv_lo shd_psens_f} {shd_endcap shd_tbuf_leg shd_tbuf2_w13 shd_mux2 shd_skinv_hi shd_skinv_lo shd_psens_f}}
+
+test registry-1.21 {shd_mux2 has A0, A1, S and X in order and selects A1 while S is high} -body {
+    set cell [lindex [registry::cells [case good]] 3]
+    list [dict get $cell name] [lmap port [dict get $cell ports] {dict get $port name}] \
+        [dict get $cell function] [dict get $cell parameters]
+} -result {shd_mux2 {A0 A1 S X VDD VSS} {X {S ? A1 : A0}} no}
 
 test registry-1.19 {the other three sensors are schematic only} -body {
     registry::schematic_only [case good]
@@ -182,6 +188,7 @@ test registry-2.3 {only the cells that depend on the parameter file name it} -bo
 } -result {gen/cells/shd_endcap.tcl
 gen/cells/shd_tbuf_leg.tcl
 gen/cells/shd_tbuf.tcl configs/trial.tcl
+gen/cells/shd_mux2.tcl
 gen/cells/shd_skinv.tcl configs/trial.tcl
 gen/cells/shd_skinv.tcl configs/trial.tcl
 gen/cells/shd_sens.tcl configs/trial.tcl
@@ -258,13 +265,13 @@ test registry-4.3 {the end cap's model has supplies and no assignment} -body {
 } -result {2 0}
 
 test registry-4.5 {a skew inverter's model assigns the inverse of A} -body {
-    set text [verilog::model [lindex [registry::cells [case good]] 3] notice]
+    set text [verilog::model [lindex [registry::cells [case good]] 4] notice]
     list [regexp -inline -line {^module .*$} $text] [regexp -inline -line {^ *assign .*$} $text]
 } -result {{{module shd_skinv_hi (A, ZN, VDD, VSS);}} {{    assign ZN = !A;}}}
 
 test registry-4.6 {a sensor's model declares its ports, assigns nothing and says why in one line} -body {
     set result {}
-    foreach cell [lrange [registry::cells [case good]] 5 end] {
+    foreach cell [lrange [registry::cells [case good]] 6 end] {
         set text [verilog::model $cell notice]
         lappend result [regexp -all {assign} $text] [regexp -all -line {^ *output } $text] \
             [regexp -all -inline -line {^ +//.*$} $text]

@@ -90,13 +90,13 @@ test shard-stopped-build {a build stopped by SIGTERM removes its stage folder} -
 
 # OTHER PARAMETER FILES
 # Cells that do not depend on the parameter file come out the same from any of them.
-test shard-independent-cells {another parameter file leaves shd_endcap and shd_tbuf_leg as they are} -body {
+test shard-independent-cells {another parameter file leaves shd_endcap, shd_tbuf_leg and shd_mux2 as they are} -body {
     set default [makeDirectory build_default]
     set other [makeDirectory build_two_legs]
     exec tclsh [file join $root bin shard] build [file join $root configs default.tcl] $default
     exec tclsh [file join $root bin shard] build [file join $root configs two_legs.tcl] $other
     set differ {}
-    foreach cell {shd_endcap shd_tbuf_leg} {
+    foreach cell {shd_endcap shd_tbuf_leg shd_mux2} {
         foreach view [list mag/$cell.mag cells/$cell.spice cells/$cell.v cdl/$cell.cdl lef/$cell.lef] {
             if {[read_file [file join $default $view]] ne [read_file [file join $other $view]]} {
                 lappend differ $view
@@ -104,7 +104,7 @@ test shard-independent-cells {another parameter file leaves shd_endcap and shd_t
         }
     }
     list $differ [lsort [glob -tails -directory [file join $other mag] *.mag]]
-} -result {{} {shd_endcap.mag shd_psens_f.mag shd_skinv_hi.mag shd_skinv_lo.mag shd_tbuf2_w13.mag shd_tbuf_leg.mag}}
+} -result {{} {shd_endcap.mag shd_mux2.mag shd_psens_f.mag shd_skinv_hi.mag shd_skinv_lo.mag shd_tbuf2_w13.mag shd_tbuf_leg.mag}}
 
 # SCHEMATIC-ONLY CELLS
 # The sensors get a schematic, a CDL view and a Verilog model, and no layout
@@ -127,6 +127,6 @@ test shard-schematic-only {schematic-only cells get no layout views and are list
     }
     list [lsort -unique $present] $absent [lindex [split $output \n] end] \
         [lsort [glob -tails -directory [file join $folder gds] *.gds]]
-} -result {1 {} {shard: schematic only, no layout yet: shd_psens_s, shd_nsens_f, shd_nsens_s} {shd_endcap.gds shd_psens_f.gds shd_skinv_hi.gds shd_skinv_lo.gds shd_tbuf3.gds shd_tbuf_leg.gds}}
+} -result {1 {} {shard: schematic only, no layout yet: shd_psens_s, shd_nsens_f, shd_nsens_s} {shd_endcap.gds shd_mux2.gds shd_psens_f.gds shd_skinv_hi.gds shd_skinv_lo.gds shd_tbuf3.gds shd_tbuf_leg.gds}}
 
 cleanupTests

@@ -30,23 +30,17 @@ proc shd_skinv::floorplan {} {
     set grid [row::t grid]
 
     # NMOS
-    # Below, the gate stays pSD.j from the lower pSD band and the diffusion and
-    # its end cap clear the ptap strip. Above, the diffusion stays NW.d from the
-    # NWell and the gate pSD.j from the upper pSD band.
-    set n_floor [expr {max([row::t psd_lower y1] + [rules::rule pSD.j], \
-        [row::t ptap y1] + [rules::rule Act.b], \
-        [row::t ptap y1] + [rules::rule Gat.d] + [rules::rule Gat.c])}]
+    # Above, the diffusion stays NW.d from the NWell and the gate pSD.j from the
+    # upper pSD band.
+    set n_floor [row::nmos_floor]
     set n_top [expr {min([row::t nwell y0] - [rules::rule NW.d], \
         [row::t psd_upper y0] - [rules::rule pSD.j])}]
 
     # PMOS
-    # The diffusion stays NW.c inside the NWell and the gate pSD.i inside pSD,
-    # and the top end cap clears the ntap strip.
+    # Below, the diffusion stays NW.c inside the NWell and the gate pSD.i inside pSD.
     set p_bottom [expr {max([row::t nwell y0] + [rules::rule NW.c], \
         [row::t psd_upper y0] + [rules::rule pSD.i])}]
-    set p_ceiling [expr {min([row::t psd_upper y1] - [rules::rule pSD.i], \
-        [row::t ntap y0] - [rules::rule Act.b], \
-        [row::t ntap y0] - [rules::rule Gat.d] - [rules::rule Gat.c])}]
+    set p_ceiling [row::pmos_ceiling]
 
     dict set plan n_top $n_top
     dict set plan p_bottom $p_bottom
