@@ -20,7 +20,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 
 .PHONY: all views update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
-	sensor-extracted
+	sensor-extracted select-check
 
 all: views
 
@@ -115,3 +115,13 @@ sensor-extracted: build/sensors_extracted.spice
 	tclsh bench/sensor_table.tcl --drift --folder build/sensor_extracted/table build/sensors_extracted.spice
 	tclsh bench/sensor_dies.tcl --folder build/sensor_extracted/dies build/sensors_extracted.spice
 	tclsh bench/settle_check.tcl build/sensors_extracted.spice shd_psens_f
+
+# SELECT CHECK
+# The growth of the select bench's A0 rise delay with 20 fF more load against
+# 0.69 R C of the output PMOS, on the extracted shd_mux2 and its shd_tbuf3 load.
+build/select_extracted.spice: views
+	signoff extract $(SIGNOFF_CONFIG) shd_mux2 shd_tbuf3
+	printf '.include %s\n' $(abspath build/extracted/shd_mux2.spice build/extracted/shd_tbuf3.spice) > $@
+
+select-check: build/select_extracted.spice
+	tclsh bench/select_check.tcl build/select_extracted.spice

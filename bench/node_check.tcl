@@ -161,12 +161,8 @@ proc node_check::main {arguments} {
         puts stderr "node_check: $result"
         exit 1
     }
-    lassign $result agreed lines
-    puts [join $lines \n]
-    if {!$agreed} {
-        puts stderr "node_check: the hand figure is more than [expr {$agreement * 100}] % from the netlist's node"
-        exit 1
-    }
+    sim::finish_check node_check $result \
+        "the hand figure is more than [expr {$agreement * 100}] % from the netlist's node"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -22,39 +22,12 @@ proc sensor_settle::fail {message} {
 }
 
 # READING
-proc sensor_settle::read_log {path} {
-    if {![file isfile $path]} {
-        fail "no deck output $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# ngspice goes on after a failed measure with whatever the name held before,
-# so a failure anywhere in the log voids every figure.
-proc sensor_settle::failed_measures {text} {
-    set failed {}
-    foreach {line name} [regexp -all -inline -line -nocase {^\s*error:\s*measure\s+(\S+)} $text] {
-        lappend failed $name
-    }
-    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!} $text] {
-        lappend failed $name
-    }
-    return [lsort -unique $failed]
-}
-
 # Returns a dict of sensor cells, each a dict of its figures.
 proc sensor_settle::reading {text {source output}} {
     variable sensors
     variable quantities
 
-    set failed [failed_measures $text]
-    if {[llength $failed] > 0} {
-        fail "the measure [join $failed {, }] failed in $source"
-    }
-    if {[catch {sim::read_figures $text $source} figures]} {
+    if {[catch {sim::post_figures $text $source} figures]} {
         fail [regsub {^sim: } $figures {}]
     }
 
@@ -165,20 +138,9 @@ proc sensor_settle::report {readings} {
 # Under signoff the deck's output is run.log in SIGNOFF_DIR. A path given reads
 # another output, such as run.out of bench/sim.tcl.
 proc sensor_settle::main {arguments} {
-    if {[llength $arguments] > 1} {
-        puts stderr "usage: tclsh bench/sensor_settle.tcl \[LOG\]"
-        exit 2
-    }
-    set path [lindex $arguments 0]
-    if {$path eq {}} {
-        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq {}} {
-            puts stderr "sensor_settle: no log given and SIGNOFF_DIR is not set"
-            exit 2
-        }
-        set path [file join $::env(SIGNOFF_DIR) run.log]
-    }
-    if {[catch {report [reading [read_log $path] $path]} lines]} {
-        puts stderr "sensor_settle: $lines"
+    set path [sim::post_log sensor_settle $arguments]
+    if {[catch {report [reading [sim::read_log $path] $path]} lines]} {
+        puts stderr "sensor_settle: [regsub {^sim: } $lines {}]"
         exit 1
     }
     puts [join $lines \n]

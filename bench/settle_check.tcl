@@ -335,16 +335,7 @@ proc settle_check::hand {capacitance conductance} {
 proc settle_check::agrees {hand simulated} {
     variable lowest
     variable highest
-    foreach value [list $hand $simulated] {
-        if {![string is double -strict $value]} {
-            fail "'$value' is not a number"
-        }
-    }
-    if {$simulated <= 0} {
-        fail "a simulated settle of $simulated ns cannot be compared"
-    }
-    set ratio [expr {$hand / $simulated}]
-    return [expr {$ratio >= $lowest && $ratio <= $highest}]
+    return [sim::ratio_within $hand $simulated $lowest $highest "settle in ns"]
 }
 
 # The node's figures from the operating point: C, g, the bias current and
@@ -451,12 +442,8 @@ proc settle_check::main {arguments} {
         puts stderr "settle_check: $result"
         exit 1
     }
-    lassign $result agreed lines
-    puts [join $lines \n]
-    if {!$agreed} {
-        puts stderr "settle_check: the hand figure over the simulated settle lies outside $lowest to $highest"
-        exit 1
-    }
+    sim::finish_check settle_check $result \
+        "the hand figure over the simulated settle lies outside $lowest to $highest"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -319,6 +319,55 @@ proc sim::simulate {folder text corner temperature {includes {}} {supply 1.2} {s
 }
 
 # FIGURES
+proc sim::read_log {path} {
+    if {![file isfile $path]} {
+        error "sim: no deck output $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ngspice goes on after a failed measure with whatever the name held before,
+# so a post step treats a failure anywhere in the log as voiding every figure.
+proc sim::failed_measures {text} {
+    set failed {}
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*error:\s*measure\s+(\S+)} $text] {
+        lappend failed $name
+    }
+    foreach {line name} [regexp -all -inline -line -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!} $text] {
+        lappend failed $name
+    }
+    return [lsort -unique $failed]
+}
+
+# A post step reads the deck's output, run.log in SIGNOFF_DIR under signoff, or
+# the log that its one argument names.
+proc sim::post_log {name arguments} {
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: tclsh bench/$name.tcl \[LOG\]"
+        exit 2
+    }
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq {}} {
+        puts stderr "$name: no log given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    return [file join $::env(SIGNOFF_DIR) run.log]
+}
+
+# The figures of a post step's log, none of them trusted if a measure failed.
+proc sim::post_figures {text source} {
+    set failed [failed_measures $text]
+    if {[llength $failed] > 0} {
+        error "sim: the measure [join $failed {, }] failed in $source"
+    }
+    return [read_figures $text $source]
+}
+
 # ngspice prints a measurement as "name = value targ= ... trig= ...", and an
 # echo as "name = value". The value is the first word after the equals sign.
 proc sim::read_figures {text {source output}} {
@@ -352,6 +401,32 @@ proc sim::figures {result {names {}}} {
         }
     }
     return $figures
+}
+
+# HAND CHECKS
+# A hand figure agrees with a simulated one when their ratio lies in the band.
+proc sim::ratio_within {hand simulated lowest highest what} {
+    foreach value [list $hand $simulated] {
+        if {![string is double -strict $value]} {
+            error "sim: '$value' is not a number"
+        }
+    }
+    if {$simulated <= 0} {
+        error "sim: a simulated $what of $simulated cannot be compared"
+    }
+    set ratio [expr {$hand / $simulated}]
+    return [expr {$ratio >= $lowest && $ratio <= $highest}]
+}
+
+# A check's run gives whether it agreed and its lines. The lines are printed,
+# and a check that did not agree exits with 1 after saying why.
+proc sim::finish_check {name result failure} {
+    lassign $result agreed lines
+    puts [join $lines \n]
+    if {!$agreed} {
+        puts stderr "$name: $failure"
+        exit 1
+    }
 }
 
 # COMMAND BENCHES

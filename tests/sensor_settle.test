@@ -41,7 +41,7 @@ proc readings {{changes {}}} {
 }
 
 proc reading_of {name} {
-    return [sensor_settle::reading [sensor_settle::read_log [case $name]] $name]
+    return [sensor_settle::reading [sim::read_log [case $name]] $name]
 }
 
 # POST STEP READING
@@ -67,8 +67,8 @@ test sensor_settle-failed-measure {a failed measure fails, though its figures we
 } -returnCodes error -result {the measure psens_s_flag_entry failed in sensor_settle_failed_measure.out}
 
 test sensor_settle-no-output {a missing output fails} -body {
-    sensor_settle::read_log [case sensor_settle_none.out]
-} -returnCodes error -match glob -result {no deck output *sensor_settle_none.out}
+    sim::read_log [case sensor_settle_none.out]
+} -returnCodes error -match glob -result {sim: no deck output *sensor_settle_none.out}
 
 # Under signoff the step reads run.log in SIGNOFF_DIR and exits non-zero on a
 # bad output.
@@ -230,7 +230,7 @@ test settle_check-not-four-sensors {a netlist without all four sensors fails bef
 test settle_check-run {the hand figure agrees with the simulated node settle and the post step reads the bench} -body {
     set folder [makeDirectory settle_check.run]
     lassign [settle_check::run $sensors shd_psens_f $folder] agreed lines
-    set readings [sensor_settle::reading [sensor_settle::read_log [file join $folder settle run.out]]]
+    set readings [sensor_settle::reading [sim::read_log [file join $folder settle run.out]]]
     list $agreed [llength $lines] [dict keys $readings] [llength [sensor_settle::report $readings]]
 } -result {1 6 {shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s} 4}
 
