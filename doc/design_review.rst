@@ -43,7 +43,7 @@ Findings
      - One shared code for both edges leaves the slew spread ratio at 0.64 to 0.73 even with a perfect sensor.
      - high
      - Rise and fall get their own codes through the leg enable select, and their spreads are judged apart. The 0.6 limit stands.
-     - bench/slew_spread.tcl, row slew_spread_ratio. Not written yet (step 8). Findings 10 and 17 set how the bench pairs codes with temperatures and how it looks them up.
+     - bench/slew_spread.tcl, row slew_spread_ratio. Not written yet (step 8). Findings 10 and 17 set how the bench pairs codes with temperatures and how it looks them up. The enable select itself, shd_mux2, is drawn, and on the select bench's load of one EN pin its delay is at most 1.019 times sg13g2_mux2_1's at the three corners (signoff sim, "Select cells").
    * - 6
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high

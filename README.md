@@ -6,7 +6,7 @@ Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script fr
 
 ## Cells
 
-`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. It also draws the skew inverters shd_skinv_hi and shd_skinv_lo and the PMOS fast sensor shd_psens_f, which `doc/sensor_cells.md` describes. The other three corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives the sensors' design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
+`gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. It draws shd_mux2, the select cell that sets each leg's enable, which `doc/select_cells.md` describes beside the kit's sg13g2_mux2_1. It also draws the skew inverters shd_skinv_hi and shd_skinv_lo and the PMOS fast sensor shd_psens_f, which `doc/sensor_cells.md` describes. The other three corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives the sensors' design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
 
 ## Use
 
@@ -21,7 +21,7 @@ On the last clean-clone run of `.ci/run` (run 20261220T114834Z in `runs/ci_times
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
-`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study.
+`make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study. `make select-check` holds the growth of a delay of the select bench against the output device's on-resistance on the extracted shd_mux2.
 
 `make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
 
