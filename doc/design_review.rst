@@ -48,7 +48,7 @@ Findings
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
-     - The CI script appends step times to runs/ci_times.csv. Its latest committed rows are run 20261220T114834Z of .ci/run on a clean clone with 8 cores, 1134 s in all and 970 s of signoff run, before any characterisation. The characterisation that the budget concerns is step 3.
+     - The CI script appends step times to runs/ci_times.csv. Its latest committed rows are run 20261220T143302Z of .ci/run on a clean clone with 8 cores, 1281 s in all and 1087 s of signoff run, before any characterisation. The characterisation that the budget concerns is step 3.
    * - 7
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium
@@ -138,7 +138,7 @@ Findings
      - Thirty dies at 12 s each on 8 cores, with the trip sweeps of the sensor table in every deck, take 6 minutes on 8 cores and 24 on 2, which the budget table did not hold.
      - medium
      - The die deck reads only flags and nodes, so it leaves out the trip sweeps, and the budget table gains 2 minutes for it. The driver table already holds every code at every point, so a misread die needs no new transient.
-     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, beside its other checks, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run. On the clean-clone run 20261220T094309Z that was 213 s, inside a signoff step of 316 s and a whole run of 450 s. Since shd_psens_f is drawn, the logic check also runs the sensor table as its stand-in, and on run 20261220T114834Z the longest copy took 680 s inside a signoff step of 970 s and a whole run of 1134 s.
+     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, beside its other checks, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run. On the clean-clone run 20261220T094309Z that was 213 s, inside a signoff step of 316 s and a whole run of 450 s. Since shd_psens_f is drawn, the logic check also runs the sensor table as its stand-in, and on run 20261220T143302Z the longest copy took 694 s inside a signoff step of 1087 s and a whole run of 1281 s.
 
 The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound.
 

@@ -17,7 +17,7 @@ make views    # builds every view of the default parameter file into build/
 make check    # runs the tests, signoff run signoff/shd.toml, and the second build's checks
 ```
 
-On the last clean-clone run of `.ci/run` (run 20261220T114834Z in `runs/ci_times.csv`, 8 cores), `make views` took 2 s and `make check` 1127 s, of which the tests took 140 s, `signoff run` 970 s and the second build with its checks 17 s. Inside `signoff run` the longest of the die bench's three runs took 680 s, since the logic check's sensor benches, the abutment array and the fault builds share the cores with it. The whole run took 1134 s, within CI's 60 minutes. Every CI run appends its step times to `runs/ci_times.csv`.
+On the last clean-clone run of `.ci/run` (run 20261220T143302Z in `runs/ci_times.csv`, 8 cores), `make views` took 3 s and `make check` 1273 s, of which the tests took 167 s, `signoff run` 1087 s and the second build with its checks 19 s. Inside `signoff run` the longest of the die bench's three runs took 694 s, since the logic check's sensor benches, the abutment array and the fault builds share the cores with it. The whole run took 1281 s, within CI's 60 minutes. Every CI run appends its step times to `runs/ci_times.csv`.
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 

@@ -40,7 +40,7 @@ The first layout put SB's upper track M1.b above S. The two switch in opposite s
 
 ## Checks
 
-shd_mux2 passes drc, lvs, lef, abutment, original and pex in `signoff run`, and the template check in `bin/shard build`. `tests/mux2.test` holds the floorplan, the slot tracks and the refusals of sizes and slice plans that the cell cannot draw, and reads the Metal2 pins back from the committed LEF.
+shd_mux2 passes drc, lvs, lef, abutment, original and pex in `signoff run`, and the template check in `bin/shard build` (clean-clone CI run 20261220T143302Z). `tests/mux2.test` holds the floorplan, the slot tracks and the refusals of sizes and slice plans that the cell cannot draw, and reads the Metal2 pins back from the committed LEF.
 
 The fault `tests/faults/mux2_a_swap.patch` moves the A0 label onto A1's track and the A1 label onto A0's, and the [[fault]] entry must fail lvs. The specification's second entry, which must fail logic, joins once Liberty exists (step 3).
 
@@ -69,7 +69,7 @@ The arcs at typ_1p20V_25C, delays in ps and energies in fJ:
 | S falls, X rises | 150.0 | 147.6 | 1.016 | 22.23 | 21.49 | 1.035 |
 | S rises, X falls | 172.4 | 171.8 | 1.003 | 12.08 | 13.31 | 0.907 |
 
-These figures are from `signoff sim signoff/shd.toml select_vs_kit` on the committed views. The run at typ_1p20V_25C is kept as `tests/cases/select_vs_kit_tt.out`, and the post step of the clean-clone CI run named in the README prints the same ratios.
+These figures are from `signoff sim signoff/shd.toml select_vs_kit` on the committed views. The run at typ_1p20V_25C is kept as `tests/cases/select_vs_kit_tt.out`, and the post step of `signoff run` in the clean-clone CI run 20261220T143302Z printed the same worst ratios at all three corners.
 
 The energy is highest where S falls, since SB then charges with S coupled to it and both clocked inverters change state. shd_mux2 has 1.57 fF of wiring on SB against the kit cell's 1.82 fF, but 0.61 fF of it is to S.
 
