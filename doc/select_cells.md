@@ -28,7 +28,7 @@ Both rows are one run of diffusion with five contact columns: SB at the left edg
 - The drains of Y meet on Metal2, on the track between those of A0 and A1, so that the crossing tracks pass under it. Y then runs over the NMOS to the output gate.
 - A0 and A1 are Metal2 lines across the whole cell on local tracks 3 and 5 (1.68 and 2.64 um), the NG and PG tracks of every shd_mux2 slot in `tech/template.tcl`, so the codes of a stack of slices run straight up. Their poly pads and vias are part of the same LEF pins in Metal1.
 
-The first layout put SB's upper track M1.b above S. The two switch in opposite senses, Magic's extraction gave 0.89 fF between them, and the energy when S fell came out at 1.20 times the kit cell's at slow_1p08V_125C. SB's track now sits as high as two rows of PMOS rail contacts allow and the high track is only as tall as its contacts, which leaves 0.61 fF.
+The first layout put SB's upper track M1.b above S. The two switch in opposite senses, Magic's extraction gave 0.89 fF between them, and the energy when S fell came out at 1.20 times the kit cell's at slow_1p08V_125C. SB's track now sits as high as two rows of PMOS rail contacts allow and the high track is only as tall as its contacts, which leaves 0.61 fF. By hand, the two tracks run side by side for 2.605 um, and the sidewall term of the kit's Magic extraction file, 28.735 / (d - 0.057) aF per um, gives 0.609 fF at 0.18 um apart and 0.336 fF at 0.28 um, a drop of 0.273 fF against the 0.278 fF between the two extractions.
 
 | pin | layer | where |
 |---|---|---|
