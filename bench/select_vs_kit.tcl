@@ -93,7 +93,12 @@ proc select_vs_kit::report {readings} {
             }
         }
     }
-    set absent [lmap cell $covered {expr {[dict exists $pairs $cell] ? [continue] : $cell}}]
+    set absent {}
+    foreach cell $covered {
+        if {![dict exists $pairs $cell]} {
+            lappend absent $cell
+        }
+    }
     if {[llength $absent] > 0} {
         lappend lines "the worst ratios of the select rows wait for [join $absent { and }], which the deck does not hold yet"
         return $lines
