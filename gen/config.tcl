@@ -33,6 +33,11 @@ namespace eval config {
     variable max_length 10
     variable min_finger 0.15
     variable max_finger 10
+
+    # A device is at most 64 fingers, twice the 32 of the library sensor's node
+    # device, the most that any sensor has used. A larger count is a typing error
+    # rather than a design, and it never reaches a netlist.
+    variable max_fingers 64
 }
 source [file join $config::here sizes.tcl]
 source [file join [file dirname $config::here] tech template.tcl]
@@ -71,7 +76,7 @@ proc config::load {path} {
     }
     foreach weight $weights {
         if {![positive $weight]} {
-            fail "$path: leg_weights: weight $weight is not a positive integer"
+            fail "$path: leg_weights: weight '$weight' is not a positive integer"
         }
     }
     if {[llength $weights] != $legs} {
@@ -120,6 +125,14 @@ proc config::load {path} {
 # sourced, so that a parameter file cannot run commands in the generator.
 proc config::pairs {path} {
     variable keys
+
+    # NAME
+    # The file's name goes into the notice of every generated view, where a control
+    # character could end the comment line, so such a name is refused before
+    # anything is written.
+    if {[regexp {[[:cntrl:]]} $path]} {
+        fail "'[printable $path]': the parameter file's name holds a control character"
+    }
 
     # READ
     if {[file isdirectory $path]} {
@@ -192,6 +205,7 @@ proc config::devices {path key value names} {
     variable max_length
     variable min_finger
     variable max_finger
+    variable max_fingers
 
     # FORM
     if {![string is list $value] || [llength $value] % 2} {
@@ -247,6 +261,9 @@ proc config::devices {path key value names} {
         if {[string match *_fingers $subkey] && ![positive $item]} {
             fail "$path: $key: $subkey '$item' is not a positive integer"
         }
+        if {[string match *_fingers $subkey] && $item > $max_fingers} {
+            fail "$path: $key: $subkey $item is more than $max_fingers fingers"
+        }
         if {[regexp {_(width|length)$} $subkey] && ![positive_decimal $item]} {
             fail "$path: $key: $subkey '$item' is not a positive decimal number"
         }
@@ -288,8 +305,10 @@ proc config::devices {path key value names} {
 }
 
 # An rppd sink, alone or in a mixed sink, is one straight resistor, no narrower
-# than Rppd.a and no longer than the sensor's own bound in gen/sizes.tcl.
+# than Rppd.a, no wider than a MOS finger and no longer than the sensor's own
+# bound in gen/sizes.tcl.
 proc config::resistor {path key given tolerance} {
+    variable max_finger
     set width [dict get $given sink_width]
     set length [dict get $given sink_length]
     if {[dict get $given sink_fingers] != 1} {
@@ -297,6 +316,9 @@ proc config::resistor {path key given tolerance} {
     }
     if {$width < $sizes::rppd_min_width - $tolerance} {
         fail "$path: $key: sink_width $width is under $sizes::rppd_min_width um, the narrowest rppd (Rppd.a)"
+    }
+    if {$width > $max_finger + $tolerance} {
+        fail "$path: $key: sink_width $width is over $max_finger um, the widest finger we accept"
     }
     if {$length < $width - $tolerance} {
         fail "$path: $key: sink_length $length is under one square of its width $width"
@@ -316,6 +338,24 @@ proc config::positive {value} {
 # zeros, which Tcl reads as octal, are refused.
 proc config::positive_decimal {value} {
     return [expr {[regexp {^(0|[1-9][0-9]*)(\.[0-9]+)?$} $value] && $value > 0}]
+}
+
+# Text for a message or a generated file, with the backslash and every character
+# outside printable ASCII written as \xHH or \uHHHH, so that it cannot end or
+# continue a comment line.
+proc config::printable {text} {
+    set written {}
+    foreach char [split $text {}] {
+        scan $char %c code
+        if {$code >= 0x20 && $code <= 0x7e && $char ne "\\"} {
+            append written $char
+        } elseif {$code < 0x100} {
+            append written [format {\x%02x} $code]
+        } else {
+            append written [format {\u%04x} $code]
+        }
+    }
+    return $written
 }
 
 proc config::fail {message} {

@@ -4,9 +4,10 @@ source [file join $root gen rules.tcl]
 source [file join $root gen row.tcl]
 set row::template $template
 
+# Magic's quit ends the process with status 0 whatever follows it, so a refusal
+# leaves by exit alone, and bin/shard sees the failure.
 proc fail {message} {
     puts stderr "leaves: $message"
-    quit -noprompt
     exit 1
 }
 
@@ -54,6 +55,7 @@ if {[catch {
         draw_cell $cell $config $outdir $notice
     }
 } message]} {
-    fail "$message\n$::errorInfo"
+    puts $::errorInfo
+    fail $message
 }
 quit -noprompt

@@ -1,6 +1,7 @@
 namespace eval rules {
     variable table {}
     variable derived {}
+    variable ruleset {}
 
     # The rule table leaves out the Metal2 endcap over Via1. Its value is the one that
     # the kit's full deck, sg13g2_maximal.drc, checks as M2.c1.
@@ -43,13 +44,66 @@ proc rules::nm {value name} {
 
 # A Magic ruleset name, such as contact_size, in integer nanometres.
 proc rules::kit {name} {
-    if {![info exists ::sg13g2::ruleset]} {
-        error "sg13g2::ruleset is not loaded, draw from Magic with tech/magicrc"
-    }
-    if {![dict exists $::sg13g2::ruleset $name]} {
+    set ruleset [kit_ruleset]
+    if {![dict exists $ruleset $name]} {
         error "sg13g2::ruleset has no rule $name"
     }
-    return [nm [dict get $::sg13g2::ruleset $name] $name]
+    return [nm [dict get $ruleset $name] $name]
+}
+
+# MAGIC RULESET OUTSIDE MAGIC
+# Inside Magic the kit's start-up has loaded sg13g2::ruleset. bin/shard checks the
+# drawn sizes in tclsh before Magic starts, so there the block of the kit's Magic
+# script that sets the ruleset is run alone in a safe interpreter. The rest of
+# that script needs Magic and is never run.
+proc rules::kit_ruleset {} {
+    variable ruleset
+    if {[info exists ::sg13g2::ruleset]} {
+        return $::sg13g2::ruleset
+    }
+    if {$ruleset eq {}} {
+        set ruleset [read_ruleset [ruleset_path]]
+    }
+    return $ruleset
+}
+
+proc rules::ruleset_path {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, so the kit's Magic ruleset cannot be read"
+    }
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.tcl]
+}
+
+proc rules::read_ruleset {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Whole commands, each gathered until Tcl reads it as complete.
+    set command {}
+    foreach line [split $text \n] {
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        if {[regexp {^\s*namespace\s+eval\s+sg13g2\s} $command] && [regexp {\mset\s+ruleset\M} $command]} {
+            set interpreter [interp create -safe]
+            try {
+                $interpreter eval $command
+                set ruleset [$interpreter eval {set sg13g2::ruleset}]
+            } on error {message} {
+                error "$path: the sg13g2 ruleset block does not run alone: $message"
+            } finally {
+                interp delete $interpreter
+            }
+            if {![string is list $ruleset] || [llength $ruleset] % 2 || [llength $ruleset] == 0} {
+                error "$path: the sg13g2 ruleset is not a dict of rules"
+            }
+            return $ruleset
+        }
+        set command {}
+    }
+    error "$path has no block that sets sg13g2::ruleset"
 }
 
 # A rule of the design manual by its written name, such as Cnt.b, in integer nanometres.

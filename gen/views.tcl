@@ -1,6 +1,7 @@
+# Magic's quit ends the process with status 0 whatever follows it, so a refusal
+# leaves by exit alone, and bin/shard sees the failure.
 proc fail {message} {
     puts stderr "views: $message"
-    quit -noprompt
     exit 1
 }
 
@@ -28,6 +29,7 @@ if {[catch {
         puts "views: $cell"
     }
 } message]} {
-    fail "$message\n$::errorInfo"
+    puts $::errorInfo
+    fail $message
 }
 quit -noprompt

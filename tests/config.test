@@ -95,19 +95,19 @@ test config-1.4 {the committed default file loads} -body {
 # LEG WEIGHTS
 test config-2.1 {a weight of zero is refused by key and value} -body {
     config_test::refusal weight_zero
-} -match glob -result {SHARD CONFIG / *config_weight_zero.tcl: leg_weights: weight 0 is not a positive integer}
+} -match glob -result {SHARD CONFIG / *config_weight_zero.tcl: leg_weights: weight '0' is not a positive integer}
 
 test config-2.2 {a negative weight is refused} -body {
     config_test::refusal weight_negative
-} -match glob -result {SHARD CONFIG / *config_weight_negative.tcl: leg_weights: weight -2 is not a positive integer}
+} -match glob -result {SHARD CONFIG / *config_weight_negative.tcl: leg_weights: weight '-2' is not a positive integer}
 
 test config-2.3 {a fractional weight is refused} -body {
     config_test::refusal weight_fraction
-} -match glob -result {SHARD CONFIG / *: leg_weights: weight 1.5 is not a positive integer}
+} -match glob -result {SHARD CONFIG / *: leg_weights: weight '1.5' is not a positive integer}
 
 test config-2.4 {a hexadecimal weight is refused although Tcl reads it as an integer} -body {
     config_test::refusal weight_hex
-} -match glob -result {SHARD CONFIG / *: leg_weights: weight 0x4 is not a positive integer}
+} -match glob -result {SHARD CONFIG / *: leg_weights: weight '0x4' is not a positive integer}
 
 test config-2.5 {fewer weights than legs are refused} -body {
     config_test::refusal weights_too_few
@@ -124,6 +124,10 @@ test config-2.7 {a weight just past the predriver's limit is refused by name} -b
 test config-2.8 {weights at the limit load} -body {
     dict get [config::load [config_test::case weights_at_limit]] leg_weights
 } -result {5 5 5}
+
+test config-2.9 {a weight of two words is refused with the value quoted} -body {
+    config_test::refusal weight_braced
+} -match glob -result {SHARD CONFIG / *config_weight_braced.tcl: leg_weights: weight '1 2' is not a positive integer}
 
 # OTHER KEYS
 test config-3.1 {zero legs are refused} -body {
@@ -237,9 +241,9 @@ test config-5.6 {a finger of 0.145 um, just under 0.15 um, is refused} -body {
     config_test::refusal sensor_finger_narrow
 } -match glob -result {SHARD CONFIG / *: skinv_hi: n_width 0.145 over n_fingers 1 is 0.145 um a finger, narrower than 0.15 um}
 
-test config-5.7 {10 um in 67 fingers, one finger count past 0.15 um a finger, is refused} -body {
+test config-5.7 {10 um in 67 fingers, one finger count past 0.15 um a finger, is refused by its count first} -body {
     config_test::refusal sensor_fingers_narrow_split
-} -match glob -result {SHARD CONFIG / *: psens_f: diode_width 10 over diode_fingers 67 is 0.149254 um a finger, narrower than 0.15 um}
+} -match glob -result {SHARD CONFIG / *: psens_f: diode_fingers 67 is more than 64 fingers}
 
 test config-5.8 {a finger of 10.005 um, just over 10 um, is refused} -body {
     config_test::refusal sensor_finger_wide
@@ -378,6 +382,48 @@ test config-5.38 {a mixed sink in the library's sensor file reaches a file that 
     set sizes::library_sensor $kept
 } -result {mixed 20 {library library library library library library}}
 
+# FINGER COUNTS AND WIDTHS
+# 64 fingers of the node device, a MOS sink, an inverter and a mixed sink's NMOS,
+# 640 um in 64 fingers of 10 um, and an rppd 10 um wide.
+test config-5.39 {every count and width is accepted at its limit} -body {
+    set config [config::load [config_test::case sensor_fingers_at_limit]]
+    list [dict get $config skinv_hi p_fingers] [dict get $config psens_f diode_fingers] \
+        [dict get $config psens_f sink_width] [dict get $config psens_s sink_width] \
+        [dict get $config psens_s sink_fingers] [dict get $config nsens_s mos_fingers]
+} -result {64 64 10 640 64 64}
+
+test config-5.40 {a node device of 65 fingers, one past the limit, is refused} -body {
+    config_test::refusal sensor_fingers_past_limit
+} -match glob -result {SHARD CONFIG / *: psens_s: diode_fingers 65 is more than 64 fingers}
+
+test config-5.41 {an inverter NMOS of 65 fingers is refused} -body {
+    config_test::refusal sensor_inverter_fingers_past_limit
+} -match glob -result {SHARD CONFIG / *: skinv_lo: n_fingers 65 is more than 64 fingers}
+
+test config-5.42 {a MOS sink of 65 fingers is refused} -body {
+    config_test::refusal sensor_sink_fingers_past_limit
+} -match glob -result {SHARD CONFIG / *: nsens_f: sink_fingers 65 is more than 64 fingers}
+
+test config-5.43 {a mixed sink's NMOS of 65 fingers is refused} -body {
+    config_test::refusal sensor_mixed_fingers_past_limit
+} -match glob -result {SHARD CONFIG / *: nsens_s: mos_fingers 65 is more than 64 fingers}
+
+test config-5.44 {a node device of 15000 um in 100000 fingers is refused by its count} -body {
+    config_test::refusal sensor_fingers_huge
+} -match glob -result {SHARD CONFIG / *config_sensor_fingers_huge.tcl: nsens_s: diode_fingers 100000 is more than 64 fingers}
+
+test config-5.45 {640.32 um in 64 fingers, just past 64 fingers of 10 um, is refused} -body {
+    config_test::refusal sensor_width_past_limit
+} -match glob -result {SHARD CONFIG / *: psens_s: sink_width 640.32 over sink_fingers 64 is 10.005 um a finger, wider than 10 um}
+
+test config-5.46 {an rppd sink 10.005 um wide, just past the widest finger, is refused} -body {
+    config_test::refusal sensor_rppd_wide
+} -match glob -result {SHARD CONFIG / *: psens_s: sink_width 10.005 is over 10 um, the widest finger we accept}
+
+test config-5.47 {9.59 um in 64 fingers, just under 0.15 um a finger, is refused} -body {
+    config_test::refusal sensor_fingers_narrow_at_count
+} -match glob -result {SHARD CONFIG / *: psens_f: diode_width 9.59 over diode_fingers 64 is 0.149844 um a finger, narrower than 0.15 um}
+
 # LIBRARY SENSOR
 # A file that sets only the driver keys takes the library's sensor.
 foreach {number name legs weights mux_width slices} {
@@ -443,5 +489,38 @@ test config-6.13 {a library sensor file without nsens_f is refused by its name} 
 test config-6.14 {the library sensor file is put back after the cases that change it} -body {
     expr {$sizes::library_sensor eq $config_test::library_sensor}
 } -result 1
+
+# FILE NAMES
+# The case file holds a two-leg build. The test copies it to a name with control
+# characters, since such a name is not kept in the repository.
+proc config_test::refusal_named {name} {
+    set folder [makeDirectory names]
+    set path [file join $folder $name]
+    file copy -force [file join $config_test::cases shard_name_newline.tcl] $path
+    try {
+        if {[catch {config::load $path} message options]} {
+            return "[dict get $options -errorcode] / [string map [list $folder FOLDER] $message]"
+        }
+        return loaded
+    } finally {
+        file delete $path
+    }
+}
+
+test config-7.1 {a file name that holds newlines is refused and written printable} -body {
+    config_test::refusal_named "nl\n.param injected=1\n.tcl"
+} -result {SHARD CONFIG / 'FOLDER/nl\x0a.param injected=1\x0a.tcl': the parameter file's name holds a control character}
+
+test config-7.2 {a file name that holds a carriage return or a tab is refused} -body {
+    list [config_test::refusal_named "cr\r.tcl"] [config_test::refusal_named "tab\t.tcl"]
+} -result {{SHARD CONFIG / 'FOLDER/cr\x0d.tcl': the parameter file's name holds a control character} {SHARD CONFIG / 'FOLDER/tab\x09.tcl': the parameter file's name holds a control character}}
+
+test config-7.3 {the same file under a plain name loads} -body {
+    dict get [config::load [file join $config_test::cases shard_name_newline.tcl]] leg_weights
+} -result {1 3}
+
+test config-7.4 {printable text escapes line ends, the backslash and characters past ASCII} -body {
+    config::printable "a\nb\\c\u00e9\u2028d\x7f e"
+} -result {a\x0ab\x5cc\xe9\u2028d\x7f e}
 
 cleanupTests

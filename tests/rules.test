@@ -84,12 +84,34 @@ test rules-1.8 {a missing rule table is refused} -body {
     rules::load_table [file join $cases no_such_table.json]
 } -returnCodes error -match glob -result {couldn't open*}
 
-test rules-1.9 {without Magic's ruleset nothing is drawn} -body {
+# Outside Magic the ruleset is read from the kit's Magic script, and it must
+# equal the one that Magic itself loaded above.
+test rules-1.9 {without Magic the ruleset comes from the kit's script and equals Magic's} -body {
     unset sg13g2::ruleset
-    rules::kit contact_size
-} -returnCodes error -result {sg13g2::ruleset is not loaded, draw from Magic with tech/magicrc} -cleanup {
+    set rules::ruleset {}
+    set read [rules::kit_ruleset]
+    list [expr {[lsort -stride 2 $read] eq [lsort -stride 2 $kit_ruleset]}] [rules::kit contact_size] \
+        [dict size $read]
+} -cleanup {
     set sg13g2::ruleset $kit_ruleset
-}
+    set rules::ruleset {}
+} -result [list 1 160 [dict size $kit_ruleset]]
+
+test rules-1.12 {a kit script without the ruleset block is refused} -body {
+    rules::read_ruleset [file join $cases ruleset_none.tcl]
+} -returnCodes error -match glob -result {*ruleset_none.tcl has no block that sets sg13g2::ruleset}
+
+test rules-1.13 {a ruleset block that needs Magic to run is refused} -body {
+    rules::read_ruleset [file join $cases ruleset_needs_magic.tcl]
+} -returnCodes error -match glob -result {*ruleset_needs_magic.tcl: the sg13g2 ruleset block does not run alone: invalid command name "magic::tech"}
+
+test rules-1.14 {a ruleset that is no dict is refused} -body {
+    rules::read_ruleset [file join $cases ruleset_not_dict.tcl]
+} -returnCodes error -match glob -result {*ruleset_not_dict.tcl: the sg13g2 ruleset is not a dict of rules}
+
+test rules-1.15 {a missing kit script is refused} -body {
+    rules::read_ruleset [file join $cases no_such_script.tcl]
+} -returnCodes error -match glob -result {couldn't open*no_such_script.tcl*}
 
 test rules-1.10 {without PDK_ROOT the rule table is not found} -body {
     set saved $env(PDK_ROOT)

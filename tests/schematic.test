@@ -391,7 +391,7 @@ test schematic-4.1 {a bad config leaves an existing OUTDIR untouched} -body {
     close $channel
     lassign [schematic_test::generate [file join $schematic_test::cases config_weight_zero.tcl] $outdir] \
         status output
-    list $status [string match "*leg_weights: weight 0 is not a positive integer*" $output] \
+    list $status [string match "*leg_weights: weight '0' is not a positive integer*" $output] \
         [schematic_test::entries $parent] \
         [glob -tails -directory $outdir */*] \
         [schematic_test::read_text [file join $outdir cells shd_tbuf_leg.spice]]

@@ -498,6 +498,11 @@ proc shd_sens::bridge {link from to} {
     row::hline $link [expr {$from - $half_line}] [expr {$to + $half_line}]
 }
 
+# Every size of shd_psens_f, checked in tclsh before Magic starts.
+proc shd_psens_f::check {config} {
+    shd_sens::pmos_sizes $config psens_f {hi lo lo}
+}
+
 proc shd_psens_f::draw {config} {
     set info [shd_sens::draw_pmos $config psens_f {hi lo lo}]
     set width [dict get $info width]

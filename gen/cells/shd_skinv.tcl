@@ -122,6 +122,32 @@ proc shd_skinv::gate_length {values device} {
     return $length
 }
 
+# SIZES
+# Every size of one inverter that the row must hold, refused before anything is
+# drawn. bin/shard runs the same check in tclsh before Magic starts.
+proc shd_skinv::inverter_sizes {values} {
+    set plan [floorplan]
+    return [dict create \
+        n_finger [finger $values n $plan] p_finger [finger $values p $plan] \
+        n_length [gate_length $values n] p_length [gate_length $values p]]
+}
+
+proc shd_skinv::check {key config} {
+    try {
+        inverter_sizes [dict get $config $key]
+    } trap {SHARD SKINV} {message} {
+        return -code error -errorcode {SHARD SKINV} "$key: $message"
+    }
+}
+
+proc shd_skinv_hi::check {config} {
+    shd_skinv::check skinv_hi $config
+}
+
+proc shd_skinv_lo::check {config} {
+    shd_skinv::check skinv_lo $config
+}
+
 proc shd_skinv::um {nm} {
     return [format %.6g [expr {$nm / 1000.0}]]
 }
@@ -184,10 +210,8 @@ proc shd_skinv::contact_rows {near finger direction} {
 # caller joins stages with a straight line on that track.
 proc shd_skinv::draw_inverter {origin values} {
     set plan [floorplan]
-    set n_finger [finger $values n $plan]
-    set p_finger [finger $values p $plan]
-    set n_length [gate_length $values n]
-    set p_length [gate_length $values p]
+    set drawn [inverter_sizes $values]
+    dict with drawn {}
     set n_fingers [dict get $values n_fingers]
     set p_fingers [dict get $values p_fingers]
     set place [place $origin $plan $n_length $n_fingers $p_length $p_fingers]

@@ -1,0 +1,69 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root gen registry.tcl]
+source [file join $root gen rules.tcl]
+source [file join $root gen row.tcl]
+
+# DRAWN SIZES IN TCLSH
+# bin/shard runs these checks before Magic starts, so here they run in tclsh,
+# where the kit's Magic ruleset is read from its own script.
+proc check {name} {
+    set path [file join $::cases $name.tcl]
+    set config [config::load $path]
+    if {[catch {registry::check_sizes $config $path} message options]} {
+        return "[dict get $options -errorcode] / [string map [list $::cases/ {}] $message]"
+    }
+    return fits
+}
+
+test sizes-1.1 {the checks run outside Magic, with no sg13g2::ruleset loaded} -body {
+    check sizes_at_limits
+    info exists ::sg13g2::ruleset
+} -result 0
+
+test sizes-1.2 {the committed parameter files fit every drawn cell} -body {
+    lmap name {default two_legs} {
+        set path [file join $root configs $name.tcl]
+        registry::check_sizes [config::load $path] $path
+        set name
+    }
+} -result {default two_legs}
+
+# An inverter NMOS finger of 0.96 um, a PMOS finger of 1.24 um, a node finger of
+# 0.30 um and an rppd 0.51 um wide, each the most its row holds.
+test sizes-1.3 {every drawn size at its limit fits} -body {
+    check sizes_at_limits
+} -result fits
+
+test sizes-2.1 {an inverter NMOS finger of 0.965 um, one grid step past the row, is refused} -body {
+    check sizes_inverter_nmos_past
+} -result {SHARD SIZES / sizes_inverter_nmos_past.tcl: shd_skinv_lo cannot be drawn: skinv_lo: NMOS finger, n_width 3.86 over n_fingers 4, is 0.965 um, wider than the 0.96 um that fits between the ptap strip and the NWell (pSD.j, NW.d); raise n_fingers}
+
+test sizes-2.2 {an inverter PMOS finger of 1.245 um, one grid step past the row, is refused} -body {
+    check sizes_inverter_pmos_past
+} -result {SHARD SIZES / sizes_inverter_pmos_past.tcl: shd_skinv_hi cannot be drawn: skinv_hi: PMOS finger, p_width 9.96 over p_fingers 8, is 1.245 um, wider than the 1.24 um that fits inside the NWell and pSD (NW.c, pSD.i); raise p_fingers}
+
+test sizes-2.3 {the issue's 9 um inverter finger is refused by the cell that draws it} -body {
+    check shard_skinv_finger_wide
+} -result {SHARD SIZES / shard_skinv_finger_wide.tcl: shd_skinv_hi cannot be drawn: skinv_hi: PMOS finger, p_width 9 over p_fingers 1, is 9 um, wider than the 1.24 um that fits inside the NWell and pSD (NW.c, pSD.i); raise p_fingers}
+
+test sizes-2.4 {a node finger of 0.305 um, one grid step past a contact's diffusion, is refused} -body {
+    check sizes_node_finger_past
+} -result {SHARD SIZES / sizes_node_finger_past.tcl: shd_psens_f cannot be drawn: psens_f: node device: a finger of 0.305 um is wider than the 0.3 um that its row holds}
+
+test sizes-2.5 {an rppd 0.515 um wide, one grid step past the RSTB pads' clearance, is refused} -body {
+    check sizes_rppd_wide
+} -result {SHARD SIZES / sizes_rppd_wide.tcl: shd_psens_f cannot be drawn: psens_f: an rppd 0.515 um wide comes within 0.4 um of the RSTB pads}
+
+test sizes-2.6 {an rst sink, which shd_psens_f does not draw, is refused} -body {
+    check shard_psens_f_rst_sink
+} -result {SHARD SIZES / shard_psens_f_rst_sink.tcl: shd_psens_f cannot be drawn: psens_f: only an rppd sink is drawn, not rst}
+
+test sizes-2.7 {a mixed sink, which shd_psens_f does not draw, is refused} -body {
+    check sizes_mixed_sink
+} -result {SHARD SIZES / sizes_mixed_sink.tcl: shd_psens_f cannot be drawn: psens_f: only an rppd sink is drawn, not mixed}
+
+cleanupTests

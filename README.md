@@ -40,7 +40,11 @@ The four driver keys are required and the six sensor keys are optional. A sensor
 | skinv_hi, skinv_lo | width, length and fingers of the PMOS and the NMOS |
 | psens_f, psens_s, nsens_f, nsens_s | width, length and fingers of the node device and of the sink, and the sink's kind: rst, node, rppd or mixed, with the mixed sink's NMOS in mos_width, mos_length and mos_fingers |
 
-Transistor lengths run from 0.13 to 10 um, the range of the device models, and fingers from 0.15 to 10 um wide. An rppd sink is one resistor at least 0.5 um wide (Rppd.a), one square long and at most 100 um long. A mixed sink is an rppd sink with an NMOS on RST beside it, so that part of the node's current follows the NMOS corner. The `configs/sensor_*.tcl` files are the candidates of the sensor study's two rounds. A parameter file loads with any of these, but the drawn cells refuse what they cannot draw: a skew inverter finger wider than its half of the row holds (0.96 um NMOS, 1.24 um PMOS), a node finger of shd_psens_f wider than 0.30 um, a sink other than rppd, or an rppd body wider than 0.51 um.
+Transistor lengths run from 0.13 to 10 um, the range of the device models, fingers from 0.15 to 10 um wide, and a device has at most 64 fingers. An rppd sink is one resistor 0.5 um (Rppd.a) to 10 um wide, one square long and at most 100 um long. A mixed sink is an rppd sink with an NMOS on RST beside it, so that part of the node's current follows the NMOS corner. The `configs/sensor_*.tcl` files are the candidates of the sensor study's two rounds.
+
+A parameter file loads with any of these, but `bin/shard build` also refuses what the drawn cells cannot hold, before it writes anything or starts Magic: a skew inverter finger wider than its half of the row (0.96 um NMOS, 1.24 um PMOS), a node finger of shd_psens_f wider than 0.30 um, a sink other than rppd, or an rppd body wider than 0.51 um. These checks are the cells' own, run in tclsh with the kit's Magic rule values read from its Magic script. A parameter file whose name holds a control character is refused too, because the name goes into the notice of every view.
+
+A refused or failed build prints its reason and exits with 1, and leaves its folder as it was. A step that fails after the stage folder exists has its log kept under `$TMPDIR`, and the message names it.
 
 Weights 1, 2 and 4 build shd_tbuf3. Other weights are written into the driver's name, so {4 2 1} builds shd_tbuf3_w421 and {1 3} builds shd_tbuf2_w13. Cells that do not depend on the parameter file come out the same from any of them.
 
