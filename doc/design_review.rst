@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own. In the third round a draw of 40 dies showed that no die of the chosen sensor held the spread, and the plan now judges a sensor on 30 fixed-seed dies in one deck each and at the resistor corners.
+Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own. In the third round a draw of 40 dies showed that no die of the chosen sensor held the spread, and the plan now judges a sensor on 30 fixed-seed dies in one deck each and at the resistor corners. In the fourth round 300 draws of the kit's global statistics showed that the model corners hide how real dies latch, so the plan adds a population row over dies of global and local variation, judges the on current with each chain held at its trip, keeps the sensor's switch short and runs each bench that sweeps its own points once.
 
-"Design review of the SHARD plan" gives twenty-four findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
+"Design review of the SHARD plan" gives twenty-nine findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
 
 Most tests that cover a finding belong to parts that are not built yet. There the entry names the step of "SHARD architecture", section Order of work, that builds the test, and the item stays on the pending list. "Parts not built yet" describes each of those parts as the plan now has it.
 
@@ -139,8 +139,33 @@ Findings
      - medium
      - The die deck reads only flags and nodes, so it leaves out the trip sweeps, and the budget table gains 2 minutes for it. The driver table already holds every code at every point, so a misread die needs no new transient.
      - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, beside its other checks, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run. On the clean-clone run 20261220T094309Z that was 213 s, inside a signoff step of 316 s and a whole run of 450 s. Since shd_psens_f is drawn, the logic check also runs the sensor table as its stand-in, and on run 20261220T143302Z the longest copy took 694 s inside a signoff step of 1087 s and a whole run of 1281 s.
+   * - 25
+     - A die of the kit's global statistics with a typical PMOS and an NMOS 0.6 sigma fast raises NF, and one PMOS misread through mismatch latches FAST_FAST with Pcode 4 and Ncode 5. A code-4 edge is 1.23 times slower than code 5, so by hand this die at 125 C is slower than any fixed-code die. The cross corners sit near 1.2 sigma of NMOS drive, so midway thresholds flag about half of all real dies.
+     - high
+     - The codes of each of the nine rows are set from the population dies that latch into it, and every third-round candidate must meet the population spread ratio, at most 0.6, before the other sensors are drawn.
+     - Row slew_spread_population_ratio with bench/slew_population.tcl. The lock holds the row with its limit, and it names typ_1p20V_25C alone since the bench draws its own dies. The bench is not written yet. It comes with the sensor's third round (step 6), and the row stays pending as shd:spec:slew_spread_population_ratio and shard:bench:slew_population.
+   * - 26
+     - The probe's candidate draws 63 uA at tt and 27 C, near 84 uA at fast_1p32V_m40C, against 60 uA. A die whose node sits on a threshold has every stage at its trip at once. A shd_skinv_hi peaks at 24.4 uA at tt and 51.5 uA at the fast corner, so a hi, hi, lo chain there draws near 90 uA at tt.
+     - high
+     - Current is a filter beside the named rows, judged at fast_1p32V_m40C with each chain's input held at its trip as well as at its operating point.
+     - Row sensor_current_on with bench/sensor_settle.sp. The bench measures each sensor at its operating point only, where the extracted shd_psens_f of candidate O draws 77.6 uA at fast_1p32V_m40C, so the row is missed and pending. The run with each chain's input held at its own trip is not built yet (step 6), pending as shard:case:sensor_current_at_trip.
+   * - 27
+     - The kit's mos_tt_stat section holds no mismatch and leaves rppd typical, so a population drawn from it reads L's dies with zero offset although L lost 24 of 30 dies to mismatch.
+     - high
+     - A project model section sets the kit's statistical parameters and includes its statistical, mismatch and resistor statistics files, so one seed draws global and local variation together.
+     - bench/slew_population.tcl with a test that one seed gives the same die at every temperature. Neither is written yet (step 6). Pending as shard:case:population_model_section.
+   * - 28
+     - A population bench of 100 dies with six extracted shd_tbuf3 decks each at 9.6 CPU-s is 96 CPU-minutes, 48 minutes on 2 cores, and a row written after its figure is measured breaks the rule that the ratio is stated first.
+     - medium
+     - 30 dies, only distinct code and temperature pairs, about 180 transients and 4 minutes on 8 cores in the budget table. The row and its limit go into the specification now, and CI on two cores is measured.
+     - The row is in the lock (finding 25). runs/ci_times.csv holds a run of .ci/run on a clean clone pinned to two cores, cores 2 in its rows, which covers the two-core half. See the README, section CI and budgets, for the run and its figures. The population bench's own time is measured once the bench exists (step 6).
+   * - 29
+     - Lengthening the sensor's 4 um switch from 0.13 to 0.5 um against the off current adds 54 to 88 mV of drop at 36 uA, drifting 25 mV at tt from -40 to 125 C and differing 6 mV between sf and fs at 125 C, because the node hangs one device drop below the switch.
+     - medium
+     - The switch stays short. Leakage is cut in the chain's NMOS or with two stacked short switches, and every change is run again through the named, die and population rows as drawn.
+     - bench/sensor_table.tcl and bench/sensor_dies.tcl on the drawn cells. The switch is 4 um in four fingers at 0.13 um (gen/sizes.tcl), unchanged. The leakage cut is not designed yet, and the off current stays missed at 14.8 nA at slow_1p08V_125C (step 6, pending as shard:case:sensor_leakage_cut).
 
-The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound.
+The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound. Its fourth round found that judging the rows fed by the sensor table, the die bench and the slew spread bench at the one corner typ_1p20V_25C gives the same figures from one run.
 
 Keeper contention with kit stand-ins
 ------------------------------------

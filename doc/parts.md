@@ -28,7 +28,14 @@ Three inversions fix each flag's sense by the direction of its node. With nodes 
 
 When RST falls, a minimum-length switch in series with the bias path opens and the node is parked at the rail that leaves no large NMOS with VDD on its gate (finding 7). The sensor is on only at power-up, and its limit is 60 uA while on (finding 9).
 
-The schematic study is done in two rounds, and "Corner sensor study" gives its candidates and the chosen sensor. `bench/sensor_table.tcl` gives the rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. `bench/sensor_dies.tcl` gives sensor_dies_within_ratio and sensor_resistor_ratio from 30 dies, each one mismatch seed in one deck at all fifteen points, and from rppd at its two corners (findings 20 to 24). Both run on the schematics until the sensors are drawn. `bench/sensor_settle.sp`, for the settle and current rows, does not exist yet.
+The schematic study is done in two rounds, and "Corner sensor study" gives its candidates and the chosen sensor. `bench/sensor_table.tcl` gives the rows sensor_named_27C, sensor_named_m40C and sensor_named_125C. `bench/sensor_dies.tcl` gives sensor_dies_within_ratio and sensor_resistor_ratio from 30 dies, each one mismatch seed in one deck at all fifteen points, and from rppd at its two corners (findings 20 to 24). Both run on the schematics until the sensors are drawn. `bench/sensor_settle.sp` gives the settle and current rows.
+
+The third sensor round of step 6 follows the review's fourth round.
+
+- A population die is one seed that draws the kit's global statistics and the local mismatch together, through a small model section of our own that includes the kit's statistical, mismatch and resistor statistics files (finding 27). `bench/slew_population.tcl` latches 30 such dies at -40, 27 and 125 C, simulates only the distinct code and temperature pairs, and gives the row slew_spread_population_ratio, at most 0.6 (findings 25 and 28).
+- The codes of each of the nine rows are set from the population dies that latch into it.
+- The on current is judged at fast_1p32V_m40C with each chain's input held at its own trip as well as at its operating point (finding 26).
+- The switch stays at the minimum length. The off current is cut in the chain's NMOS or with two stacked short switches, and every change goes again through the named, die and population rows as drawn (finding 29).
 
 ## Encoder and control row
 
