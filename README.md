@@ -71,7 +71,7 @@ The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and T
 
 - `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
 - `doc/sensor_cells.md` describes the drawn skew inverters and shd_psens_f, with their settle and current figures.
-- `doc/design_review.rst` keeps the nineteen findings of both rounds of the design review, with the test or step that covers each.
+- `doc/design_review.rst` keeps the twenty-nine findings of the four rounds of the design review, with the test or step that covers each.
 - `doc/sensor_study.md` gives the corner sensor candidates, their tables and the chosen design.
 - `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.
 
