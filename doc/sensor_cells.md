@@ -10,7 +10,7 @@ We draw the two skew inverters and shd_psens_f, the PMOS fast sensor, from the l
 
 ## Sizes as drawn
 
-A finger has to fit its half of the row. The NMOS runs from 0.48 um (pSD.j above the tap's pSD) to 1.44 um (NW.d below the NWell), so it holds 0.96 um at most. The PMOS runs from 2.06 um (NW.c and pSD.i) to 3.30 um (pSD.i under the upper pSD edge), 1.24 um at most. The draw procs refuse a wider finger with a message that names the limit and its rules.
+A finger has to fit its half of the row. The NMOS runs from 0.48 um (pSD.j above the tap's pSD) to 1.44 um (NW.d below the NWell), so it holds 0.96 um at most. The PMOS runs from 2.06 um (NW.c and pSD.i) to 3.30 um (pSD.i under the upper pSD edge), 1.24 um at most. The inverter's own size check refuses a wider finger with a message that names the limit and its rules. `bin/shard build` runs that check in tclsh before Magic starts, and the draw runs it again.
 
 The study's sizes of O asked for wider fingers in four places, so we raised the finger counts and kept every total width and length.
 
@@ -42,7 +42,7 @@ Three things about the resistor are not what one would expect.
 
 - Magic writes no EXTBlock over an rppd in its GDS, so the draw proc gives it as a mask hint, the resistor's poly grown by Rppd.d, which the saved layout keeps and Magic writes as GDS 111/0.
 - Magic closes pSD gaps under 0.37 um. The resistor's pSD lies 0.32 um above the tap's pSD and merges with it. The template check therefore allows pSD over an rppd's span down to the lower band, and nowhere else (`tests/cases/template_cases.py` holds both sides).
-- Unrelated poly keeps 0.4 um (Sal.c and Sal.d) from the body. The body sits midway between its pSD and EXTBlock bounds unless that brings it within 0.4 um of the poly pads on RSTB, and then lower. A body wider than 0.51 um is refused.
+- Unrelated poly keeps 0.4 um (Sal.c and Sal.d) from the body. The body sits midway between its pSD and EXTBlock bounds unless that brings it within 0.4 um of the poly pads on RSTB, and then lower. A body wider than 0.51 um is refused, before Magic starts, by the same check as the inverters' fingers.
 
 ## Checks
 
