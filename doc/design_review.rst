@@ -48,7 +48,7 @@ Findings
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
-     - The CI script appends step times to runs/ci_times.csv. Its latest committed rows are run 20261220T143302Z of .ci/run on a clean clone with 8 cores, 1281 s in all and 1087 s of signoff run, before any characterisation. The characterisation that the budget concerns is step 3.
+     - The CI script appends step times to runs/ci_times.csv with the cores it saw. Its latest rows are two clean-clone runs of .ci/run of one commit, before any characterisation: run 20261220T181052Z on 8 cores, 451 s in all and 314 s of signoff run, and run 20261220T181938Z pinned to 2 cores, 1148 s in all and 985 s of signoff run. The characterisation that the budget concerns is step 3.
    * - 7
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium
@@ -138,7 +138,7 @@ Findings
      - Thirty dies at 12 s each on 8 cores, with the trip sweeps of the sensor table in every deck, take 6 minutes on 8 cores and 24 on 2, which the budget table did not hold.
      - medium
      - The die deck reads only flags and nodes, so it leaves out the trip sweeps, and the budget table gains 2 minutes for it. The driver table already holds every code at every point, so a misread die needs no new transient.
-     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff runs it once for each of the three locked corners at the same time, beside its other checks, and runs/ci_times.csv records the longest of the three as the step sensor_dies of every CI run. On the clean-clone run 20261220T094309Z that was 213 s, inside a signoff step of 316 s and a whole run of 450 s. Since shd_psens_f is drawn, the logic check also runs the sensor table as its stand-in, and on run 20261220T143302Z the longest copy took 694 s inside a signoff step of 1087 s and a whole run of 1281 s.
+     - The die deck has no sweep. It finds each chain's own trip by bisecting a probe on the node, 18 operating points, which the margin figures of finding 23 need. The bench's 480 runs took 62 s on 8 cores for candidate O in the sensor study. signoff ran it once for each of the three locked corners at the same time, beside its other checks, and runs/ci_times.csv records the longest run as the step sensor_dies of every CI run. On the clean-clone run 20261220T094309Z that was 213 s, inside a signoff step of 316 s and a whole run of 450 s. Since shd_psens_f is drawn, the logic check also runs the sensor table as its stand-in, and on run 20261220T143302Z the longest copy took 694 s inside a signoff step of 1087 s and a whole run of 1281 s. The fourth round's lock names typ_1p20V_25C alone for the die rows, so signoff now runs the bench once: 167 s inside a signoff step of 314 s on the 8-core run 20261220T181052Z, and 814 s inside 985 s on the 2-core run 20261220T181938Z. That is still over the budget table's 2 minutes on 8 cores, and it stays pending as shard:budget:sensor_dies.
    * - 25
      - A die of the kit's global statistics with a typical PMOS and an NMOS 0.6 sigma fast raises NF, and one PMOS misread through mismatch latches FAST_FAST with Pcode 4 and Ncode 5. A code-4 edge is 1.23 times slower than code 5, so by hand this die at 125 C is slower than any fixed-code die. The cross corners sit near 1.2 sigma of NMOS drive, so midway thresholds flag about half of all real dies.
      - high

@@ -17,13 +17,33 @@ make views    # builds every view of the default parameter file into build/
 make check    # runs the tests, signoff run signoff/shd.toml, and the second build's checks
 ```
 
-On the last clean-clone run of `.ci/run` (run 20261220T143302Z in `runs/ci_times.csv`, 8 cores), `make views` took 3 s and `make check` 1273 s, of which the tests took 167 s, `signoff run` 1087 s and the second build with its checks 19 s. Inside `signoff run` the longest of the die bench's three runs took 694 s, since the logic check's sensor benches, the abutment array and the fault builds share the cores with it. The whole run took 1281 s, within CI's 60 minutes. Every CI run appends its step times to `runs/ci_times.csv`.
+On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `runs/ci_times.csv`), `make views` took 2 s and `make check` 446 s, of which the tests took 121 s, `signoff run` 314 s and the second build with its checks 11 s. The whole run took 451 s. "CI and budgets" below gives the same commit's run on two cores.
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
 `make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study. `make select-check` holds the growth of a delay of the select bench against the output device's on-resistance on the extracted shd_mux2.
 
 `make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
+
+## CI and budgets
+
+`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The last two runs are of one commit on clean clones. The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc and signoff's job count saw two cores, and nothing was left out or eased.
+
+| step | budget on 8 cores | run 20261220T181052Z, 8 cores | run 20261220T181938Z, 2 cores |
+|---|---|---|---|
+| install | | 3 s | 3 s |
+| views | 2 min | 2 s | 3 s |
+| tests | 2 min | 121 s | 138 s |
+| signoff run | 20 min | 314 s | 985 s |
+| die bench, inside signoff run | 2 min | 167 s | 814 s |
+| second build and its checks | | 11 s | 19 s |
+| whole run | 60 min | 451 s | 1148 s |
+
+- The rows of the sensor table and the die bench name typ_1p20V_25C alone, since both benches sweep the fifteen points themselves, so signoff runs each of them once. Before that, on run 20261220T143302Z, it ran each three times at once and the whole run took 1281 s on 8 cores.
+- signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items no longer run the sensor table. They stay pending with a reason that starts with "tool:". This is part of the time saved.
+- The die bench takes 167 s inside `signoff run` against its 2 minutes, because the logic, abutment and fault checks share the cores with it. It stays in `signoff/pending` as over its budget.
+- An earlier two-core run of the commit before the refusal work (run 20261220T174045Z) took 1234 s.
+- Characterisation, the block and the population bench have no step yet.
 
 ## Parameter files
 
