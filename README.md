@@ -43,7 +43,7 @@ On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `ru
 - signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items no longer run the sensor table. They stay pending with a reason that starts with "tool:". This is part of the time saved.
 - The die bench takes 167 s inside `signoff run` against its 2 minutes, because the logic, abutment and fault checks share the cores with it. It stays in `signoff/pending` as over its budget.
 - An earlier two-core run of the commit before the refusal work (run 20261220T174045Z) took 1234 s.
-- The next commit's clean-clone run on 8 cores (run 20261220T183901Z, documents only changed) took 619 s, with the die bench at 304 s and signoff run at 452 s, so step times on this machine vary by up to about a half between runs.
+- The next commit's clean-clone run on 8 cores (run 20261220T183901Z, documents only changed) took 619 s, with the die bench at 304 s and signoff run at 452 s, so on this machine the whole run varied by about a third between runs and the die bench by nearly a factor of two.
 - Characterisation, the block and the population bench have no step yet.
 
 ## Parameter files
