@@ -304,11 +304,8 @@ proc shd_skinv::draw_inverter {origin values} {
 
 # DRAW
 proc shd_skinv::draw {key config} {
-    try {
-        set info [draw_inverter 0 [dict get $config $key]]
-    } trap {SHARD SKINV} {message} {
-        return -code error -errorcode {SHARD SKINV} "$key: $message"
-    }
+    check $key $config
+    set info [draw_inverter 0 [dict get $config $key]]
     set width [dict get $info width]
     row::frame $width
     row::track_pin A [track link] [dict get $info a_x]
