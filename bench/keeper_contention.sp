@@ -1,6 +1,6 @@
 keeper contention on a released bus bit
 
-* bench/sim.tcl writes the model, corner, temperature and vdd lines above these.
+* gen/sim.tcl writes the model, corner, temperature and vdd lines above these.
 .include sg13g2_stdcell.spice
 .param supply = {vdd}
 .param bus_load = 0.25p

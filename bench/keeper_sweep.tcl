@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sim.tcl]
+source [file join $root gen sim.tcl]
 set deck [file join $root bench keeper_contention.sp]
 set out [file join $root build keeper_sweep]
 set corners {tt ss ff sf fs}

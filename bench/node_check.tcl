@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sim.tcl]
+source [file join $root gen sim.tcl]
 
 namespace eval node_check {
     variable root $::root

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sim.tcl]
+source [file join $root gen sim.tcl]
 
 namespace eval select_vs_kit {
     # Each select cell of the deck, the kit's cell it is held against, and the

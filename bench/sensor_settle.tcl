@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sim.tcl]
+source [file join $root gen sim.tcl]
 
 namespace eval sensor_settle {
     # Each sensor cell and the prefix of its figures in the deck's output.
@@ -136,7 +136,7 @@ proc sensor_settle::report {readings} {
 
 # RUN
 # Under signoff the deck's output is run.log in SIGNOFF_DIR. A path given reads
-# another output, such as run.out of bench/sim.tcl.
+# another output, such as run.out of gen/sim.tcl.
 proc sensor_settle::main {arguments} {
     set path [sim::post_log sensor_settle $arguments]
     if {[catch {report [reading [sim::read_log $path] $path]} lines]} {

@@ -16,7 +16,7 @@ namespace eval tables {
     # this are the same figure rounded two ways, and count as a tie.
     variable tie 1e-9
 }
-source [file join $tables::here sim.tcl]
+source [file join [file dirname $tables::here] gen sim.tcl]
 
 proc tables::fail {message} {
     return -code error -level 2 -errorcode {SHARD TABLE} $message

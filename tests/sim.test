@@ -3,7 +3,7 @@ tcltest::configure {*}$argv
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sim.tcl]
+source [file join $root gen sim.tcl]
 set run_count 0
 
 proc run_folder {name} {

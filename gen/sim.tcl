@@ -11,6 +11,11 @@ namespace eval sim {
     variable running 0
     variable finished {}
     variable logs {}
+
+    # Seconds from start to end of each run of the last run_all, so that a
+    # caller can tell the machine time of a batch from its wall time.
+    variable started {}
+    variable seconds {}
 }
 
 # KIT AND TOOLS
@@ -163,6 +168,7 @@ proc sim::start {name folder ngspice} {
     variable running
     variable finished
     variable logs
+    variable started
 
     # env sets the folder and the two variables for this run alone. PDK is
     # read by the kit's .spiceinit.
@@ -173,6 +179,7 @@ proc sim::start {name folder ngspice} {
         return
     }
     dict set logs $name {}
+    dict set started $name [clock milliseconds]
     fconfigure $channel -blocking 0
     fileevent $channel readable \
         [list [namespace current]::collect $name $folder $channel]
@@ -183,6 +190,8 @@ proc sim::collect {name folder channel} {
     variable running
     variable finished
     variable logs
+    variable started
+    variable seconds
 
     if {[catch {read $channel} text]} {
         dict append logs $name "\nsim: reading ngspice output failed, $text\n"
@@ -203,6 +212,7 @@ proc sim::collect {name folder channel} {
     set handle [open [file join $folder run.out] w]
     puts -nonewline $handle [dict get $logs $name]
     close $handle
+    dict set seconds $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
     dict set finished $name $code
     incr running -1
 }
@@ -221,11 +231,15 @@ proc sim::exit_code {errorcode message} {
 
 # Runs every prepared folder of a dict of run names and folders, at most jobs
 # at a time, and returns a dict of run names and results. A result holds
-# folder and code, and figures only when ngspice exited with 0.
-proc sim::run_all {runs {jobs {}}} {
+# folder and code, and figures only when ngspice exited with 0 and read is 1.
+# A deck that measures in a loop prints each name many times, so its caller
+# reads run.out itself with read 0.
+proc sim::run_all {runs {jobs {}} {read 1}} {
     variable running
     variable finished
     variable logs
+    variable started
+    variable seconds
 
     if {[dict size $runs] == 0} {
         error "sim: no runs given"
@@ -259,6 +273,8 @@ proc sim::run_all {runs {jobs {}}} {
     set running 0
     set finished {}
     set logs {}
+    set started {}
+    set seconds {}
     set queue [dict keys $runs]
     while {[dict size $finished] < [dict size $runs]} {
         while {$running < $jobs && [llength $queue] > 0} {
@@ -275,7 +291,7 @@ proc sim::run_all {runs {jobs {}}} {
     dict for {name folder} $runs {
         set code [dict get $finished $name]
         set result [dict create folder $folder code $code]
-        if {$code eq "0"} {
+        if {$code eq "0" && $read} {
             set log [file join $folder run.out]
             set handle [open $log r]
             set text [read $handle]

@@ -8,7 +8,7 @@ A code is EN[2:0] as a binary number, so code k turns on k units of weight (EN[0
 
 ## Run
 
-`bench/driver_table.tcl` writes one deck per corner, temperature and code, 105 in all, each into its own folder under build/driver_table/, which it empties first. Every deck holds the code's enables at VDD or 0, drives A with straight 0.1 ns ramps as `bench/leg_internal.sp` does, loads Z with 0.25 pF and measures both edges of Z with `meas`. A deck whose edge is not found stops with exit code 1. The runner of `bench/sim.tcl` adds the corner, temperature and 1.2 V supply, and runs all decks with as many jobs as there are cores, one ngspice thread each.
+`bench/driver_table.tcl` writes one deck per corner, temperature and code, 105 in all, each into its own folder under build/driver_table/, which it empties first. Every deck holds the code's enables at VDD or 0, drives A with straight 0.1 ns ramps as `bench/leg_internal.sp` does, loads Z with 0.25 pF and measures both edges of Z with `meas`. A deck whose edge is not found stops with exit code 1. The runner of `gen/sim.tcl` adds the corner, temperature and 1.2 V supply, and runs all decks with as many jobs as there are cores, one ngspice thread each.
 
 The script refuses a netlist without a shd_tbuf3 whose ports are in the schematic's order, a failed run, a missing or garbled figure and a missing row, each with the run folder in its message. The CSV goes to a temporary name and is renamed only once complete.
 

@@ -20,7 +20,7 @@ Every Z carries 0.25 pF.
 
 ## Run
 
-`bench/keeper_contention.sp` runs one 60 ns transient at 1.2 V, reads every settled value at 55 ns and then sweeps the reader's input for its switching point. The deck sets no corner or temperature of its own. The runner in `bench/sim.tcl` writes the model, corner, temperature and supply lines above it and runs it in its own folder with PDK=ihp-sg13g2, the kit's .spiceinit and one thread. The deck prints `name = value` lines, which the runner reads.
+`bench/keeper_contention.sp` runs one 60 ns transient at 1.2 V, reads every settled value at 55 ns and then sweeps the reader's input for its switching point. The deck sets no corner or temperature of its own. The runner in `gen/sim.tcl` writes the model, corner, temperature and supply lines above it and runs it in its own folder with PDK=ihp-sg13g2, the kit's .spiceinit and one thread. The deck prints `name = value` lines, which the runner reads.
 
 To see whether the fix holds away from tt, `make keeper-sweep` runs the same deck through `bench/keeper_sweep.tcl` at each of the five cornerMOSlv corners and -40, 27 and 125 C, and writes every figure of the fifteen points to build/keeper_sweep/points.csv. Those figures are marked as the fifteen points.
 
