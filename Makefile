@@ -18,7 +18,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all views update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
+.PHONY: all views char verilog datasheets rc-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
 	sensor-extracted select-check
 
@@ -28,15 +28,42 @@ all: views
 views:
 	$(call timed,views,bin/shard build $(CONFIG))
 
-# Copies the built .mag, schematics, Verilog, CDL and LEF over the committed ones.
-update: views
+# CHARACTERISATION
+# The characteriser reads only the netlists that signoff extract writes. The
+# Verilog models take their specify delays from the typical Liberty file, and
+# the datasheets their figures from all three.
+char: views
+	$(call timed,extract,signoff extract $(SIGNOFF_CONFIG))
+	$(call timed,char,tclsh char/char.tcl $(CONFIG) build/extracted build/lef build/lib)
+
+verilog: char
+	$(call timed,verilog,tclsh char/verilog.tcl $(CONFIG) build/lib/shd_typ_1p20V_25C.lib build/verilog/shd_cells.v)
+
+datasheets: char
+	$(call timed,datasheets,tclsh char/datasheet.tcl $(CONFIG) build/lib build/lef build/datasheets)
+
+# The growth of two typical Liberty delays over the last load step against
+# 0.69 R C of the output device, from ngspice operating points of the extracted
+# cell. The two devices of shd_skinv_lo differ about fifteenfold, so a table of
+# the other edge falls outside the band as well as a wrong scale.
+rc-check: char
+	tclsh char/rc_check.tcl build/lib/shd_typ_1p20V_25C.lib build/extracted/shd_skinv_lo.spice shd_skinv_lo A ZN
+	tclsh char/rc_check.tcl build/lib/shd_typ_1p20V_25C.lib build/extracted/shd_tbuf_leg.spice shd_tbuf_leg A Z
+
+# Copies the built .mag, schematics, Verilog, CDL, LEF, Liberty, Verilog with
+# specify and datasheets over the committed ones.
+update: views char verilog datasheets
 	bin/shard update
+	mkdir -p lib verilog doc/datasheets
+	cp build/lib/*.lib lib/
+	cp build/verilog/shd_cells.v verilog/
+	cp build/datasheets/*.md doc/datasheets/
 
 # CHECKS
-test: views
+test: views char verilog datasheets
 	$(call timed,test,tclsh tests/all.tcl)
 
-signoff: views
+signoff: views char verilog datasheets
 	$(call timed,signoff,signoff run $(SIGNOFF_CONFIG))
 
 two-legs:

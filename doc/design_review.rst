@@ -88,7 +88,7 @@ Findings
      - Liberty arcs from one EN, with the other legs off, make OpenSTA take the unit leg's 0.92 to 1.07 ns at slow_1p08V_125C for a code that switches every leg, against 0.24 to 0.31 ns for code 7, so the OE row reads about 1.7 ns against 1.2 ns.
      - medium
      - shd_tbuf3 is characterised once per code with the code's enables switching together, into a variant file for the OE row only.
-     - bench/block_sta.tcl with its ngspice second simulation. Not written yet. The characteriser is step 3 and the bench step 9. Pending as shard:case:oe_code_variant. Our reading, with finding 4's 1.2 ns for the unit leg and the 0.65 ns budget of encoder, track and mux, gave 1.85 ns.
+     - bench/block_sta.tcl with its ngspice second simulation. Not written yet. The characteriser of step 3 writes the per-pin arcs of shd_tbuf3 and not yet the variant file, whose form follows the bench's netlist copy (step 9). Pending as shard:case:oe_code_variant. Our reading, with finding 4's 1.2 ns for the unit leg and the 0.65 ns budget of encoder, track and mux, gave 1.85 ns.
    * - 15
      - With the 45-combination spread, a one-step sensor miss that the sensor rows allow (ss latched at -40 C as typical) gives 0.76 rise and 0.79 fall against 0.6. Only 5 of 36 allowed miss pairs pass for rise and 1 for fall.
      - high

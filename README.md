@@ -8,14 +8,18 @@ Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script fr
 
 `gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. It draws shd_mux2, the select cell that sets each leg's enable, which `doc/select_cells.md` describes beside the kit's sg13g2_mux2_1. It also draws the skew inverters shd_skinv_hi and shd_skinv_lo and the PMOS fast sensor shd_psens_f, which `doc/sensor_cells.md` describes. The other three corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives the sensors' design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
 
+Every drawn cell also has Liberty at the three signed-off corners in `lib/`, a Verilog model with specify delays in `verilog/shd_cells.v` and a datasheet in `doc/datasheets/`. The characteriser in `char/` writes all three from the netlists that `signoff extract` writes, and `doc/characterisation.md` describes it.
+
 ## Use
 
 Two commands do everything, from a clone on a machine with the tools below.
 
 ```
 make views    # builds every view of the default parameter file into build/
-make check    # runs the tests, signoff run signoff/shd.toml, and the second build's checks
+make check    # characterises, runs the tests, signoff run signoff/shd.toml, and the second build's checks
 ```
+
+`make check` first runs `make char`, which extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built.
 
 On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `runs/ci_times.csv`), `make views` took 2 s and `make check` 446 s, of which the tests took 121 s, `signoff run` 314 s and the second build with its checks 11 s. The whole run took 451 s. "CI and budgets" below gives the same commit's run on two cores.
 
@@ -23,7 +27,7 @@ On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `ru
 
 `make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study. `make select-check` holds the growth of a delay of the select bench against the output device's on-resistance on the extracted shd_mux2.
 
-`make update` copies the built layouts, schematics, Verilog models, CDL and LEF over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
+`make update` copies the built layouts, schematics, Verilog models, CDL, LEF, Liberty, Verilog with specify and datasheets over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
 
 ## CI and budgets
 
@@ -86,10 +90,11 @@ Only a run of `signoff run signoff/shd.toml` whose last line is SIGNOFF PASS is 
 
 ## Tools
 
-The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and TclX, Python 3.11 or later (its tomllib reads the signoff configuration in a test), KLayout's klayout module in the Python that `$PYTHON_EXE` names (the template check runs on it), make, and the kit in `$PDK_ROOT/ihp-sg13g2`. It also needs `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages among them.
+The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and TclX, Python 3.11 or later (its tomllib reads the signoff configuration in a test), KLayout's klayout module in the Python that `$PYTHON_EXE` names (the template check runs on it), make, and the kit in `$PDK_ROOT/ihp-sg13g2`. It also needs OpenSTA (`sta`), which a test reads the Liberty files with, and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages among them.
 
 ## Notes
 
+- `doc/characterisation.md` describes the characteriser, its arcs and measures, and its checks.
 - `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
 - `doc/sensor_cells.md` describes the drawn skew inverters and shd_psens_f, with their settle and current figures.
 - `doc/design_review.rst` keeps the twenty-nine findings of the four rounds of the design review, with the test or step that covers each.
@@ -102,15 +107,18 @@ The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and T
 |---|---|
 | bin/ | shard, the command line |
 | tech/ | the row template and the Magic start-up file |
-| gen/ | the registry, rules, row primitives, view writers and the template check |
+| gen/ | the registry, rules, row primitives, view writers, the template check and the ngspice runner that the benches and the characteriser share |
 | gen/cells/ | one file per cell, with its devices and its drawing |
 | mag/ | leaf layouts, generated by gen/leaves.tcl |
 | cells/ | schematics and Verilog models, generated by gen/schematic.tcl and gen/verilog.tcl |
+| char/ | the characteriser, the writers of the Verilog models with specify and of the datasheets, and the on-resistance cross-check |
+| lib/ | Liberty at the three signed-off corners, generated by char/char.tcl |
+| verilog/ | the Verilog models with specify delays, generated by char/verilog.tcl |
 | cdl/, lef/ | committed views |
 | configs/ | parameter files |
-| bench/ | benches, the ngspice runner, the sensor and slew study scripts and the committed driver table |
+| bench/ | benches, the sensor and slew study scripts and the committed driver table |
 | block/rtl/ | flag senses and the nine-row code table |
 | signoff/ | shd.toml, the locked shd.limits.toml, and pending |
-| doc/ | design review table, notes and reports |
+| doc/ | design review table, notes, reports and the datasheets of doc/datasheets/, generated by char/datasheet.tcl |
 | tests/ | tcltest files, cases, fixtures and planted faults |
 | runs/ | step times of CI runs |

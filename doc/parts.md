@@ -141,7 +141,7 @@ The OE path is budgeted stage by stage at slow_1p08V_125C, and `bench/block_sta.
 
 The characteriser writes three-state enable and disable arcs from each EN pin of shd_tbuf3 with the other legs off. Those per-pin arcs stay, for the Liberty views and for the unit-leg figure that the row reports without a limit. For a code that switches several legs at once OpenSTA would take the unit leg's arc, 0.92 to 1.07 ns in the review, and the row would read about 1.7 ns (finding 14).
 
-- shd_tbuf3 is also characterised once per code at slow_1p08V_125C, with every enable of the code switching together, into a variant Liberty file used only by this row. The characteriser is step 3.
+- shd_tbuf3 is also characterised once per code at slow_1p08V_125C, with every enable of the code switching together, into a variant Liberty file used only by this row. The characteriser of step 3 writes the library's files and not yet this one, whose form follows the netlist copy that block_sta loads it into.
 - Since EN[i] follows PG[i] while A is high and NG[i] while A is low, the arc to a rising Z belongs to the slow corner's Pcode and the arc to a falling Z to its Ncode.
 - The bench loads the slow code's variant under its own cell name, such as shd_tbuf3_c7, in its copy of the netlist. OpenSTA silently keeps whichever of two same-named cells it read last, so a variant under the name shd_tbuf3 could leave the unit leg's arc in place (finding 18).
 - The bench prints which arc it used, and that arc is held against an ngspice run of the extracted path, the row's second simulation. The bench is step 9.

@@ -1,0 +1,97 @@
+# Characterisation
+
+The characteriser in `char/` gives every drawn cell its timing and power views. It reads only the netlists that `signoff extract` writes into build/extracted, runs them in ngspice with the kit's models and `.spiceinit`, and writes one Liberty file per signed-off corner. The Verilog models with specify delays and the datasheets are written from those files.
+
+| view | made by | committed |
+|---|---|---|
+| build/lib/shd_CORNER.lib | `make char`, char/char.tcl | lib/ |
+| build/verilog/shd_cells.v | `make verilog`, char/verilog.tcl, from the typical Liberty | verilog/ |
+| build/datasheets/CELL.md | `make datasheets`, char/datasheet.tcl, from the three Liberty files, the LEF and the kit's Liberty | doc/datasheets/ |
+
+`make update` copies them over the committed ones, and signoff's rebuilt check holds the committed views equal to the ones just built. Two characterisations of one build gave byte-identical Liberty files.
+
+## What is characterised
+
+Each cell's registry record decides its arcs. The characteriser tries every input vector and sorts each input's move from each side state by what it does to each output.
+
+| move | Liberty | when |
+|---|---|---|
+| the output changes between 0 and 1 | combinational arc with its sense | every other input, so shd_tbuf3 has one A to Z arc per enable code |
+| the output leaves high impedance | three_state_enable, output starting at the other rail | the other inputs of the enable, such as !EN[1]&!EN[2] |
+| the output goes to high impedance | three_state_disable | the same |
+| no output moves | the input's own internal_power | that side state |
+
+Where several side states give one edge of an arc, each table entry is the slowest state's, with the slew and energy of that state. The cells with a three-state output are drivers, and their loads reach 0.6 pF.
+
+| cell | arcs and groups |
+|---|---|
+| shd_tbuf_leg | A to Z when EN, enable and disable from EN, quiet A |
+| shd_tbuf3 | A to Z for each of the seven codes, enable and disable from each EN[i] with the other legs off, quiet A and EN[i] |
+| shd_mux2 | A0 and A1 to X for each level of the other data input, S to X for A0&!A1 (negative) and !A0&A1 (positive), quiet A0, A1 and S |
+| shd_skinv_hi, shd_skinv_lo | A to ZN |
+| shd_psens_f | RST capacitance and leakage only, since PF follows the corner and not RST |
+| shd_endcap | area, marked dont_use and dont_touch |
+
+The three sensors that are not drawn yet have no extracted netlist, so they have no Liberty and stay pending.
+
+## Decks
+
+There is one ngspice deck per cell, corner and arc, and one each per cell for the quiet inputs, the pin capacitance and the leakage, 132 in all. Each arc deck loops over the whole grid in its own control block and echoes one line per figure, which the reader takes. The runner of `gen/sim.tcl`, shared with the benches, runs them one ngspice thread each, as many at once as there are cores, each in its own folder under build/char.
+
+| item | value |
+|---|---|
+| input slews | 0.02, 0.1, 0.35, 1.0 and 2.5 ns, 20 % to 80 % |
+| driver loads | 0.001, 0.02, 0.08, 0.25 and 0.6 pF |
+| other loads | 0.001, 0.02, 0.06, 0.15 and 0.3 pF |
+| thresholds | 50 % delay, 20 % and 80 % slew, the kit's, read from its Liberty header |
+| input | a straight ramp, rail to rail in the slew over 0.6 |
+| options | method=gear, reltol=1e-3, trtol=0.15 and ngspice's own time step |
+| corners | typ_1p20V_25C (tt), slow_1p08V_125C (ss), fast_1p32V_m40C (ff) |
+
+The header's units and thresholds are copied from the kit's own Liberty file of the same corner, and a kit whose thresholds differ from the decks' is refused.
+
+- An arc's pin moves at 0.2 ns and back after the output has settled, so one transient gives both edges. The settle time is 1 ns, the ramp and 400 ns per pF, and the reader refuses an output that is not within 2 % of its rail before the next edge. With 100 ns per pF the weak pull-up of shd_skinv_lo at the slow corner did not settle, and the reader stopped the run.
+- An enable trial pulls the output to the far rail and lets go 0.1 ns before the edge.
+- Internal energy is the supply's energy over each half of the trial, less its standing current. A rising output's table is that less the C V2 the supply gives the load, and a falling output's is the supply energy itself, so rise and fall added are the cell's own energy for a full cycle.
+- Pin capacitance is the input source's charge over the swing at a 0.05 ns edge into 1 fF, the mean over every side state, with rise and fall apart. Z's capacitance is taken the same way with every enable off, driven by a source in place of its load.
+- Leakage is the supply power at the operating point of each input vector, and cell_leakage_power is their mean. For shd_psens_f with RST high that is the sensor's static current.
+- max_capacitance is the last load, or, where the worst output slew there passes 2.5 ns, the load where it reaches 2.5 ns. shd_skinv_lo gets 0.085 pF at typ_1p20V_25C and shd_tbuf3 0.483 pF at slow_1p08V_125C.
+
+The disable delay needs a definition of its own, since a released output makes no edge. The output is held a tenth of the swing off the rail it is driven to by a source, so the leg carries a standing current, and the delay runs from the enable's 50 % point to the last time that current falls through a tenth of its standing value. It does not depend on the load, so its table runs over slew alone, and its transition is written as zero. signoff does not simulate disable arcs again.
+
+The reader refuses a run that has any ngspice error or failed measure, a line it cannot read, a grid index past the last, a figure printed twice or one missing, and then no Liberty file is written.
+
+## Verilog and datasheets
+
+Each specify delay is the typical table's entry at slew index 1 and load index 1, 0.1 ns and 0.02 pF, which `char/verilog.tcl` states once. Conditional arcs become `if` paths, and each enable pin gives one path with six delays, the enable's rise and fall for 0-1, Z-1, 1-0 and Z-0 and the disable's for 0-Z and 1-Z. signoff holds each delay to its tables' range, and `tests/specify.test` holds one delay of shd_tbuf_leg to its table entry exactly.
+
+A datasheet gives the pins, the area from the LEF, and the delay, transition, energy and leakage at the three corners at 0.1 ns and 0.25 pF for the drivers and 0.02 pF for the others. Where the kit has a like cell, sg13g2_ebufn_2 for the legs and sg13g2_mux2_1 for shd_mux2, the page gives the same figures from the kit's Liberty at the same point and our delays and area over the kit's.
+
+## Checks
+
+signoff's logic, liberty and arcs checks simulate the committed files again. On the characterisation of this change all arc, capacitance, energy and leakage items passed at the three corners, and the liberty items failed only for the three sensors that are not drawn.
+
+The first characterisation ran with ngspice's default truncation tolerance. Its slews were up to 12 % above signoff's at long input slews, where the output edge is short against the time step, and a run of one such deck with a 1 ps step agreed with signoff's figure. We set trtol=0.15, which signoff also uses, and the slews then agreed.
+
+The specify delays are only held to their tables' range by signoff, and Liberty delays are simulated again with the same method, so two figures are compared by hand as well.
+
+- `tests/specify.test` compares one specify delay with its table entry as text.
+- `make rc-check` holds the growth of a typical delay over the last load step against 0.69 R C, where R is the output device's on-resistance from two ngspice operating points of the extracted cell. The band is 0.71 to 1.41.
+
+| cell, edge | on-resistance | table growth | hand figure | ratio |
+|---|---|---|---|---|
+| shd_skinv_lo, rise | 30.3 kOhm | 3026 ps for 150 fF | 3136 ps | 1.036 |
+| shd_skinv_lo, fall | 2.04 kOhm | 205 ps for 150 fF | 211 ps | 1.030 |
+| shd_tbuf_leg, rise | 3.03 kOhm | 715 ps for 350 fF | 732 ps | 1.024 |
+| shd_tbuf_leg, fall | 3.25 kOhm | 769 ps for 350 fF | 786 ps | 1.021 |
+
+The two devices of shd_skinv_lo differ about fifteenfold, so a rise table that held the fall figures would fall far outside the band.
+
+## Time
+
+On this 8-core machine one characterisation of the three corners took 125 s, and its 132 runs took 941 s of their own, so the projection for two cores is 470 s. `.ci/run` records both in runs/ci_times.csv as char and char_2core_projection.
+
+## Not done yet
+
+- The variant file of shd_tbuf3, one cell per code with the code's enables switching together, for the OE to Z row. Its form follows the netlist copy that block_sta loads it into (step 9), and it is pending as shard:case:oe_code_variant.
+- Liberty for shd_psens_s, shd_nsens_f and shd_nsens_s, which are not drawn yet (step 6).
