@@ -319,6 +319,24 @@ test sim-run-figures {a run gives its figures} -body {
     list [dict get $result code] [format %.3f [dict get [sim::figures $result level] level]]
 } -result {0 0.900}
 
+# A deck that echoes one name twice, as a measuring loop does, cannot be read
+# as figures, so with read 0 the runner leaves the log to its caller.
+test sim-run-unread {read 0 gives the code and no figures, and each run its seconds} -body {
+    set text [string map [list "echo \"level = \$&level\"" "echo \"level = \$&level\"\necho \"level = \$&level\""] [divider 3k]]
+    set folders {}
+    foreach name {first second} {
+        set folder [run_folder unread_$name]
+        sim::prepare $folder [sim::deck $text tt 27]
+        dict set folders $name $folder
+    }
+    set read [catch {sim::run_all [dict create only [dict get $folders first]] 1} message]
+    set results [sim::run_all [dict create only [dict get $folders second]] 1 0]
+    set result [dict get $results only]
+    list $read [string match {*figure level is printed twice*} $message] \
+        [dict get $result code] [dict exists $result figures] \
+        [dict keys $sim::seconds] [expr {[dict get $sim::seconds only] > 0}]
+} -result {1 1 0 0 only 1}
+
 # Three dividers at 0.6, 0.9 and 1.0 V, and a reader that refuses a level over
 # 0.8 V. Both refused runs are named in the one error.
 test sim-read-all {each run is read, and every run that fails is named before the error} -body {
