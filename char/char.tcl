@@ -48,9 +48,8 @@ proc char::fail {message} {
 # The header of the kit's Liberty file at the corner. The decks measure at 50 %,
 # 20 % and 80 % with no derating, so a kit that states other thresholds is
 # refused rather than written into a header that the tables do not follow.
-proc char::kit_header {kit corner} {
+proc char::kit_path {kit corner} {
     variable kit_library
-    variable header_keys
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
         fail "PDK_ROOT is not set"
     }
@@ -62,6 +61,12 @@ proc char::kit_header {kit corner} {
     if {![file isfile $path]} {
         fail "kit $kit has no Liberty file [file tail $path] for corner $corner"
     }
+    return $path
+}
+
+proc char::kit_header {kit corner} {
+    variable header_keys
+    set path [kit_path $kit $corner]
     set channel [open $path r]
     set text [read $channel 20000]
     close $channel
@@ -123,8 +128,8 @@ proc char::ports {cell} {
     return [lmap port [dict get $cell ports] {dict get $port name}]
 }
 
-# The macro's size from its LEF, in um2.
-proc char::area {path name} {
+# The macro's width and height from its LEF, in um.
+proc char::size {path name} {
     if {![file isfile $path]} {
         fail "no LEF $path"
     }
@@ -146,6 +151,11 @@ proc char::area {path name} {
             fail "$path gives the size $width by $height for $name"
         }
     }
+    return [list $width $height]
+}
+
+proc char::area {path name} {
+    lassign [size $path $name] width height
     return [expr {$width * $height}]
 }
 

@@ -1,12 +1,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen registry.tcl]
-source [file join $root char liberty.tcl]
+source [file join $root char char.tcl]
 
 namespace eval datasheet {
     variable root $::root
 
     # The corners in the order of every table's columns.
-    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+    variable corners [dict keys $char::corners]
 
     # POINT
     # Every timing and energy figure is read at this slew in ns, into the result
@@ -17,7 +16,6 @@ namespace eval datasheet {
     variable logic_load 0.02
 
     # KIT
-    variable kit_library {libs.ref sg13g2_stdcell lib sg13g2_stdcell_%s.lib}
 
     # The kit's like cells, with the data inputs whose arcs we compare. They are
     # keyed by family, so that the driver finds its like cell under whatever name
@@ -109,23 +107,11 @@ proc datasheet::our_library {libdir corner} {
     return $library
 }
 
-proc datasheet::kit_folder {kit} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq {}} {
-        fail "PDK_ROOT is not set"
-    }
-    set folder [file join $::env(PDK_ROOT) $kit]
-    if {![file isdirectory $folder]} {
-        fail "there is no kit $kit in $::env(PDK_ROOT)"
-    }
-    return $folder
-}
-
 # The kit's files are large, so only the header up to the first cell is parsed
 # now and each like cell's own block later. A file whose braces do not balance
 # is refused here, since a cut through a cell we do not read would pass unseen.
-proc datasheet::kit_library {folder kit corner} {
-    variable kit_library
-    set path [file join $folder {*}[lrange $kit_library 0 end-1] [format [lindex $kit_library end] $corner]]
+proc datasheet::kit_library {kit corner} {
+    set path [char::kit_path $kit $corner]
     set text [read_text $path "kit Liberty file"]
     set name [file tail $path]
     if {[regexp -all {\{} $text] != [regexp -all {\}} $text]} {
@@ -167,21 +153,6 @@ proc datasheet::kit_cell {library cell} {
         }
     }
     return [liberty::parse [string range $text $start $at] "$name, cell $cell"]
-}
-
-# The macro's size from its LEF, in um.
-proc datasheet::lef_size {lefdir cell} {
-    set path [file join $lefdir $cell.lef]
-    set text [read_text $path LEF]
-    if {![regexp "MACRO\\s+$cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;.*\\sEND\\s+$cell\\s" $text -> width height]} {
-        fail "$path gives no SIZE inside MACRO $cell ... END $cell"
-    }
-    foreach value [list $width $height] {
-        if {![string is double -strict $value] || $value <= 0} {
-            fail "$path gives the size $width by $height for $cell"
-        }
-    }
-    return [list $width $height]
 }
 
 # TABLES
@@ -790,11 +761,10 @@ proc datasheet::main {config_path libdir lefdir outdir {kit ihp-sg13g2}} {
     set config_name [config::name $config_path $root]
 
     # LIBRARIES
-    set folder [kit_folder $kit]
     set kit_libraries {}
     set libraries {}
     foreach corner $corners {
-        dict set kit_libraries $corner [kit_library $folder $kit $corner]
+        dict set kit_libraries $corner [kit_library $kit $corner]
         dict set libraries $corner [our_library $libdir $corner]
     }
 
@@ -815,7 +785,7 @@ proc datasheet::main {config_path libdir lefdir outdir {kit ihp-sg13g2}} {
             }
             dict set by_corner $corner [figures [liberty::cell $library $name] $library grid $slew $load]
         }
-        dict set pages $name [page $record $config_name $by_corner [lef_size $lefdir $name] $kit_libraries]
+        dict set pages $name [page $record $config_name $by_corner [char::size [file join $lefdir $name.lef] $name] $kit_libraries]
     }
     if {[dict size $pages] == 0} {
         fail "[file join $libdir shd_[lindex $corners 0].lib] holds none of the drawn cells"

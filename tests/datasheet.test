@@ -47,7 +47,7 @@ proc write {libdir lefdir {kit ihp-sg13g2}} {
 
 # A kit cell's table at the typical corner.
 proc kit_table {cell timing_pin kind} {
-    set library [datasheet::kit_library [datasheet::kit_folder ihp-sg13g2] ihp-sg13g2 typ_1p20V_25C]
+    set library [datasheet::kit_library ihp-sg13g2 typ_1p20V_25C]
     set group [datasheet::kit_cell $library $cell]
     foreach pin [liberty::pins $group] {
         foreach timing [liberty::children $pin timing] {

@@ -69,14 +69,14 @@ A datasheet gives the pins, the area from the LEF, and the delay, transition, en
 
 ## Checks
 
-signoff's logic, liberty and arcs checks simulate the committed files again. On the characterisation of this change all arc, capacitance, energy and leakage items passed at the three corners, and the liberty items failed only for the three sensors that are not drawn.
+signoff's logic, liberty and arcs checks simulate the committed files again. In the clean-clone CI run 20261220T200331Z the arcs check passed 405 of 405 items at the three corners, delays, slews, capacitances, energies and leakage among them, rebuilt passed 55 of 55, and the liberty items failed only for the three sensors that are not drawn. The logic check passed every item but the sensors' stand-in, which stays pending with a reason that starts with "tool:".
 
 The first characterisation ran with ngspice's default truncation tolerance. Its slews were up to 12 % above signoff's at long input slews, where the output edge is short against the time step, and a run of one such deck with a 1 ps step agreed with signoff's figure. We set trtol=0.15, which signoff also uses, and the slews then agreed.
 
 The specify delays are only held to their tables' range by signoff, and Liberty delays are simulated again with the same method, so two figures are compared by hand as well.
 
 - `tests/specify.test` compares one specify delay with its table entry as text.
-- `make rc-check` holds the growth of a typical delay over the last load step against 0.69 R C, where R is the output device's on-resistance from two ngspice operating points of the extracted cell. The band is 0.71 to 1.41.
+- `make rc-check` holds the growth of a typical delay over the last load step against 0.69 R C, where R is the output device's on-resistance from two ngspice operating points of the extracted cell. The band is 0.71 to 1.41, the select check's. `tests/specify.test` runs it on the built files, and also on copies with shd_skinv_lo's rise and fall tables exchanged and with shd_tbuf_leg's rise delays doubled, which must fail. The table gives a run of char/rc_check.tcl on the committed typical Liberty file and the extracted cells.
 
 | cell, edge | on-resistance | table growth | hand figure | ratio |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The two devices of shd_skinv_lo differ about fifteenfold, so a rise table that h
 
 ## Time
 
-On this 8-core machine one characterisation of the three corners took 125 s, and its 132 runs took 941 s of their own, so the projection for two cores is 470 s. `.ci/run` records both in runs/ci_times.csv as char and char_2core_projection.
+In the clean-clone CI run 20261220T200331Z on this 8-core machine the characterisation of the three corners took 112 s against the budget's 8 minutes, and its 132 runs took 859 s of their own, so the projection for two cores is 429 s. `.ci/run` records both in runs/ci_times.csv, as char and char_2core_projection. The extraction before it took 2 s.
 
 ## Not done yet
 

@@ -42,7 +42,7 @@ The first layout put SB's upper track M1.b above S. The two switch in opposite s
 
 shd_mux2 passes drc, lvs, lef, abutment, original and pex in `signoff run`, and the template check in `bin/shard build` (clean-clone CI run 20261220T143302Z). `tests/mux2.test` holds the floorplan, the slot tracks and the refusals of sizes and slice plans that the cell cannot draw, and reads the Metal2 pins back from the committed LEF.
 
-The fault `tests/faults/mux2_a_swap.patch` moves the A0 label onto A1's track and the A1 label onto A0's. One [[fault]] entry must fail lvs, and a second, mux2_a_swap_logic, must fail logic, where the swapped layout is held against the Liberty function and the Verilog model. Both were caught in a `signoff run --only faults` of this change.
+The fault `tests/faults/mux2_a_swap.patch` moves the A0 label onto A1's track and the A1 label onto A0's. One [[fault]] entry must fail lvs, and a second, mux2_a_swap_logic, must fail logic, where the swapped layout is held against the Liberty function and the Verilog model. Both were caught in the clean-clone CI run 20261220T200331Z, where the faults check passed 5 of 5.
 
 ## Against sg13g2_mux2_1
 
