@@ -10,6 +10,9 @@ source [file join $root char liberty.tcl]
 namespace eval char {
     variable root $::root
 
+    # Each deck runs in its own folder under this one, which a run empties first.
+    variable runs [file join $::root build char]
+
     # The corners that signoff judges, as the locked limits name them, with
     # the cornerMOSlv section, supply and temperature of each.
     variable corners {
@@ -639,7 +642,7 @@ proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
         dict set headers $corner [kit_header $kit $corner]
     }
 
-    set folder [file join $root build char]
+    set folder $char::runs
     file delete -force $folder
     set jobs {}
     foreach corner [dict keys $corners] {

@@ -446,6 +446,45 @@ test char-liberty-figure {values keep five significant digits} -body {
     lmap value {0.123456789 1234567 1e-7 2} {liberty::figure $value}
 } -result {0.12346 1.2346e+06 1e-07 2}
 
+# NO TABLE FROM A BAD RUN
+# A stand-in for ngspice, first on PATH, prints what the case gives and exits 0,
+# so that only the reader can refuse the run. The whole library is asked for,
+# and nothing may be written.
+proc stand_in_ngspice {name text} {
+    set bin [folder $name]
+    set script [file join $bin ngspice]
+    set channel [open $script w]
+    puts $channel "#!/bin/sh\ncat <<'END'\n${text}END"
+    close $channel
+    file attributes $script -permissions 0755
+    return $bin
+}
+
+proc characterise_with {bin name} {
+    set saved [list $::env(PATH) $char::runs]
+    set ::env(PATH) "$bin:$::env(PATH)"
+    set char::runs [folder $name.runs]
+    set outdir [folder $name.lib]
+    set failed [catch {
+        char::main [file join $::root configs default.tcl] [file join $::root build extracted] \
+            [file join $::root build lef] $outdir
+    } message]
+    lassign $saved ::env(PATH) char::runs
+    return [list $failed [glob -nocomplain -directory $outdir *.lib] $message]
+}
+
+testConstraint buildExtracted [file isdirectory [file join $root build extracted]]
+
+test char-main-silent-ngspice {a run that prints no figure writes no Liberty file} -constraints buildExtracted -body {
+    lassign [characterise_with [stand_in_ngspice silent ""] silent] failed written message
+    list $failed $written [string match {*decks gave no table*figures are missing*} $message]
+} -result {1 {} 1}
+
+test char-main-garbled-ngspice {a run that prints a garbled figure writes no Liberty file} -constraints buildExtracted -body {
+    lassign [characterise_with [stand_in_ngspice garbled "char 0 0 0 delay_rise 1.2.3\n"] garbled] failed written message
+    list $failed $written [string match {*decks gave no table*not a number*} $message]
+} -result {1 {} 1}
+
 # WHOLE LIBRARIES
 # OpenSTA reads the three built corners in one run, as signoff's Liberty check
 # does, and each library it names shows that it read that file.
