@@ -1,4 +1,5 @@
 CONFIG ?= configs/default.tcl
+PYTHON_EXE ?= python3
 SIGNOFF_CONFIG = signoff/shd.toml
 
 # SECOND BUILD
@@ -18,7 +19,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all views char verilog datasheets rc-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
+.PHONY: all views char verilog datasheets datasheet-pictures rc-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
 	sensor-extracted select-check
 
@@ -41,6 +42,17 @@ verilog: char
 
 datasheets: char
 	$(call timed,datasheets,tclsh char/datasheet.tcl $(CONFIG) build/lib build/lef build/datasheets)
+
+# A page per cell with its layout, drawn in the kit's layer colours, into
+# build/datasheet_pictures. The committed pages stay text only, so that
+# signoff can hold them equal to the rebuilt ones word by word.
+LAYER_PROPERTIES = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+datasheet-pictures: datasheets
+	for page in build/datasheets/*.md; do \
+		cell=$$(basename $$page .md); \
+		$(PYTHON_EXE) char/picture.py build/gds/$$cell.gds $$page $(LAYER_PROPERTIES) build/datasheet_pictures || exit 1; \
+	done
 
 # The growth of two typical Liberty delays over the last load step against
 # 0.69 R C of the output device, from ngspice operating points of the extracted

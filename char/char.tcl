@@ -670,8 +670,8 @@ proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
 
     # TIMES
     # The runs' own seconds added up are the machine time of the batch, and
-    # half of it is the projection for two cores. Runs that share eight cores
-    # may each run slower than on two, so the projection leans long.
+    # half of it is the projection for two cores. It is rough: the same decks
+    # took 859 s of runs on 8 cores and 1005 s on 2 in two CI runs.
     set busy [tcl::mathop::+ 0 {*}[dict values $sim::seconds]]
     set channel [open [file join $folder times.csv] w]
     puts $channel "step,seconds"

@@ -168,4 +168,28 @@ test datasheet-same-bytes {two runs give the same bytes} -body {
     list $names $differing
 } -result {{shd_endcap.md shd_mux2.md shd_psens_f.md shd_skinv_hi.md shd_skinv_lo.md shd_tbuf3.md shd_tbuf_leg.md} {}}
 
+# PICTURES
+# The page with the layout picture is the KLayout Python of char/picture.py,
+# run on the klayout module of PYTHON_EXE as the template check is.
+testConstraint buildGds [file isfile [file join $root build gds shd_mux2.gds]]
+set layer_properties [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
+
+test datasheet-picture {the layout picture is a PNG, and the page shows it under the title} -constraints buildGds -body {
+    set outdir [makeDirectory datasheet.pictures]
+    exec $::env(PYTHON_EXE) [file join $root char picture.py] [file join $root build gds shd_mux2.gds] \
+        [file join $root doc datasheets shd_mux2.md] $layer_properties $outdir
+    set channel [open [file join $outdir shd_mux2.png] rb]
+    set magic [read $channel 4]
+    close $channel
+    set lines [split [read_file [file join $outdir shd_mux2.md]] \n]
+    list [string range $magic 1 3] [lindex $lines 1] [lindex $lines 3]
+} -result {PNG {# shd_mux2} {![Layout of shd_mux2](shd_mux2.png)}}
+
+test datasheet-picture-missing-gds {a missing GDS fails and draws nothing} -body {
+    set outdir [makeDirectory datasheet.pictures_missing]
+    list [catch {exec $::env(PYTHON_EXE) [file join $root char picture.py] [file join $root build gds nowhere.gds] \
+        [file join $root doc datasheets shd_mux2.md] $layer_properties $outdir 2>@1} message] \
+        [string match {*picture: no GDS*nowhere.gds*} $message] [glob -nocomplain -directory $outdir *]
+} -result {1 1 {}}
+
 cleanupTests

@@ -19,7 +19,7 @@ make views    # builds every view of the default parameter file into build/
 make check    # characterises, runs the tests, signoff run signoff/shd.toml, and the second build's checks
 ```
 
-`make check` first runs `make char`, which extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built.
+`make check` first runs `make char`, which extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built. `make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, and `make rc-check` holds two Liberty delays against the output devices' on-resistance.
 
 On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `runs/ci_times.csv`), `make views` took 2 s and `make check` 446 s, of which the tests took 121 s, `signoff run` 314 s and the second build with its checks 11 s. The whole run took 451 s. "CI and budgets" below gives the same commit's run on two cores.
 

@@ -65,6 +65,8 @@ The reader refuses a run that has any ngspice error or failed measure, a line it
 
 Each specify delay is the typical table's entry at slew index 1 and load index 1, 0.1 ns and 0.02 pF, which `char/verilog.tcl` states once. Conditional arcs become `if` paths, and each enable pin gives one path with six delays, the enable's rise and fall for 0-1, Z-1, 1-0 and Z-0 and the disable's for 0-Z and 1-Z. signoff holds each delay to its tables' range, and `tests/specify.test` holds one delay of shd_tbuf_leg to its table entry exactly.
 
+`make datasheet-pictures` also writes each page with its layout, drawn by char/picture.py in KLayout with the kit's layer colours, into build/datasheet_pictures. Those pages are not committed, so that the committed ones can be compared word by word.
+
 A datasheet gives the pins, the area from the LEF, and the delay, transition, energy and leakage at the three corners at 0.1 ns and 0.25 pF for the drivers and 0.02 pF for the others. Where the kit has a like cell, sg13g2_ebufn_2 for the legs and sg13g2_mux2_1 for shd_mux2, the page gives the same figures from the kit's Liberty at the same point and our delays and area over the kit's.
 
 ## Checks
