@@ -48,7 +48,7 @@ Findings
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
-     - The CI script appends step times to runs/ci_times.csv with the cores it saw. Its latest rows are two clean-clone runs of .ci/run of one commit, before any characterisation: run 20261220T181052Z on 8 cores, 451 s in all and 314 s of signoff run, and run 20261220T181938Z pinned to 2 cores, 1148 s in all and 985 s of signoff run. The characterisation that the budget concerns is step 3.
+     - The CI script appends step times to runs/ci_times.csv with the cores it saw. make char characterises the three corners on a 5 by 5 grid with one ngspice deck per cell, corner and arc and ngspice's own step (doc/characterisation.md). In the clean-clone run 20261220T200331Z on 8 cores it took 112 s against 8 minutes, and the whole run 522 s. Its runs' own 859 s project 429 s on 2 cores, and run 20261220T201351Z pinned to 2 cores took 505 s of characterisation and 1530 s in all, within 60 minutes.
    * - 7
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium

@@ -21,7 +21,7 @@ make check    # characterises, runs the tests, signoff run signoff/shd.toml, and
 
 `make check` first runs `make char`, which extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built. `make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, and `make rc-check` holds two Liberty delays against the output devices' on-resistance.
 
-On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `runs/ci_times.csv`), `make views` took 2 s and `make check` 446 s, of which the tests took 121 s, `signoff run` 314 s and the second build with its checks 11 s. The whole run took 451 s. "CI and budgets" below gives the same commit's run on two cores.
+On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T200331Z in `runs/ci_times.csv`), `make views` took 1 s and `make check` 517 s, of which the characterisation took 112 s, the tests 128 s, `signoff run` 262 s and the second build with its checks 13 s. The whole run took 522 s. "CI and budgets" below gives a two-core run as well.
 
 `make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
 
@@ -31,24 +31,28 @@ On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T181052Z in `ru
 
 ## CI and budgets
 
-`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The last two runs are of one commit on clean clones. The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc and signoff's job count saw two cores, and nothing was left out or eased.
+`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The two runs below are clean clones of the first commits with characterisation (5eefe44 and 1807781, the second adding a runner test). The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc, the characteriser's job count and signoff's job count saw two cores, and nothing was left out or eased.
 
-| step | budget on 8 cores | run 20261220T181052Z, 8 cores | run 20261220T181938Z, 2 cores |
+| step | budget on 8 cores | run 20261220T200331Z, 8 cores | run 20261220T201351Z, 2 cores |
 |---|---|---|---|
 | install | | 3 s | 3 s |
-| views | 2 min | 2 s | 3 s |
-| tests | 2 min | 121 s | 138 s |
-| signoff run | 20 min | 314 s | 985 s |
-| die bench, inside signoff run | 2 min | 167 s | 814 s |
-| second build and its checks | | 11 s | 19 s |
-| whole run | 60 min | 451 s | 1148 s |
+| views | 2 min | 1 s | 2 s |
+| signoff extract | | 2 s | 3 s |
+| characterisation of three corners | 8 min with the extraction | 112 s | 505 s |
+| Verilog and datasheets | 2 min with the tests | 0 s | 0 s |
+| tests | | 128 s | 127 s |
+| signoff run | 20 min | 262 s | 872 s |
+| die bench, inside signoff run | 2 min | 211 s | 776 s |
+| second build and its checks | | 13 s | 18 s |
+| whole run | 60 min | 522 s | 1530 s |
 
+- The characteriser's runs took 859 s of their own in the 8-core run, which projects 429 s on two cores, and the two-core run took 505 s. Its runs took 1005 s there, so the projection from eight cores came out 15 % short. Both projections are in runs/ci_times.csv as char_2core_projection.
+- signoff's arcs check simulates the Liberty tables again, 405 items at three corners. It took 109 s of signoff run on 8 cores and 718 s on 2, alongside the other checks.
 - The rows of the sensor table and the die bench name typ_1p20V_25C alone, since both benches sweep the fifteen points themselves, so signoff runs each of them once. Before that, on run 20261220T143302Z, it ran each three times at once and the whole run took 1281 s on 8 cores.
-- signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items no longer run the sensor table. They stay pending with a reason that starts with "tool:". This is part of the time saved.
-- The die bench takes 167 s inside `signoff run` against its 2 minutes, because the logic, abutment and fault checks share the cores with it. It stays in `signoff/pending` as over its budget.
-- An earlier two-core run of the commit before the refusal work (run 20261220T174045Z) took 1234 s.
-- The next commit's clean-clone run on 8 cores (run 20261220T183901Z, documents only changed) took 619 s, with the die bench at 304 s and signoff run at 452 s, so on this machine the whole run varied by about a third between runs and the die bench by nearly a factor of two.
-- Characterisation, the block and the population bench have no step yet.
+- signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items do not run the sensor table. They stay pending with a reason that starts with "tool:".
+- The die bench takes 211 s inside `signoff run` against its 2 minutes, because the logic, abutment, arcs and fault checks share the cores with it. It stays in `signoff/pending` as over its budget. Before characterisation it took 167 s and 304 s in two 8-core runs (20261220T181052Z and 20261220T183901Z), so on this machine a step varies by up to a factor of two between runs.
+- The last two runs before characterisation, of one commit, took 451 s on 8 cores (20261220T181052Z) and 1148 s on 2 (20261220T181938Z).
+- The block and the population bench have no step yet.
 
 ## Parameter files
 

@@ -93,6 +93,8 @@ The two devices of shd_skinv_lo differ about fifteenfold, so a rise table that h
 
 In the clean-clone CI run 20261220T200331Z on this 8-core machine the characterisation of the three corners took 112 s against the budget's 8 minutes, and its 132 runs took 859 s of their own, so the projection for two cores is 429 s. `.ci/run` records both in runs/ci_times.csv, as char and char_2core_projection. The extraction before it took 2 s.
 
+The next commit's run 20261220T201351Z, pinned to two cores with `taskset -c 0,1`, took 505 s of characterisation. Its runs took 1005 s of their own, so each ran slower than in the 8-core run and the projection from eight cores came out 15 % short. That whole run took 1530 s.
+
 ## Not done yet
 
 - The variant file of shd_tbuf3, one cell per code with the code's enables switching together, for the OE to Z row. Its form follows the netlist copy that block_sta loads it into (step 9), and it is pending as shard:case:oe_code_variant.
