@@ -111,15 +111,24 @@ proc char::scale {text} {
     return [expr {$count * $factor}]
 }
 
+# READING
+proc char::read_text {path what} {
+    if {![file isfile $path]} {
+        fail "no $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # NETLISTS
 # The extracted netlist's ports must be the registry's, in its order.
 proc char::netlist_ports {path name} {
     if {![file isfile $path]} {
         fail "no extracted netlist $path; run signoff extract first"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "extracted netlist"]
     regsub -all {\n\+} $text " " text
     if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(.*)\$" $text -> ports]} {
         fail "$path holds no .subckt $name"
@@ -133,12 +142,7 @@ proc char::ports {cell} {
 
 # The macro's width and height from its LEF, in um.
 proc char::size {path name} {
-    if {![file isfile $path]} {
-        fail "no LEF $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path LEF]
 
     # The macro's own lines only, from MACRO NAME to END NAME.
     if {![regexp -indices -line "^\\s*MACRO\\s+$name\\s*\$" $text start]

@@ -79,17 +79,6 @@ proc datasheet::condition {when} {
     return [expression $when]
 }
 
-# READING
-proc datasheet::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc datasheet::check_units {library path} {
     variable units
     dict for {key wanted} $units {
@@ -112,7 +101,7 @@ proc datasheet::our_library {libdir corner} {
 # is refused here, since a cut through a cell we do not read would pass unseen.
 proc datasheet::kit_library {kit corner} {
     set path [char::kit_path $kit $corner]
-    set text [read_text $path "kit Liberty file"]
+    set text [char::read_text $path "kit Liberty file"]
     set name [file tail $path]
     if {[regexp -all {\{} $text] != [regexp -all {\}} $text]} {
         fail "$name is garbled: its braces do not balance"
