@@ -19,7 +19,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all views char verilog datasheets datasheet-pictures rc-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
+.PHONY: all views char verilog datasheets datasheet-pictures rc-check second-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
 	sensor-extracted select-check
 
@@ -61,6 +61,11 @@ datasheet-pictures: datasheets
 rc-check: char
 	tclsh char/rc_check.tcl build/lib/shd_typ_1p20V_25C.lib build/extracted/shd_skinv_lo.spice shd_skinv_lo A ZN
 	tclsh char/rc_check.tcl build/lib/shd_typ_1p20V_25C.lib build/extracted/shd_tbuf_leg.spice shd_tbuf_leg A Z
+
+# The disable delay of shd_tbuf_leg and the max_capacitance of shd_skinv_lo,
+# which signoff does not simulate again, each against a deck of its own.
+second-check: char
+	tclsh char/second_check.tcl build/lib/shd_typ_1p20V_25C.lib build/extracted
 
 # Copies the built .mag, schematics, Verilog, CDL, LEF, Liberty, Verilog with
 # specify and datasheets over the committed ones.

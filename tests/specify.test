@@ -252,4 +252,58 @@ test specify-rc-check-doubled {a copy with shd_tbuf_leg's cell_rise values doubl
         [expr {"rc_check: the hand figure over the table's growth lies outside 0.71 to 1.41" in $lines}]
 } -result {1 0 1 1}
 
+# SECOND SIMULATIONS
+# The disable delay and max_capacitance, which signoff does not simulate again,
+# each against a deck of its own.
+source [file join $root char second_check.tcl]
+set second_script [file join $root char second_check.tcl]
+
+proc second_run {library} {
+    set command [list [info nameofexecutable] $::second_script $library [file join $::root build extracted]]
+    set status [catch {exec {*}$command 2>@1} text options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        return -options $options $text
+    }
+    regsub {\n?child process exited abnormally$} $text {} text
+    return [list [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}] [split $text \n]]
+}
+
+# Exchanges the cell_rise and cell_fall of the leg's disable group alone.
+proc swap_disable {text} {
+    set start [string first "timing_type : three_state_disable;" $text]
+    set end [string first "      timing () \{" $text $start]
+    set group [string range $text $start $end-1]
+    set swapped [string map {"cell_rise (" "cell_fall (" "cell_fall (" "cell_rise ("} $group]
+    return [string replace $text $start $end-1 $swapped]
+}
+
+proc double_max_load {text} {
+    regsub {max_capacitance : ([0-9.e+-]+);} $text {max_capacitance : [expr {2 * \1}];} text
+    return [subst -nobackslashes -novariables $text]
+}
+
+test specify-second-good {the built disable delays and max_capacitance agree with their own decks} -constraints buildLib -body {
+    lassign [second_run $typical] status lines
+    list $status [llength [lsearch -all -regexp $lines {^shd_tbuf_leg EN to Z disable (rise|fall) at 0.1 ns: }]] \
+        [llength [lsearch -all -regexp $lines {^shd_skinv_lo max_capacitance }]]
+} -result {0 2 1}
+
+test specify-second-swapped-disable {a copy with the leg's disable rise and fall exchanged fails} -constraints buildLib -body {
+    set library [changed_library disable_swapped shd_tbuf_leg swap_disable]
+    lassign [second_run $library] status lines
+    list $status [lindex $lines end]
+} -result {1 {second_check: a figure lies outside its band, or a disable entry agrees with the other edge's deck}}
+
+test specify-second-doubled-load {a copy with shd_skinv_lo's max_capacitance doubled fails} -constraints buildLib -body {
+    set library [changed_library load_doubled shd_skinv_lo double_max_load]
+    lassign [second_run $library] status lines
+    list $status [lindex $lines end]
+} -result {1 {second_check: a figure lies outside its band, or a disable entry agrees with the other edge's deck}}
+
+test specify-second-bands {a ratio just inside each band agrees and one just outside does not} -body {
+    list [lmap ratio {0.9701 0.9699 1.0299 1.0301} {second_check::within $ratio $second_check::delay_band}] \
+        [lmap ratio {0.9501 0.9499 1.0499 1.0501} {second_check::within $ratio $second_check::slew_band}] \
+        [catch {second_check::within 1.0x $second_check::delay_band}]
+} -result {{1 0 1 0} {1 0 1 0} 1}
+
 cleanupTests

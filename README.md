@@ -19,7 +19,7 @@ make views    # builds every view of the default parameter file into build/
 make check    # characterises, runs the tests, signoff run signoff/shd.toml, and the second build's checks
 ```
 
-`make check` first runs `make char`, which extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built. `make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, and `make rc-check` holds two Liberty delays against the output devices' on-resistance.
+`make check` first runs `make char`, which extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built. `make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, `make rc-check` holds two Liberty delays against the output devices' on-resistance, and `make second-check` holds a disable delay and a max_capacitance, which signoff does not simulate, against decks of their own.
 
 On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T200331Z in `runs/ci_times.csv`), `make views` took 1 s and `make check` 517 s, of which the characterisation took 112 s, the tests 128 s, `signoff run` 262 s and the second build with its checks 13 s. The whole run took 522 s. "CI and budgets" below gives a two-core run as well.
 

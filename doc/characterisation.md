@@ -57,7 +57,7 @@ The header's units and thresholds are copied from the kit's own Liberty file of 
 - Leakage is the supply power at the operating point of each input vector, and cell_leakage_power is their mean. For shd_psens_f with RST high that is the sensor's static current.
 - max_capacitance is the last load, or, where the worst output slew there passes 2.5 ns, the load where it reaches 2.5 ns. shd_skinv_lo gets 0.085 pF at typ_1p20V_25C and shd_tbuf3 0.483 pF at slow_1p08V_125C.
 
-The disable delay needs a definition of its own, since a released output makes no edge. The output is held a tenth of the swing off the rail it is driven to by a source, so the leg carries a standing current, and the delay runs from the enable's 50 % point to the last time that current falls through a tenth of its standing value. It does not depend on the load, so its table runs over slew alone, and its transition is written as zero. signoff does not simulate disable arcs again.
+The disable delay needs a definition of its own, since a released output makes no edge. The output is held a tenth of the swing off the rail it is driven to by a source, so the leg carries a standing current, and the delay runs from the enable's 50 % point to the last time that current falls through a tenth of its standing value. It does not depend on the load, so its table runs over slew alone, and its transition is written as zero. signoff does not simulate disable arcs again, and "Checks" below gives the second simulation that stands in.
 
 The reader refuses a run that has any ngspice error or failed measure, a line it cannot read, a grid index past the last, a figure printed twice or one missing, and then no Liberty file is written.
 
@@ -88,6 +88,18 @@ The specify delays are only held to their tables' range by signoff, and Liberty 
 | shd_tbuf_leg, fall | 3.25 kOhm | 769 ps for 350 fF | 786 ps | 1.021 |
 
 The two devices of shd_skinv_lo differ about fifteenfold, so a rise table that held the fall figures would fall far outside the band.
+
+signoff does not simulate the disable delay or max_capacitance again, so `make second-check` runs each against a deck of its own, written by hand in char/second_check.tcl rather than by the deck writer, at a step of at most 1 ps for the delays and 10 ps for the slews with ngspice's default method. `tests/specify.test` runs it on the built files, and on copies with the leg's disable rise and fall exchanged and with shd_skinv_lo's max_capacitance doubled, which must fail. The table gives a run on the committed typical Liberty file.
+
+| figure | table | own deck | ratio | band |
+|---|---|---|---|---|
+| shd_tbuf_leg EN to Z disable, 0 to Z, at 0.1 ns | 119.02 ps | 118.80 ps | 1.0019 | 0.97 to 1.03 |
+| shd_tbuf_leg EN to Z disable, 1 to Z, at 0.1 ns | 129.33 ps | 129.34 ps | 0.9999 | 0.97 to 1.03 |
+| shd_skinv_lo max_capacitance, 84.92 fF, worst output slew | 2.5 ns | 2.458 ns | 0.983 | 0.95 to 1.05 |
+
+The two disable edges differ by about 8 %, and the check also fails where an entry agrees with the other edge's deck, so a swapped edge shows.
+
+The leakage of shd_psens_f with RST high is not simulated again by signoff either, since a bench stands in for the sensor. It is 70.24 uW at typ_1p20V_25C and 102.5 uW at fast_1p32V_m40C, which at 1.2 V and 1.32 V is 58.5 uA and 77.6 uA, the on currents that the settle bench gives for the extracted shd_psens_f in "Corner sensor cells", section Settle and current.
 
 ## Time
 
