@@ -456,13 +456,7 @@ proc char::cell_lines {cell plan figures corner header area} {
         if {[dict exists $output enable]} {
             lappend lines "      three_state : \"[function::liberty [list not [dict get $output enable]]]\";"
         }
-        if {[dict exists $figures capacitance $pin]} {
-            set rise [mean [dict get $figures capacitance $pin rise]]
-            set fall [mean [dict get $figures capacitance $pin fall]]
-            lappend lines "      capacitance : [liberty::figure [expr {($rise + $fall) / 2 / $farad}]];" \
-                "      rise_capacitance : [liberty::figure [expr {$rise / $farad}]];" \
-                "      fall_capacitance : [liberty::figure [expr {$fall / $farad}]];"
-        }
+        lappend lines {*}[lmap line [capacitance_lines $pin $figures $farad] {string cat "      " $line}]
         set transitions {}
         set arcs {}
         foreach entry [dict get $figures arcs] {
@@ -494,15 +488,21 @@ proc char::cell_lines {cell plan figures corner header area} {
     return $lines
 }
 
+# A pin's capacitance, the mean of its rise and fall figures.
+proc char::capacitance_lines {pin figures farad} {
+    if {![dict exists $figures capacitance $pin]} {
+        return {}
+    }
+    set rise [mean [dict get $figures capacitance $pin rise]]
+    set fall [mean [dict get $figures capacitance $pin fall]]
+    return [list "capacitance : [liberty::figure [expr {($rise + $fall) / 2 / $farad}]];" \
+        "rise_capacitance : [liberty::figure [expr {$rise / $farad}]];" \
+        "fall_capacitance : [liberty::figure [expr {$fall / $farad}]];"]
+}
+
 proc char::input_lines {pin figures supply farad joule} {
     set lines [list "direction : input;" "related_power_pin : VDD;" "related_ground_pin : VSS;"]
-    if {[dict exists $figures capacitance $pin]} {
-        set rise [mean [dict get $figures capacitance $pin rise]]
-        set fall [mean [dict get $figures capacitance $pin fall]]
-        lappend lines "capacitance : [liberty::figure [expr {($rise + $fall) / 2 / $farad}]];" \
-            "rise_capacitance : [liberty::figure [expr {$rise / $farad}]];" \
-            "fall_capacitance : [liberty::figure [expr {$fall / $farad}]];"
-    }
+    lappend lines {*}[capacitance_lines $pin $figures $farad]
     lappend lines "max_transition : [liberty::figure [lindex $char::slews end]];"
     if {[dict exists $figures quiet $pin]} {
         foreach entry [dict get $figures quiet $pin] {
