@@ -19,7 +19,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all views char verilog datasheets datasheet-pictures rc-check second-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
+.PHONY: all views block char verilog datasheets datasheet-pictures rc-check second-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
 	sensor-extracted select-check
 
@@ -28,6 +28,26 @@ all: views
 # VIEWS
 views:
 	$(call timed,views,bin/shard build $(CONFIG))
+
+# BLOCK
+# The first routed block. gen/block.tcl places the slices, and ORFS places the
+# rest and routes from block/config.mk. signoff's routed check reads the
+# database and the GDS copied to build/block.
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK = shd_first_block
+BLOCK_SLICES = 2
+BLOCK_BUILD = build/block
+BLOCK_RESULTS = $(BLOCK_BUILD)/flow/results/ihp-sg13g2/$(BLOCK)/base
+BLOCK_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/$(BLOCK_BUILD)/flow SHARD_ROOT=$(CURDIR) \
+	SLICE_PLACEMENT=$(CURDIR)/$(BLOCK_BUILD)/placement.tcl finish
+
+block: views
+	$(call timed,block,rm -rf $(BLOCK_BUILD) && mkdir -p $(BLOCK_BUILD) && \
+		tclsh gen/block.tcl $(CONFIG) $(BLOCK_SLICES) lef $(BLOCK_BUILD)/placement.tcl && \
+		{ $(BLOCK_FLOW) > $(BLOCK_BUILD)/flow.log 2>&1 || { tail -n 30 $(BLOCK_BUILD)/flow.log; false; }; } && \
+		cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_BUILD)/$(BLOCK).odb && \
+		cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_BUILD)/$(BLOCK).gds)
 
 # CHARACTERISATION
 # The characteriser reads only the netlists that signoff extract writes. The
@@ -77,10 +97,10 @@ update: views char verilog datasheets
 	cp build/datasheets/*.md doc/datasheets/
 
 # CHECKS
-test: views char verilog datasheets
+test: views block char verilog datasheets
 	$(call timed,test,tclsh tests/all.tcl)
 
-signoff: views char verilog datasheets
+signoff: views block char verilog datasheets
 	$(call timed,signoff,signoff run $(SIGNOFF_CONFIG))
 
 two-legs:

@@ -1,0 +1,15 @@
+# GLOBAL CONNECTIONS
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+# GRID
+# The rails run on Metal1 and rise to two TopMetal1 straps, which are the block's
+# supply pins. The kit's grid needs a core some 80 um tall. The straps stand over
+# the drivers and past the slices, where no code or select pin reaches a rail on
+# Metal2, so the via stacks miss the slice tracks.
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {22.08} -offset {38.4} -starts_with POWER
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
