@@ -38,7 +38,7 @@ Findings
      - OpenSTA takes the unit leg alone for the OE to Z arc, about 1.2 ns for the output stage at slow_1p08V_125C and 0.25 pF before any other stage, against a 1.0 ns limit.
      - high
      - Case analysis sets the slow corner's code, the path is budgeted stage by stage and the limit is 1.2 ns. The unit-leg figure is reported without a limit, and a lone leg on a 0.05 pF strobe replaces the ninth slice. Findings 14 and 18 complete the fix.
-     - bench/block_sta.tcl, row block_enable_to_output, with an ngspice run of the same path. Not written yet (step 9).
+     - bench/block_sta.tcl, row block_enable_to_output, with an ngspice run of the same path. Not written yet (step 9). The first routed block, shd_first_block, already drives VALID from a lone shd_tbuf_leg, and neither its load nor the OE arc is judged there.
    * - 5
      - One shared code for both edges leaves the slew spread ratio at 0.64 to 0.73 even with a perfect sensor.
      - high
@@ -48,7 +48,7 @@ Findings
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
-     - The CI script appends step times to runs/ci_times.csv with the cores it saw. make char characterises the three corners on a 5 by 5 grid with one ngspice deck per cell, corner and arc and ngspice's own step (doc/characterisation.md). In the clean-clone run 20261220T200331Z on 8 cores it took 112 s against 8 minutes, and the whole run 522 s. Its runs' own 859 s project 429 s on 2 cores, and run 20261220T201351Z pinned to 2 cores took 505 s of characterisation and 1530 s in all, within 60 minutes.
+     - The CI script appends step times to runs/ci_times.csv with the cores it saw. make char characterises the three corners on a 5 by 5 grid with one ngspice deck per cell, corner and arc and ngspice's own step (doc/characterisation.md). Since step 4 every run also places and routes the first block (doc/block.md). In the clean-clone run 20261220T213455Z on 8 cores characterisation took 130 s against 8 minutes, the block 71 s against 6, and the whole run 700 s. Its runs project 492 s of characterisation on 2 cores, and run 20261220T214715Z pinned to 2 cores took 477 s of characterisation, 85 s for the block and 1618 s in all, within 60 minutes.
    * - 7
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium

@@ -31,28 +31,30 @@ On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T200331Z in `ru
 
 ## CI and budgets
 
-`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The two runs below are clean clones of the first commits with characterisation (5eefe44 and 1807781, the second adding a runner test). The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc, the characteriser's job count and signoff's job count saw two cores, and nothing was left out or eased.
+`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The two runs below are clean clones of e434279, the commit that adds the routed block. The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc, the flow's, the characteriser's and signoff's job counts saw two cores, and nothing was left out or eased.
 
-| step | budget on 8 cores | run 20261220T200331Z, 8 cores | run 20261220T201351Z, 2 cores |
+| step | budget on 8 cores | run 20261220T213455Z, 8 cores | run 20261220T214715Z, 2 cores |
 |---|---|---|---|
-| install | | 3 s | 3 s |
-| views | 2 min | 1 s | 2 s |
+| install | | 3 s | 5 s |
+| views | 2 min | 3 s | 3 s |
+| block synthesis, placement and routing | 6 min with STA | 71 s | 85 s |
 | signoff extract | | 2 s | 3 s |
-| characterisation of three corners | 8 min with the extraction | 112 s | 505 s |
-| Verilog and datasheets | 2 min with the tests | 0 s | 0 s |
-| tests | | 128 s | 127 s |
-| signoff run | 20 min | 262 s | 872 s |
-| die bench, inside signoff run | 2 min | 211 s | 776 s |
-| second build and its checks | | 13 s | 18 s |
-| whole run | 60 min | 522 s | 1530 s |
+| characterisation of three corners | 8 min with the extraction | 130 s | 477 s |
+| Verilog and datasheets | 2 min with the tests | 0 s | 1 s |
+| tests | | 176 s | 152 s |
+| signoff run | 20 min | 298 s | 873 s |
+| die bench, inside signoff run | 2 min | 250 s | 650 s |
+| second build and its checks | | 17 s | 19 s |
+| whole run | 60 min | 700 s | 1618 s |
 
-- The characteriser's runs took 859 s of their own in the 8-core run, which projects 429 s on two cores, and the two-core run took 505 s. Its runs took 1005 s there, so the projection from eight cores came out 15 % short. Both projections are in runs/ci_times.csv as char_2core_projection.
-- signoff's arcs check simulates the Liberty tables again, 405 items at three corners. It took 109 s of signoff run on 8 cores and 718 s on 2, alongside the other checks.
+- The block's flow gains little from more cores here, and two cores cost it 14 s. Inside signoff run the routed check took 26 s on 8 cores and 166 s on 2, beside the other checks.
+- The characteriser's runs project 492 s on two cores from the 8-core run (char_2core_projection in runs/ci_times.csv), and the two-core run took 477 s.
+- signoff's arcs check simulates the Liberty tables again, 405 items at three corners. It took 157 s of signoff run on 8 cores and 524 s on 2, alongside the other checks.
 - The rows of the sensor table and the die bench name typ_1p20V_25C alone, since both benches sweep the fifteen points themselves, so signoff runs each of them once. Before that, on run 20261220T143302Z, it ran each three times at once and the whole run took 1281 s on 8 cores.
 - signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items do not run the sensor table. They stay pending with a reason that starts with "tool:".
-- The die bench takes 211 s inside `signoff run` against its 2 minutes, because the logic, abutment, arcs and fault checks share the cores with it. It stays in `signoff/pending` as over its budget. Before characterisation it took 167 s and 304 s in two 8-core runs (20261220T181052Z and 20261220T183901Z), so on this machine a step varies by up to a factor of two between runs.
-- The last two runs before characterisation, of one commit, took 451 s on 8 cores (20261220T181052Z) and 1148 s on 2 (20261220T181938Z).
-- The block and the population bench have no step yet.
+- The die bench takes 250 s inside `signoff run` against its 2 minutes, because the logic, abutment, arcs and fault checks share the cores with it. It stays in `signoff/pending` as over its budget. In the last run before the block (20261220T204111Z, 8 cores) it took 185 s, and before characterisation 167 s and 304 s (20261220T181052Z and 20261220T183901Z), so on this machine a step varies by up to a factor of two between runs. The tests took 140 s in run 20261220T204111Z, and the block's own test file adds about 2 s of them.
+- The last runs before the block took 542 s on 8 cores (20261220T204111Z) and 1530 s on 2 (20261220T201351Z).
+- The population bench has no step yet.
 
 ## Parameter files
 

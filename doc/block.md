@@ -38,7 +38,7 @@ gen/block.tcl writes the slices' places from the slice plan of `tech/template.tc
 
 ## Results
 
-signoff's routed check finds the block's GDS clean in the kit's KLayout deck, and Magic and netgen match 231 devices against the netlist of the routed database over the cells' schematics. Every drawn row cell is in the block as now drawn. The three sensors that are schematics only cannot be placed, and `signoff/pending` holds them until step 6.
+In the clean-clone CI run 20261220T213455Z signoff's routed check found the block's GDS clean in the kit's KLayout deck, and Magic and netgen matched 231 devices against the netlist of the routed database over the cells' schematics. Every drawn row cell is in the block as now drawn. The three sensors that are schematics only cannot be placed, and `signoff/pending` holds them until step 6.
 
 | figure | value |
 |---|---|
@@ -49,4 +49,4 @@ signoff's routed check finds the block's GDS clean in the kit's KLayout deck, an
 | cell area | 751 um2 |
 | utilisation | 37 % of the core |
 
-The figures are those of the flow's final report and database in the clean-clone CI run RUN_ID. By hand, the cell area is 8 x 18.14 + 2 x 96.16 + 27.22 + 214.10 + 45.36 + 16.33 + 16 x 3.63 + 52.62 = 751.2 um2 from the LEF sizes, and 751.2 / 2,032.1 is 37.0 %. tests/block.test makes the same sum from the database and the LEF files and holds it to the report.
+The figures are those of the flow's final report and database in the same run, where `make block` took 71 s on 8 cores. It took 85 s in run 20261220T214715Z, pinned to 2 cores. By hand, the cell area is 8 x 18.14 + 2 x 96.16 + 27.22 + 214.10 + 45.36 + 16.33 + 16 x 3.63 + 52.62 = 751.2 um2 from the LEF sizes, and 751.2 / 2,032.1 is 37.0 %. tests/block.test makes the same sum from the database and the LEF files and holds it to the report.
