@@ -31,7 +31,7 @@ gen/block.tcl writes the slices' places from the slice plan of `tech/template.tc
 
 - The die is 76.80 by 45.36 um and the core 67.20 by 30.24 um, 8 rows of 140 sites, starting 10 sites and 2 rows in. Metal2 tracks lie at x = 0.24 + 0.48 k um of the die, the template's tracks in every cell (`block/make_tracks.tcl`). The kit's tracks stand for the other layers.
 - Our cells are marked do not touch before floorplan repair, because repair may swap one cell for another of equal function, and the two skew inverters have equal functions. Global connection skips such cells, so their rails are joined first.
-- The kit's power grid needs a core near 80 um tall. `block/pdn.tcl` keeps the Metal1 rails and adds three TopMetal1 straps, which are the supply pins, over the drivers and past the slices, where no code pin reaches a rail on Metal2.
+- The kit's power grid stopped with PDN-0185 on cores 22.68 and 37.80 um tall, since its TopMetal2 straps take 40 um past an offset of 13.6 um. `block/pdn.tcl` keeps the Metal1 rails and adds three TopMetal1 straps, which are the supply pins, over the drivers and past the slices, where no code pin reaches a rail on Metal2.
 - Fill uses sg13g2_fill_1, _2, _4 and _8 only, since decap cells break M1.b beside our cells.
 - No port gets a buffer, since Z and VALID are three-state.
 - The flow reads our committed LEF and Liberty and the GDS that `make views` draws, and merges that GDS into the block's.
