@@ -87,8 +87,13 @@ proc block::plan {slices driver widths data_tracks} {
         set column {}
         for {set shift 0} {$shift <= $room} {incr shift} {
             set used [lmap track $data_tracks {expr {[lindex $slot 2] + $shift + $track}}]
-            set clash [lmap track $used {expr {$track in $reserved || $track in $below ? $track : [continue]}}]
-            if {$clash eq {}} {
+            set clear 1
+            foreach track $used {
+                if {$track in $reserved || $track in $below} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
                 set column [expr {[lindex $slot 2] + $shift}]
                 break
             }
@@ -155,8 +160,9 @@ proc block::main {args} {
     foreach cell [lsort -unique [list $endcap $data_cell $select_cell $driver]] {
         dict set widths $cell [sites $lef $cell]
     }
-    write $out [plan $slices $driver $widths [data_tracks]]
-    puts "block: [expr {$slices * 5}] slice cells placed in $slices rows, $out"
+    set placement [plan $slices $driver $widths [data_tracks]]
+    write $out $placement
+    puts "block: [llength $placement] slice cells placed in $slices rows, $out"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
