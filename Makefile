@@ -1,15 +1,26 @@
 CONFIG ?= configs/default.tcl
+BUILD ?= build
 PYTHON_EXE ?= python3
 SIGNOFF_CONFIG = signoff/shd.toml
 
+# DEFAULT BUILD
+# make update commits the views of this folder, and any other build takes from
+# it the tables of each cell whose extracted netlist and LEF equal its own.
+DEFAULT_BUILD = build
+REUSE = $(if $(filter-out $(abspath $(DEFAULT_BUILD)),$(abspath $(BUILD))),--reuse $(DEFAULT_BUILD))
+
 # SECOND BUILD
-# One other parameter file is built into its own folder and held to drc, lvs and
-# lef, so that a generator change that breaks other weights shows in CI.
+# One other parameter file is built into its own folder through make library
+# and held to drc, lvs, lef and liberty, so that a view that only the default
+# file reaches shows in CI.
 TWO_LEGS_CONFIG = configs/two_legs.tcl
-TWO_LEGS_DRIVER = shd_tbuf2_w13
 TWO_LEGS_BUILD = build/two_legs
-TWO_LEGS_VARS = -D variant=two_legs -D driver=$(TWO_LEGS_DRIVER) -D views=$(TWO_LEGS_BUILD) -D build=$(TWO_LEGS_BUILD)
-TWO_LEGS_CHECKS = drc,lvs,lef
+TWO_LEGS_CHECKS = drc,lvs,lef,liberty
+
+# signoff's -D entries for a build come from bin/shard vars. They are taken
+# into a shell variable first, so that a refused parameter file stops the
+# step rather than leaving signoff with the default build's entries.
+signoff_vars = vars=$$(bin/shard vars $(1) $(2)) &&
 
 # STEP TIMES
 # Where STEP_TIMES names a file, as .ci/run sets it, each step appends its seconds.
@@ -19,15 +30,24 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all views block char verilog datasheets datasheet-pictures rc-check second-check update test signoff two-legs check clean keeper-sweep sensor-study sensor-table \
+.PHONY: all library views extract block char verilog datasheets datasheet-pictures rc-check second-check update update-folder \
+	test signoff second-library two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
 	sensor-extracted select-check
 
-all: views
+all: library
 
-# VIEWS
+# LIBRARY
+# Every view of the parameter file CONFIG in the folder BUILD: layouts, CDL and
+# LEF, the netlists of signoff extract, Liberty at the three corners, Verilog
+# with specify and datasheets.
+library: verilog datasheets
+
 views:
-	$(call timed,views,bin/shard build $(CONFIG))
+	$(call timed,views,bin/shard build $(CONFIG) $(BUILD))
+
+extract: views
+	$(call timed,extract,$(call signoff_vars,$(CONFIG),$(BUILD)) signoff extract $(SIGNOFF_CONFIG) $$vars --to $(BUILD)/extracted)
 
 # BLOCK
 # The first routed block. gen/block.tcl places the slices, and ORFS places the
@@ -53,15 +73,14 @@ block: views
 # The characteriser reads only the netlists that signoff extract writes. The
 # Verilog models take their specify delays from the typical Liberty file, and
 # the datasheets their figures from all three.
-char: views
-	$(call timed,extract,signoff extract $(SIGNOFF_CONFIG))
-	$(call timed,char,tclsh char/char.tcl $(CONFIG) build/extracted build/lef build/lib)
+char: extract
+	$(call timed,char,tclsh char/char.tcl $(REUSE) $(CONFIG) $(BUILD)/extracted $(BUILD)/lef $(BUILD)/lib)
 
 verilog: char
-	$(call timed,verilog,tclsh char/verilog.tcl $(CONFIG) build/lib/shd_typ_1p20V_25C.lib build/verilog/shd_cells.v)
+	$(call timed,verilog,tclsh char/verilog.tcl $(CONFIG) $(BUILD)/lib/shd_typ_1p20V_25C.lib $(BUILD)/verilog/shd_cells.v)
 
 datasheets: char
-	$(call timed,datasheets,tclsh char/datasheet.tcl $(CONFIG) build/lib build/lef build/datasheets)
+	$(call timed,datasheets,tclsh char/datasheet.tcl $(CONFIG) $(BUILD)/lib $(BUILD)/lef $(BUILD)/datasheets)
 
 # A page per cell with its layout, drawn in the kit's layer colours, into
 # build/datasheet_pictures. The committed pages stay text only, so that
@@ -69,9 +88,9 @@ datasheets: char
 LAYER_PROPERTIES = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 datasheet-pictures: datasheets
-	for page in build/datasheets/*.md; do \
+	for page in $(BUILD)/datasheets/*.md; do \
 		cell=$$(basename $$page .md); \
-		$(PYTHON_EXE) char/picture.py build/gds/$$cell.gds $$page $(LAYER_PROPERTIES) build/datasheet_pictures || exit 1; \
+		$(PYTHON_EXE) char/picture.py $(BUILD)/gds/$$cell.gds $$page $(LAYER_PROPERTIES) $(BUILD)/datasheet_pictures || exit 1; \
 	done
 
 # The growth of two typical Liberty delays over the last load step against
@@ -89,23 +108,33 @@ second-check: char
 
 # Copies the built .mag, schematics, Verilog, CDL, LEF, Liberty, Verilog with
 # specify and datasheets over the committed ones.
-update: views char verilog datasheets
+update: update-folder library
 	bin/shard update
 	mkdir -p lib verilog doc/datasheets
 	cp build/lib/*.lib lib/
 	cp build/verilog/shd_cells.v verilog/
 	cp build/datasheets/*.md doc/datasheets/
 
+update-folder:
+	@[ "$(abspath $(BUILD))" = "$(abspath $(DEFAULT_BUILD))" ] || \
+		{ echo "make update commits the views of $(DEFAULT_BUILD)/ alone, not of $(BUILD)"; exit 1; }
+
 # CHECKS
-test: views block char verilog datasheets
+# The second build follows the default one, whose tables it reuses. Its inner
+# steps record no times of their own, so that its whole cost stands in one row.
+second-library: library
+	$(call timed,two_legs_library,$(MAKE) --no-print-directory library \
+		CONFIG=$(TWO_LEGS_CONFIG) BUILD=$(TWO_LEGS_BUILD) STEP_TIMES=)
+
+test: library second-library block
 	$(call timed,test,tclsh tests/all.tcl)
 
-signoff: views block char verilog datasheets
+signoff: library block
 	$(call timed,signoff,signoff run $(SIGNOFF_CONFIG))
 
-two-legs:
-	$(call timed,two_legs,bin/shard build $(TWO_LEGS_CONFIG) $(TWO_LEGS_BUILD) && \
-		signoff run $(SIGNOFF_CONFIG) $(TWO_LEGS_VARS) --only $(TWO_LEGS_CHECKS))
+two-legs: second-library
+	$(call timed,two_legs_checks,$(call signoff_vars,$(TWO_LEGS_CONFIG),$(TWO_LEGS_BUILD)) \
+		signoff run $(SIGNOFF_CONFIG) $$vars --only $(TWO_LEGS_CHECKS))
 
 check: test signoff two-legs
 

@@ -11,7 +11,9 @@ namespace eval char {
     variable root $::root
 
     # Each deck runs in its own folder under this one, which a run empties first.
-    variable runs [file join $::root build char]
+    # Left empty, it is the folder char beside the output folder, so that each
+    # build keeps its own runs and times.
+    variable runs {}
 
     # The corners that signoff judges, as the locked limits name them, with
     # the cornerMOSlv section, supply and temperature of each.
@@ -164,6 +166,79 @@ proc char::size {path name} {
 proc char::area {path name} {
     lassign [size $path $name] width height
     return [expr {$width * $height}]
+}
+
+# REUSE
+# A cell whose extracted netlist and LEF equal, byte for byte, those of the
+# reference build takes its cell group from that build's Liberty at every
+# corner. A reference with no Liberty at some corner gives nothing.
+proc char::same_file {path other} {
+    if {![file isfile $path] || ![file isfile $other]} {
+        return 0
+    }
+    if {[file size $path] != [file size $other]} {
+        return 0
+    }
+    return [expr {[read_text $path file] eq [read_text $other file]}]
+}
+
+proc char::reference_libraries {reference} {
+    variable corners
+    set libraries {}
+    foreach corner [dict keys $corners] {
+        set path [file join $reference lib shd_$corner.lib]
+        if {![file isfile $path]} {
+            return {}
+        }
+        dict set libraries $corner [read_text $path "reference Liberty"]
+    }
+    return $libraries
+}
+
+# A cell group as its lines, from "cell (NAME) {" to the brace that closes it.
+proc char::cell_group {text name path} {
+    if {![regexp -indices -line [string cat {^  cell \(} $name {\) \{$}] $text start]} {
+        fail "$path holds no cell $name, though its netlist and LEF equal this build's"
+    }
+    set depth 0
+    set at [lindex $start 0]
+    set length [string length $text]
+    for {set index $at} {$index < $length} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" {
+                incr depth
+            }
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return [split [string range $text $at $index] \n]
+                }
+            }
+        }
+    }
+    fail "$path: the cell group of $name does not close"
+}
+
+# The reused groups of the cells, by cell and corner.
+proc char::reused {names extracted lef_folder reference} {
+    if {$reference eq {}} {
+        return {}
+    }
+    set libraries [reference_libraries $reference]
+    if {[dict size $libraries] == 0} {
+        return {}
+    }
+    set groups {}
+    foreach name $names {
+        if {![same_file [file join $extracted $name.spice] [file join $reference extracted $name.spice]]
+                || ![same_file [file join $lef_folder $name.lef] [file join $reference lef $name.lef]]} {
+            continue
+        }
+        dict for {corner text} $libraries {
+            dict set groups $name $corner [cell_group $text $name [file join $reference lib shd_$corner.lib]]
+        }
+    }
+    return $groups
 }
 
 # JOBS
@@ -570,7 +645,7 @@ proc char::power_lines {entry grid loads supply joule} {
     return $lines
 }
 
-proc char::library_text {corner header cells plans figures areas notice} {
+proc char::library_text {corner header cells plans figures areas notice {reused {}}} {
     variable corners
     set supply [dict get $corners $corner supply]
     set temperature [dict get $corners $corner temperature]
@@ -607,6 +682,10 @@ proc char::library_text {corner header cells plans figures areas notice} {
     }
     foreach cell $cells plan $plans {
         set cell_name [dict get $cell name]
+        if {[dict exists $reused $cell_name]} {
+            lappend lines {*}[dict get $reused $cell_name]
+            continue
+        }
         lappend lines {*}[cell_lines $cell $plan [dict get $figures $cell_name] $corner $header [dict get $areas $cell_name]]
     }
     lappend lines "\}"
@@ -614,9 +693,10 @@ proc char::library_text {corner header cells plans figures areas notice} {
 }
 
 # MAIN
-# Characterises every drawn cell of the parameter file from build/extracted at
-# the three corners, and writes OUTDIR/shd_CORNER.lib.
-proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
+# Characterises every drawn cell of the parameter file from the extracted
+# netlists at the three corners, and writes OUTDIR/shd_CORNER.lib. With a
+# reference build folder, the cells that equal its own take their tables from it.
+proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2} {reference {}}} {
     variable root
     variable corners
     set config [config::load $config_path]
@@ -646,14 +726,33 @@ proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
         dict set headers $corner [kit_header $kit $corner]
     }
 
+    # REUSED CELLS
+    set reused [reused [lmap cell $cells {dict get $cell name}] $extracted $lef_folder $reference]
+    set measured {}
+    foreach plan $plans {
+        if {![dict exists $reused [dict get $plan name]]} {
+            lappend measured $plan
+        }
+    }
+    if {[dict size $reused] > 0} {
+        puts "char: [join [dict keys $reused] {, }] equal the build in $reference, and take its tables"
+    }
+
+    # RUNS
     set folder $char::runs
+    if {$folder eq {}} {
+        set folder [file join [file dirname [file normalize $outdir]] char]
+    }
     file delete -force $folder
     set jobs {}
     foreach corner [dict keys $corners] {
-        lappend jobs {*}[jobs $plans $corner $folder]
+        lappend jobs {*}[jobs $measured $corner $folder]
     }
     set started [clock milliseconds]
-    set readings [run $jobs $extracted]
+    set readings {}
+    if {[llength $jobs] > 0} {
+        set readings [run $jobs $extracted]
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
     set sources [list gen/registry.tcl $config_name]
@@ -662,10 +761,14 @@ proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
     file mkdir $outdir
     foreach corner [dict keys $corners] {
         set figures {}
-        foreach plan $plans {
+        set groups {}
+        foreach plan $measured {
             dict set figures [dict get $plan name] [figures $plan $corner $jobs $readings]
         }
-        set text [library_text $corner [dict get $headers $corner] $cells $plans $figures $areas $notice]
+        dict for {name by_corner} $reused {
+            dict set groups $name [dict get $by_corner $corner]
+        }
+        set text [library_text $corner [dict get $headers $corner] $cells $plans $figures $areas $notice $groups]
         set channel [open [file join $outdir shd_$corner.lib] w]
         fconfigure $channel -translation lf
         puts -nonewline $channel $text
@@ -677,6 +780,7 @@ proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
     # half of it is the projection for two cores. It is rough: the same decks
     # took 859 s of runs on 8 cores and 1005 s on 2 in two CI runs.
     set busy [tcl::mathop::+ 0 {*}[dict values $sim::seconds]]
+    file mkdir $folder
     set channel [open [file join $folder times.csv] w]
     puts $channel "step,seconds"
     puts $channel "char_wall,[format %.0f $seconds]"
@@ -688,11 +792,19 @@ proc char::main {config_path extracted lef_folder outdir {kit ihp-sg13g2}} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] < 4 || [llength $::argv] > 5} {
-        puts stderr "usage: tclsh char/char.tcl CONFIG EXTRACTED LEF OUTDIR ?KIT?"
+    set reference {}
+    if {[lindex $::argv 0] eq "--reuse"} {
+        set ::argv [lassign $::argv - reference]
+    }
+    if {[llength $::argv] < 4 || [llength $::argv] > 5 || [string match -* $reference]} {
+        puts stderr "usage: tclsh char/char.tcl ?--reuse FOLDER? CONFIG EXTRACTED LEF OUTDIR ?KIT?"
         exit 2
     }
-    if {[catch {char::main {*}$::argv} message]} {
+    lassign $::argv config extracted lef outdir kit
+    if {$kit eq {}} {
+        set kit ihp-sg13g2
+    }
+    if {[catch {char::main $config $extracted $lef $outdir $kit $reference} message]} {
         puts stderr "char: $message"
         exit 1
     }

@@ -4,7 +4,7 @@ source [file join $root char char.tcl]
 namespace eval datasheet {
     variable root $::root
 
-    # The corners in the order of every table's columns.
+    # The corners in the order of every table.
     variable corners [dict keys $char::corners]
 
     # POINT
@@ -15,11 +15,14 @@ namespace eval datasheet {
     variable driver_load 0.25
     variable logic_load 0.02
 
-    # KIT
+    # PAGE
+    # A page is one printed page of Markdown, its notice line included.
+    variable line_limit 60
 
-    # The kit's like cells, with the data inputs whose arcs we compare. They are
-    # keyed by family, so that the driver finds its like cell under whatever name
-    # the parameter file gives it.
+    # KIT
+    # The kit's like cells, with the data inputs whose delays we compare. They
+    # are keyed by family, so that the driver finds its like cell under
+    # whatever name the parameter file gives it.
     variable like_cells {
         shd_tbuf_leg {kit sg13g2_ebufn_2 inputs A}
         shd_tbuf     {kit sg13g2_ebufn_2 inputs A}
@@ -32,10 +35,11 @@ namespace eval datasheet {
     variable sensors {shd_psens_f shd_psens_s shd_nsens_f shd_nsens_s}
 
     # SOURCES
-    # Pages name lib/ and lef/, the committed views, also when they are built
-    # from build/, so that a committed page equals its rebuild.
-    variable library_run {written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes}
-    variable lef_run {which the views build of `make views` (gen/views.tcl) writes}
+    # Pages name files and the make step that writes them, never a folder, so
+    # that a page built from build/ or build/two_legs reads as the committed one.
+    variable library_step {`make library`}
+    variable liberty_writer {char/char.tcl from the netlists of `signoff extract`}
+    variable lef_writer {gen/views.tcl}
 
     # The units that every figure is scaled from.
     variable units {time_unit 1ns capacitive_load_unit 1,pf leakage_power_unit 1pw}
@@ -255,31 +259,58 @@ proc datasheet::value {mode table library slew load} {
     return [interpolate $slews $loads [liberty::rows $table] $slew $load]
 }
 
-proc datasheet::table {group kind} {
+# One table of a group. A failure names the arc or energy the table belongs to.
+proc datasheet::table {group kind what} {
     set found [liberty::children $group $kind]
-    if {[llength $found] != 1} {
-        fail "a [dict get $group kind] group of [liberty::attribute $group related_pin] holds [llength $found] $kind tables"
+    if {[llength $found] == 0} {
+        fail "$what has no $kind table"
+    }
+    if {[llength $found] > 1} {
+        fail "$what has [llength $found] $kind tables"
     }
     return [lindex $found 0]
 }
 
+proc datasheet::reading {mode group kind library slew load what} {
+    set table [table $group $kind $what]
+    if {[catch {value $mode $table $library $slew $load} result]} {
+        fail "$what, $kind: $result"
+    }
+    return $result
+}
+
+proc datasheet::arc_name {from to when} {
+    if {$when in {{} none}} {
+        return "$from to $to"
+    }
+    return "$from to $to when $when"
+}
+
 # FIGURES
-# One corner's figures of a cell: pins, arcs, arc energies and leakage, keyed so
-# that the corners can be set side by side.
-proc datasheet::figures {cell library mode slew load} {
-    set cell_name [lindex [dict get $cell names] 0]
+# One corner's figures of one of our cells: pins, arcs, arc energies and
+# leakage, keyed so that the corners can be set side by side.
+proc datasheet::figures {cell library slew load} {
     set pins {}
     set arcs {}
     set energies {}
     foreach pin [liberty::pins $cell] {
         set name [lindex [dict get $pin names] 0]
         set direction [liberty::attribute $pin direction]
+        set three_state [liberty::attribute $pin three_state none]
+        set capacitance [liberty::attribute $pin capacitance none]
         dict set pins $name [dict create direction $direction \
             function [liberty::attribute $pin function none] \
-            three_state [liberty::attribute $pin three_state none] \
-            capacitance [liberty::attribute $pin capacitance none]]
-        if {$direction eq "input" && [dict get $pins $name capacitance] eq "none"} {
-            fail "$cell_name: input $name has no capacitance"
+            three_state $three_state capacitance $capacitance]
+
+        # A three-state output loads the bus while it floats, so the page
+        # prints its capacitance as it does an input's.
+        if {$direction eq "input" || $three_state ne "none"} {
+            if {$capacitance eq "none"} {
+                fail "pin $name has no capacitance"
+            }
+            if {![string is double -strict $capacitance]} {
+                fail "pin $name has the capacitance '$capacitance', not a number"
+            }
         }
         if {$direction ne "output"} {
             continue
@@ -287,42 +318,144 @@ proc datasheet::figures {cell library mode slew load} {
 
         # ARCS
         foreach timing [liberty::children $pin timing] {
+            set from [liberty::attribute $timing related_pin]
             set kind [liberty::attribute $timing timing_type combinational]
-            set key [list [liberty::attribute $timing related_pin] $name $kind \
-                [liberty::attribute $timing when none]]
+            set when [liberty::attribute $timing when none]
+            set key [list $from $name $kind $when]
+            set what "the $kind arc [arc_name $from $name $when]"
             if {[dict exists $arcs $key]} {
-                fail "$cell_name: output $name holds the arc [join $key { }] twice"
+                fail "output $name holds $what twice"
             }
             set kinds {cell_rise cell_fall}
             if {$kind ne "three_state_disable"} {
                 lappend kinds rise_transition fall_transition
             }
             foreach table_kind $kinds {
-                dict set arcs $key $table_kind [value $mode [table $timing $table_kind] $library $slew $load]
+                dict set arcs $key $table_kind [reading grid $timing $table_kind $library $slew $load $what]
             }
         }
 
         # ENERGIES
         foreach power [liberty::children $pin internal_power] {
-            set key [list [liberty::attribute $power related_pin] $name [liberty::attribute $power when none]]
+            set from [liberty::attribute $power related_pin]
+            set when [liberty::attribute $power when none]
+            set key [list $from $name $when]
+            set what "the energy of [arc_name $from $name $when]"
             if {[dict exists $energies $key]} {
-                fail "$cell_name: output $name holds the energy of [join $key { }] twice"
+                fail "output $name holds $what twice"
             }
-            set rise [value $mode [table $power rise_power] $library $slew $load]
-            set fall [value $mode [table $power fall_power] $library $slew $load]
+            set rise [reading grid $power rise_power $library $slew $load $what]
+            set fall [reading grid $power fall_power $library $slew $load $what]
             dict set energies $key [expr {$rise + $fall}]
         }
     }
+
+    # LEAKAGE
     set leakage {}
     if {[dict exists $cell attributes cell_leakage_power]} {
+        set mean [liberty::attribute $cell cell_leakage_power]
+        if {![string is double -strict $mean]} {
+            fail "cell_leakage_power is '$mean', not a number"
+        }
         set states {}
         foreach group [liberty::children $cell leakage_power] {
-            lappend states [liberty::attribute $group when none] [liberty::attribute $group value]
+            set when [liberty::attribute $group when none]
+            set value [liberty::attribute $group value]
+            if {![string is double -strict $value]} {
+                fail "the leakage of state $when is '$value', not a number"
+            }
+            lappend states $when $value
         }
-        set leakage [dict create mean [liberty::attribute $cell cell_leakage_power] states $states]
+        set leakage [dict create mean $mean states $states]
     }
-    set area [liberty::attribute $cell area none]
-    return [dict create pins $pins arcs $arcs energies $energies leakage $leakage area $area]
+    return [dict create pins $pins arcs $arcs energies $energies leakage $leakage]
+}
+
+# A list under a key of a key, lengthened by the values given.
+proc datasheet::gather {collection key name args} {
+    upvar 1 $collection gathered
+    set values {}
+    if {[dict exists $gathered $key $name]} {
+        set values [dict get $gathered $key $name]
+    }
+    dict set gathered $key $name [concat $values $args]
+}
+
+proc datasheet::worst {values} {
+    if {[llength $values] == 0} {
+        fail "no figures to take the worst of"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# PAIRS
+# One row per input and output pair. Each figure is the worst over the pair's
+# conditions on its own, so a row's rise and fall may come from two conditions.
+# A disable arc gives only a delay, the later of its two edges, and a pair
+# without one has none.
+proc datasheet::pairs {arcs energies} {
+    set gathered {}
+    set arc_energies {}
+    dict for {key tables} $arcs {
+        lassign $key from to kind when
+        set pair [list $from $to]
+        if {$kind eq "three_state_disable"} {
+            gather gathered $pair disable [dict get $tables cell_rise] [dict get $tables cell_fall]
+            continue
+        }
+        set energy_key [list $from $to $when]
+        if {![dict exists $energies $energy_key]} {
+            fail "the arc [arc_name $from $to $when] has no energy"
+        }
+        dict set arc_energies $energy_key {}
+        foreach {figure_name table_kind} {
+            delay_rise cell_rise delay_fall cell_fall slew_rise rise_transition slew_fall fall_transition
+        } {
+            gather gathered $pair $figure_name [dict get $tables $table_kind]
+        }
+        gather gathered $pair energy [dict get $energies $energy_key]
+    }
+
+    # An energy under no arc's condition would drop out of the worst unseen.
+    foreach key [dict keys $energies] {
+        if {![dict exists $arc_energies $key]} {
+            fail "the energy of [arc_name {*}$key] belongs to no arc"
+        }
+    }
+
+    set rows {}
+    dict for {pair collected} $gathered {
+        if {![dict exists $collected delay_rise]} {
+            fail "the pair [join $pair { to }] has a disable arc and no other"
+        }
+        set row {}
+        foreach figure_name {delay_rise delay_fall slew_rise slew_fall energy} {
+            dict set row $figure_name [worst [dict get $collected $figure_name]]
+        }
+        dict set row disable none
+        if {[dict exists $collected disable]} {
+            dict set row disable [worst [dict get $collected disable]]
+        }
+        dict set rows $pair $row
+    }
+    return $rows
+}
+
+# One corner's figures and pairs. A failure names the cell and the corner.
+proc datasheet::corner_figures {library name slew load corner} {
+    if {[catch {
+        set found [figures [liberty::cell $library $name] $library $slew $load]
+        dict set found pairs [pairs [dict get $found arcs] [dict get $found energies]]
+    } message]} {
+        fail "$name at $corner: $message"
+    }
+    return $found
 }
 
 # Values of one kind at the three corners, keyed as at the typical corner. A
@@ -363,6 +496,38 @@ proc datasheet::extremes {states} {
     return [list $least_when $least $greatest_when $greatest]
 }
 
+# KIT
+# The kit's worst delay from each like input over all its combinational arcs,
+# read at our point by interpolation.
+proc datasheet::kit_delays {cell library inputs slew load} {
+    set gathered {}
+    foreach pin [liberty::pins $cell] {
+        if {[liberty::attribute $pin direction] ne "output"} {
+            continue
+        }
+        set output [lindex [dict get $pin names] 0]
+        foreach timing [liberty::children $pin timing] {
+            set from [liberty::attribute $timing related_pin]
+            if {$from ni $inputs || [liberty::attribute $timing timing_type combinational] ne "combinational"} {
+                continue
+            }
+            set what "the arc [arc_name $from $output [liberty::attribute $timing when none]]"
+            foreach {edge table_kind} {rise cell_rise fall cell_fall} {
+                gather gathered $from $edge [reading kit $timing $table_kind $library $slew $load $what]
+            }
+        }
+    }
+    set delays {}
+    foreach input $inputs {
+        if {![dict exists $gathered $input]} {
+            fail "no combinational arc from $input"
+        }
+        dict set delays $input [dict create \
+            rise [worst [dict get $gathered $input rise]] fall [worst [dict get $gathered $input fall]]]
+    }
+    return $delays
+}
+
 # MARKDOWN
 proc datasheet::markdown_table {header rows} {
     set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
@@ -387,8 +552,12 @@ proc datasheet::scaled {values factor} {
     return [lmap value $values {figure [expr {$value * $factor}]}]
 }
 
-proc datasheet::kind_name {kind} {
-    return [dict get {combinational combinational three_state_enable enable three_state_disable disable} $kind]
+# Words joined as a sentence lists them.
+proc datasheet::series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 proc datasheet::direction_name {pin} {
@@ -412,12 +581,14 @@ proc datasheet::function_text {pin} {
     return $text
 }
 
-# One row of the pin table, capacitance in fF at the three corners.
+# One row of the pin table, capacitance in fF at the three corners. A plain
+# output has none in the Liberty, and figures has already refused an input or
+# three-state output without one.
 proc datasheet::pin_row {name values} {
     set typical [lindex $values 0]
     set capacitances [lmap pin $values {dict get $pin capacitance}]
     if {"none" in $capacitances} {
-        set capacitances {none none none}
+        set capacitances [lrepeat [llength $values] none]
     } else {
         set capacitances [scaled $capacitances 1000]
     }
@@ -428,29 +599,35 @@ proc datasheet::pin_header {} {
     return [list Pin Direction Function {*}[corner_header Capacitance fF]]
 }
 
-# Delay and transition tables in ps, rise then fall at the three corners.
-proc datasheet::arc_table {arcs rise fall} {
-    set rows {}
-    dict for {key values} $arcs {
-        lassign $key from to kind when
-        if {![dict exists [lindex $values 0] $rise]} {
-            continue
+# SECTIONS
+# Delays and slews in ps and energy in fJ, one row per pair and corner.
+proc datasheet::timing_table {pairs} {
+    variable corners
+    set disable 0
+    dict for {pair values} $pairs {
+        foreach row $values {
+            if {[dict get $row disable] ne "none"} {
+                set disable 1
+            }
         }
-        set rises [lmap corner $values {dict get $corner $rise}]
-        set falls [lmap corner $values {dict get $corner $fall}]
-        lappend rows [list $from $to [kind_name $kind] [condition $when] \
-            {*}[scaled $rises 1000] {*}[scaled $falls 1000]]
     }
-    return [markdown_table [list From To Kind Condition {*}[corner_header {Rise Fall} ps]] $rows]
-}
-
-proc datasheet::energy_table {energies} {
+    set header {From To Corner {Delay rise (ps)} {Delay fall (ps)} {Slew rise (ps)} {Slew fall (ps)} {Energy (fJ)}}
+    if {$disable} {
+        lappend header {Disable (ps)}
+    }
     set rows {}
-    dict for {key values} $energies {
-        lassign $key from to when
-        lappend rows [list $from $to [condition $when] {*}[scaled $values 1000]]
+    dict for {pair values} $pairs {
+        foreach corner $corners row $values {
+            set cells [list {*}$pair $corner \
+                {*}[scaled [lmap key {delay_rise delay_fall slew_rise slew_fall energy} {dict get $row $key}] 1000]]
+            if {$disable} {
+                set delay [dict get $row disable]
+                lappend cells [expr {$delay eq "none" ? "none" : [figure [expr {$delay * 1000}]]}]
+            }
+            lappend rows $cells
+        }
     }
-    return [markdown_table [list From To Condition {*}[corner_header Energy fJ]] $rows]
+    return [markdown_table $header $rows]
 }
 
 proc datasheet::leakage_table {leakages} {
@@ -465,15 +642,17 @@ proc datasheet::leakage_table {leakages} {
     return [markdown_table {Corner {Mean (nW)} {Least (nW)} {Least state} {Greatest (nW)} {Greatest state}} $rows]
 }
 
-proc datasheet::state_table {leakages} {
+# A sensor's leakage state by state, with the mean below.
+proc datasheet::state_table {name leakages} {
+    variable corners
     set rows {}
     set typical [dict get [lindex $leakages 0] states]
     foreach {when value} $typical {
         set values {}
-        foreach leakage $leakages {
+        foreach corner $corners leakage $leakages {
             set states [dict get $leakage states]
             if {![dict exists $states $when]} {
-                fail "a corner has no leakage state $when"
+                fail "$name at $corner: the Liberty gives no leakage for state $when"
             }
             lappend values [dict get $states $when]
         }
@@ -483,137 +662,78 @@ proc datasheet::state_table {leakages} {
     return [markdown_table [list State {*}[corner_header Leakage nW]] $rows]
 }
 
-# Delay, transition and energy, for our cell or the kit's.
-proc datasheet::timing_sections {by_corner name source disable_note} {
-    set arcs [side_by_side $name $by_corner arcs]
-    set blocks {}
-    if {[dict size $arcs] > 0} {
-        set disable 0
-        dict for {key values} $arcs {
-            if {[lindex $key 2] eq "three_state_disable"} {
-                set disable 1
-            }
-        }
-        lappend blocks "### Delay" [arc_table $arcs cell_rise cell_fall] $source
-        if {$disable} {
-            lappend blocks $disable_note
-        }
-        lappend blocks "### Output transition" [arc_table $arcs rise_transition fall_transition] $source
-    }
-    set energies [side_by_side $name $by_corner energies]
-    if {[dict size $energies] > 0} {
-        lappend blocks "### Internal energy" \
-            "The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together." \
-            [energy_table $energies] $source
-    }
-    return $blocks
-}
-
-# KIT COMPARISON
-# A Liberty condition as its set of literals, so that (!A0 * A1) and !A0&A1 match.
-proc datasheet::literals {when} {
-    if {[regexp {[|+^]} $when]} {
-        return [list $when]
-    }
-    return [lsort [regexp -all -inline {!?[A-Za-z0-9_\[\]]+} [string map {( "" ) "" " " ""} $when]]]
-}
-
-# The kit's arc for one of our data arcs: from the same input under the same
-# condition where the kit has one, and otherwise its arc with no condition.
-proc datasheet::kit_arc {kit_arcs from when} {
-    set same {}
-    set unconditional {}
-    set candidates {}
-    dict for {key values} $kit_arcs {
-        lassign $key kit_from kit_to kind kit_when
-        if {$kit_from ne $from || $kind ne "combinational"} {
-            continue
-        }
-        lappend candidates $key
-        if {$kit_when eq "none"} {
-            lappend unconditional $key
-        } elseif {$when ne "none" && [literals $kit_when] eq [literals $when]} {
-            lappend same $key
-        }
-    }
-    foreach found [list $same $unconditional $candidates] {
-        if {[llength $found] == 1} {
-            return [lindex $found 0]
-        }
-    }
-    fail "the kit cell has [llength $candidates] arcs from $from and none matches the condition $when"
-}
-
-proc datasheet::ratio_table {ours kit inputs} {
+# Our worst delay of each pair from a like input over the kit's worst from the
+# same input, at each corner, and our area over the kit's in a row below.
+proc datasheet::ratio_table {kit_name pairs kit_delays inputs our_area kit_area} {
+    variable corners
     set rows {}
-    dict for {key values} $ours {
-        lassign $key from to kind when
-        if {$kind ne "combinational" || $from ni $inputs} {
+    dict for {pair values} $pairs {
+        lassign $pair from to
+        if {$from ni $inputs} {
             continue
         }
-        set kit_key [kit_arc $kit $from $when]
-        set kit_values [dict get $kit $kit_key]
-        set ratios {}
-        foreach edge {cell_rise cell_fall} {
-            foreach our $values their $kit_values {
-                lappend ratios [figure [expr {[dict get $our $edge] / double([dict get $their $edge])}]]
+        foreach edge {rise fall} {
+            set ratios {}
+            foreach corner $corners ours $values theirs $kit_delays {
+                set their_delay [dict get $theirs $from $edge]
+                if {$their_delay <= 0} {
+                    fail "$kit_name at $corner: the $edge delay from $from is $their_delay"
+                }
+                lappend ratios [figure [expr {[dict get $ours delay_$edge] / double($their_delay)}]]
             }
+            lappend rows [list "$from to $to delay $edge" {*}$ratios]
         }
-        set kit_when [lindex $kit_key 3]
-        lappend rows [list $from $to [condition $when] \
-            [condition $kit_when] {*}$ratios]
     }
     if {[llength $rows] == 0} {
-        fail "no data arc from [join $inputs {, }] to compare with the kit"
+        fail "no pair from [join $inputs {, }] to set beside $kit_name"
     }
-    return [markdown_table [list From To Condition {Kit condition} {*}[corner_header {Rise Fall} ratio]] $rows]
+    set area_ratio [figure [expr {$our_area / double($kit_area)}]]
+    lappend rows [list Area {*}[lrepeat [llength $corners] $area_ratio]]
+    return [markdown_table [list "Ours over $kit_name" {*}$corners] $rows]
 }
 
-proc datasheet::kit_sections {cell_name like kit_libraries slew load ours our_area} {
+proc datasheet::kit_section {like kit_libraries load pairs our_area} {
     variable corners
+    variable slew
     set kit_name [dict get $like kit]
-    set by_corner {}
+    set kit_delays {}
     foreach corner $corners {
         set library [dict get $kit_libraries $corner]
         set cell [kit_cell $library $kit_name]
-        dict set by_corner $corner [figures $cell [dict get $library header] kit $slew $load]
+        if {$corner eq [lindex $corners 0]} {
+            set kit_area [liberty::attribute $cell area none]
+            if {![string is double -strict $kit_area] || $kit_area <= 0} {
+                fail "$kit_name has no area in [dict get $library name]"
+            }
+        }
+        if {[catch {kit_delays $cell [dict get $library header] [dict get $like inputs] $slew $load} delays]} {
+            fail "$kit_name at $corner: $delays"
+        }
+        lappend kit_delays $delays
     }
-    set source "Kit figures from sg13g2_stdcell_CORNER.lib of the kit [dict get $kit_libraries [lindex $corners 0] kit] in PDK_ROOT, interpolated at the same point."
+    return [list "## Beside $kit_name" \
+        "Each delay ratio is our worst delay of the pair over the kit's worst from the same input at the same point, and the area ratio is our LEF's area over the kit's Liberty's." \
+        [ratio_table $kit_name $pairs $kit_delays [dict get $like inputs] $our_area $kit_area]]
+}
 
-    set blocks [list "## Beside $kit_name" \
-        "The kit's $kit_name is the like cell of $cell_name. We read its tables at the same slew and load by bilinear interpolation between their indexes, and a point outside a table fails rather than being extrapolated."]
-
-    # PINS
-    set pins [side_by_side $kit_name $by_corner pins]
-    set rows {}
-    dict for {name values} $pins {
-        lappend rows [pin_row $name $values]
+# The files a page's figures come from, by name alone, and the make step that
+# writes ours.
+proc datasheet::sources_text {name liberty kit_libraries} {
+    variable corners
+    variable library_step
+    variable liberty_writer
+    variable lef_writer
+    if {!$liberty} {
+        return "The size is from $name.lef, written by $library_step ($lef_writer)."
     }
-    lappend blocks "### Pins" [markdown_table [pin_header] $rows] $source
-
-    # TIMING
-    lappend blocks {*}[timing_sections $by_corner $kit_name $source \
-        "A disable arc has no output transition, so it stands in the delay table alone."]
-
-    # LEAKAGE
-    set leakages [lmap corner $corners {dict get $by_corner $corner leakage}]
-    if {"" in $leakages} {
-        fail "$kit_name has no cell_leakage_power at every corner"
+    set files [lmap corner $corners {string cat shd_ $corner .lib}]
+    set text "Our figures are from [series $files] and the size from $name.lef, all written by $library_step ($liberty_writer, $lef_writer for the LEF)."
+    if {[dict size $kit_libraries] > 0} {
+        set kit_files [lmap corner $corners {dict get $kit_libraries $corner name}]
+        set kit [dict get $kit_libraries [lindex $corners 0] kit]
+        append text " The kit's figures are from [series $kit_files] of $kit under PDK_ROOT, read at the same point by bilinear interpolation between their indexes."
     }
-    lappend blocks "### Leakage" [leakage_table $leakages] $source
-
-    # RATIOS
-    set kit_area [dict get $by_corner [lindex $corners 0] area]
-    if {$kit_area eq "none"} {
-        fail "$kit_name has no area in [dict get $kit_libraries [lindex $corners 0] name]"
-    }
-    lappend blocks "### Ours over kit" \
-        "We set each data arc of $cell_name beside the kit's arc from the same input, under the same condition where the kit has one and its arc with no condition otherwise." \
-        [ratio_table $ours [side_by_side $kit_name $by_corner arcs] [dict get $like inputs]] \
-        [markdown_table {{} {Ours (um2)} {Kit (um2)} {Ours over kit}} \
-            [list [list Area [figure $our_area drawn] [figure $kit_area drawn] [figure [expr {$our_area / double($kit_area)}]]]]] \
-        "Ratios of our figures from lib/ over the kit figures above, read at the same point. Our area is the LEF's and the kit's its Liberty's."
-    return $blocks
+    return $text
 }
 
 # PAGE
@@ -635,25 +755,21 @@ proc datasheet::page {record config_name by_corner size kit_libraries} {
     variable like_cells
     variable sensors
     variable corners
-    variable library_run
-    variable lef_run
     set name [dict get $record name]
     set family [dict get $record family]
 
     set notice [registry::notice char/datasheet.tcl [linsert [registry::sources $record $config_name] 0 gen/registry.tcl]]
     set blocks [list "<!-- $notice -->\n# $name" [config::printable [dict get $record about]]]
-    set files [lmap corner $corners {string cat lib/shd_ $corner .lib}]
-    set source "Figures from [join [lrange $files 0 end-1] {, }] and [lindex $files end], $library_run."
 
-    # PINS
+    # PINS AND SIZE
     # The registry gives the order and the supplies, the Liberty the rest.
     set signals [side_by_side $name $by_corner pins]
     set rows {}
-    set signal_count 0
+    set supplies {}
     foreach port [dict get $record ports] {
         set port_name [dict get $port name]
         if {[dict get $port use] ne "signal"} {
-            lappend rows [list $port_name [dict get $port use]]
+            lappend supplies "$port_name for [dict get $port use]"
             continue
         }
         if {![dict exists $signals $port_name]} {
@@ -668,33 +784,41 @@ proc datasheet::page {record config_name by_corner size kit_libraries} {
             fail "$name: pin $port_name is [direction_name [lindex $values 0]] in the Liberty and $direction in the registry"
         }
         lappend rows [pin_row $port_name $values]
-        incr signal_count
     }
-    if {$signal_count != [dict size $signals]} {
-        fail "$name: the Liberty holds [dict size $signals] pins and the registry $signal_count signal ports"
+    if {[llength $rows] != [dict size $signals]} {
+        fail "$name: the Liberty holds [dict size $signals] pins and the registry [llength $rows] signal ports"
     }
-    if {$signal_count == 0} {
-        set rows [lmap row $rows {lrange $row 0 1}]
-        lappend blocks "## Pins" [markdown_table {Pin Direction} $rows]
-    } else {
-        set rows [lmap row $rows {expr {[llength $row] == 2 ? [list {*}$row {} {} {} {}] : $row}}]
-        lappend blocks "## Pins" [markdown_table [pin_header] $rows] $source
-    }
-
-    # SIZE
     lassign $size width height
     set area [expr {$width * $height}]
-    lappend blocks "## Size" \
-        [markdown_table {{Area (um2)} {Width by height (um)}} \
-            [list [list [figure $area drawn] "[figure $width drawn] by [figure $height drawn]"]]] \
-        "Size from lef/$name.lef, $lef_run."
-    if {$signal_count == 0} {
+    set sentences {}
+    if {[llength $rows] == 0} {
+        lappend sentences "The cell has no signal pins."
+    }
+    if {[llength $supplies] > 0} {
+        lappend sentences "The supply pins are [series $supplies]."
+    }
+    lappend sentences "The cell is [figure $width drawn] um wide and [figure $height drawn] um high, [figure $area drawn] um2."
+    lappend blocks "## Pins and size"
+    if {[llength $rows] > 0} {
+        lappend blocks [markdown_table [pin_header] $rows]
+    }
+    lappend blocks [join $sentences]
+    if {[llength $rows] == 0} {
+        lappend blocks "## Sources" [sources_text $name 0 {}]
         return "[join $blocks \n\n]\n"
     }
 
-    set leakages [lmap corner $corners {dict get $by_corner $corner leakage}]
-    if {"" in $leakages} {
-        fail "$name has no cell_leakage_power at every corner"
+    # LEAKAGE FIGURES
+    set leakages {}
+    foreach corner $corners {
+        set leakage [dict get $by_corner $corner leakage]
+        if {$leakage eq {}} {
+            fail "$name at $corner: the Liberty gives no cell_leakage_power"
+        }
+        if {[llength [dict get $leakage states]] == 0} {
+            fail "$name at $corner: the Liberty gives no leakage_power states"
+        }
+        lappend leakages $leakage
     }
 
     # SENSOR
@@ -705,43 +829,72 @@ proc datasheet::page {record config_name by_corner size kit_libraries} {
                 lappend flags [dict get $port name]
             }
         }
-        set flag [join $flags { and }]
-        if {[dict size [dict get $by_corner [lindex $corners 0] arcs]] > 0} {
-            fail "$name is a sensor, and its Liberty holds timing arcs that its page has no table for"
+        foreach corner $corners {
+            if {[dict size [dict get $by_corner $corner arcs]] > 0} {
+                fail "$name at $corner: the sensor's Liberty holds timing arcs that its page has no table for"
+            }
         }
-        lappend blocks "## Leakage" [state_table $leakages] $source \
+        lappend blocks "## Leakage" [state_table $name $leakages] \
             "With RST high the sensor draws its static current, and the Liberty holds that current times the supply as the leakage of state `RST`. That row is the sensor's working power, not a leak." \
             "## Settle" \
-            "$flag is no logic function of RST, so this page has no timing table. The flag settles after RST rises, and \"Corner sensor cells\", section \"Settle and current\", gives the settle time and the on and off currents at each corner."
+            "[join $flags { and }] is no logic function of RST, so this page has no timing table. The flag settles after RST rises, and \"Corner sensor cells\", section \"Settle and current\", gives the settle time and the on and off currents at each corner." \
+            "## Sources" [sources_text $name 1 {}]
         return "[join $blocks \n\n]\n"
     }
 
     # TIMING
+    # Every corner must hold the same arcs and energies, or a pair's worst
+    # would be taken over other conditions at one corner.
+    side_by_side $name $by_corner arcs
+    side_by_side $name $by_corner energies
+    set pairs [side_by_side $name $by_corner pairs]
+    if {[dict size $pairs] == 0} {
+        fail "$name: the Liberty holds no timing arcs"
+    }
     set load [load_of $record]
     set load_text "$load pF"
     if {$load == $driver_load} {
         append load_text ", the result bus load"
     }
-    lappend blocks "## Timing and energy" \
-        "We read every timing and energy figure at an input slew of $slew ns into a load of $load_text. Both are grid points of our tables, so our figures are table entries and not interpolations."
-    lappend blocks {*}[timing_sections $by_corner $name $source \
-        "A disable arc has no output transition, so it stands in the delay table alone. Its delay is the time until the leg lets go of the output, and its table is read over slew alone."]
+    set table [timing_table $pairs]
+    set text "We read every figure at an input slew of $slew ns into $load_text, and both are grid points of our tables. Each row gives the worst of the pair's conditions, each figure taken on its own, and the energy is the rise and fall tables added, one rising and one falling output."
+    if {[string match "*Disable (ps)*" $table]} {
+        append text " Disable is the slower edge of the disable arc, the time until the cell lets go of the output, and none where the pair has no disable arc."
+    }
+    lappend blocks "## Timing and energy" $text $table
 
     # LEAKAGE
-    lappend blocks "## Leakage" \
-        "Leakage is the cell's mean over its states, as cell_leakage_power gives it, with its least and greatest state." \
-        [leakage_table $leakages] $source
+    lappend blocks "## Leakage" [leakage_table $leakages]
 
     # KIT
+    set kit_used {}
     if {[dict exists $like_cells $family]} {
-        set ours [side_by_side $name $by_corner arcs]
-        lappend blocks {*}[kit_sections $name [dict get $like_cells $family] $kit_libraries $slew $load $ours $area]
+        lappend blocks {*}[kit_section [dict get $like_cells $family] $kit_libraries $load $pairs $area]
+        set kit_used $kit_libraries
     }
+
+    # SOURCES
+    lappend blocks "## Sources" [sources_text $name 1 $kit_used]
     return "[join $blocks \n\n]\n"
 }
 
+# The page's length as wc -l counts it. A page past the limit fails with its
+# count.
+proc datasheet::check_length {name text} {
+    variable line_limit
+    set count [regexp -all {\n} $text]
+    if {$text ne {} && [string index $text end] ne "\n"} {
+        incr count
+    }
+    if {$count > $line_limit} {
+        fail "$name.md runs to $count lines, past the $line_limit that a page may hold"
+    }
+    return $count
+}
+
 # WRITE
-# Every page is made before any is written, so a failure leaves the folder as it was.
+# Every page is made and held to the limit before any is written, so a failure
+# leaves the folder as it was.
 proc datasheet::main {config_path libdir lefdir outdir {kit ihp-sg13g2}} {
     variable root
     variable corners
@@ -772,9 +925,11 @@ proc datasheet::main {config_path libdir lefdir outdir {kit ihp-sg13g2}} {
             if {[llength [liberty::children $library cell $name]] != 1} {
                 fail "[file join $libdir shd_$corner.lib] holds no cell $name, which [lindex $corners 0] holds"
             }
-            dict set by_corner $corner [figures [liberty::cell $library $name] $library grid $slew $load]
+            dict set by_corner $corner [corner_figures $library $name $slew $load $corner]
         }
-        dict set pages $name [page $record $config_name $by_corner [char::size [file join $lefdir $name.lef] $name] $kit_libraries]
+        set text [page $record $config_name $by_corner [char::size [file join $lefdir $name.lef] $name] $kit_libraries]
+        check_length $name $text
+        dict set pages $name $text
     }
     if {[dict size $pages] == 0} {
         fail "[file join $libdir shd_[lindex $corners 0].lib] holds none of the drawn cells"

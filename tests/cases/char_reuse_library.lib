@@ -1,0 +1,27 @@
+library (shd_trial) {
+  time_unit : "1ns";
+  cell (shd_trial_other) {
+    area : 9.5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.001;
+    }
+  }
+  cell (shd_trial) {
+    area : 10.886;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0021;
+    }
+    pin (Z) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        cell_rise (scalar) {
+          values ("0.1");
+        }
+      }
+    }
+  }
+}

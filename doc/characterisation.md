@@ -1,14 +1,22 @@
 # Characterisation
 
-The characteriser in `char/` gives every drawn cell its timing and power views. It reads only the netlists that `signoff extract` writes into build/extracted, runs them in ngspice with the kit's models and `.spiceinit`, and writes one Liberty file per signed-off corner. The Verilog models with specify delays and the datasheets are written from those files.
+The characteriser in `char/` gives every drawn cell its timing and power views. It reads only the netlists that `signoff extract` writes into the build's extracted folder, runs them in ngspice with the kit's models and `.spiceinit`, and writes one Liberty file per signed-off corner. The Verilog models with specify delays and the datasheets are written from those files.
 
 | view | made by | committed |
 |---|---|---|
-| build/lib/shd_CORNER.lib | `make char`, char/char.tcl | lib/ |
+| build/lib/shd_CORNER.lib | `make char`, char/char.tcl, from build/extracted | lib/ |
 | build/verilog/shd_cells.v | `make verilog`, char/verilog.tcl, from the typical Liberty | verilog/ |
-| build/datasheets/CELL.md | `make datasheets`, char/datasheet.tcl, from the three Liberty files, the LEF and the kit's Liberty | doc/datasheets/ |
+| build/datasheets/CELL.md | `make datasheets`, char/datasheet.tcl, one page of at most 60 lines from the three Liberty files, the LEF and the kit's Liberty | doc/datasheets/ |
 
-`make update` copies them over the committed ones, and signoff's rebuilt check holds the committed views equal to the ones just built. Two characterisations of one build gave byte-identical Liberty files.
+`make library` runs these steps after the views and the extraction, and `make update` copies them over the committed ones. signoff's rebuilt check holds the committed views equal to the ones just built. Two characterisations of one build gave byte-identical Liberty files.
+
+## Other parameter files
+
+`make library CONFIG=FILE BUILD=DIR` writes the same views for another parameter file into DIR. `bin/shard vars` gives signoff the file's driver name and the folder, so `signoff extract` reads DIR's layouts and schematics and writes into DIR/extracted, and the characteriser writes DIR/lib with its runs in DIR/char.
+
+Most cells do not depend on the parameter file, and characterising them again would cost a second build the whole library's time. So a build other than build/ is characterised with `--reuse build`. A cell whose extracted netlist and LEF equal the default build's, byte for byte, takes its cell group from build/lib at each corner, and only the others get decks. A default build with no Liberty at some corner gives nothing, and every cell is characterised. A reference Liberty that lacks the group of a cell whose netlist it matches, or whose group does not close, stops the run.
+
+The reused groups come from whatever build/lib holds, so a change to the characteriser shows in a second build only after the default build is characterised again. `make check` builds the default library first for that reason.
 
 ## What is characterised
 
@@ -65,9 +73,13 @@ The reader refuses a run that has any ngspice error or failed measure, a line it
 
 Each specify delay is the typical table's entry at slew index 1 and load index 1, 0.1 ns and 0.02 pF, which `char/verilog.tcl` states once. Conditional arcs become `if` paths, and each enable pin gives one path with six delays, the enable's rise and fall for 0-1, Z-1, 1-0 and Z-0 and the disable's for 0-Z and 1-Z. signoff holds each delay to its tables' range, and `tests/specify.test` holds one delay of shd_tbuf_leg to its table entry exactly.
 
-`make datasheet-pictures` also writes each page with its layout, drawn by char/picture.py in KLayout with the kit's layer colours, into build/datasheet_pictures. Those pages are not committed, so that the committed ones can be compared word by word.
+A datasheet is one page of at most 60 lines of Markdown. It opens with the cell's function, its pins with their capacitance at the three corners and its size from the LEF. One timing table follows, read at 0.1 ns input slew into 0.25 pF for the drivers and 0.02 pF for the others, with a row per input and output pair at each corner. Each delay, slew and energy in a row is the worst over the pair's conditions, taken figure by figure. A pair with a disable arc gives its disable delay in a column of its own. Leakage at each corner comes next, as the mean with the least and greatest state.
 
-A datasheet gives the pins, the area from the LEF, and the delay, transition, energy and leakage at the three corners at 0.1 ns and 0.25 pF for the drivers and 0.02 pF for the others. Where the kit has a like cell, sg13g2_ebufn_2 for the legs and sg13g2_mux2_1 for shd_mux2, the page gives the same figures from the kit's Liberty at the same point and our delays and area over the kit's.
+Where the kit has a like cell, sg13g2_ebufn_2 for the legs and sg13g2_mux2_1 for shd_mux2, one table gives our worst delay of each data pair over the kit's worst from the same input, read from the kit's Liberty at the same point, and our area over the kit's. The kit's own pins, delays and leakage are not repeated. The page ends with its sources, named once. These are the file names of our three Liberty files, the LEF and the kit's Liberty files, and the `make library` step that writes ours. No folder is named, so a page reads the same in whichever folder it is built.
+
+The writer makes every page before it writes any. It stops with the reason if a page runs past 60 lines, or if the Liberty lacks a figure the page prints, and then it names the cell, the pin or arc and the corner. A sensor's page has no timing table. It gives the leakage state by state and a note on how the flag settles.
+
+`make datasheet-pictures` also writes each page with its layout, drawn by char/picture.py in KLayout with the kit's layer colours, into build/datasheet_pictures. The picture adds two lines under the title. Those pages are not committed, so that the committed ones can be compared word by word.
 
 ## Checks
 

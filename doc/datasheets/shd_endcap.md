@@ -3,17 +3,10 @@
 
 Row end cap, with supply ports and no function.
 
-## Pins
+## Pins and size
 
-| Pin | Direction |
-|---|---|
-| VDD | power |
-| VSS | ground |
+The cell has no signal pins. The supply pins are VDD for power and VSS for ground. The cell is 0.96 um wide and 3.78 um high, 3.629 um2.
 
-## Size
+## Sources
 
-| Area (um2) | Width by height (um) |
-|---|---|
-| 3.629 | 0.96 by 3.78 |
-
-Size from lef/shd_endcap.lef, which the views build of `make views` (gen/views.tcl) writes.
+The size is from shd_endcap.lef, written by `make library` (gen/views.tcl).

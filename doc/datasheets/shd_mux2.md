@@ -3,7 +3,7 @@
 
 Two-input multiplexer: X is A1 while S is high and A0 otherwise.
 
-## Pins
+## Pins and size
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
@@ -11,67 +11,26 @@ Two-input multiplexer: X is A1 while S is high and A0 otherwise.
 | A1 | input |  | 3.91 | 3.90 | 3.99 |
 | S | input |  | 6.05 | 5.88 | 6.35 |
 | X | output | `(S&A1)\|(!S&A0)` | none | none | none |
-| VDD | power |  |  |  |  |
-| VSS | ground |  |  |  |  |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-## Size
-
-| Area (um2) | Width by height (um) |
-|---|---|
-| 18.144 | 4.8 by 3.78 |
-
-Size from lef/shd_mux2.lef, which the views build of `make views` (gen/views.tcl) writes.
+The supply pins are VDD for power and VSS for ground. The cell is 4.8 um wide and 3.78 um high, 18.144 um2.
 
 ## Timing and energy
 
-We read every timing and energy figure at an input slew of 0.1 ns into a load of 0.02 pF. Both are grid points of our tables, so our figures are table entries and not interpolations.
+We read every figure at an input slew of 0.1 ns into 0.02 pF, and both are grid points of our tables. Each row gives the worst of the pair's conditions, each figure taken on its own, and the energy is the rise and fall tables added, one rising and one falling output.
 
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A0 | X | combinational | `!A1&!S` | 165 | 244 | 119 | 184 | 276 | 128 |
-| A0 | X | combinational | `A1&!S` | 164 | 243 | 118 | 183 | 275 | 128 |
-| A1 | X | combinational | `!A0&S` | 164 | 242 | 118 | 183 | 275 | 128 |
-| A1 | X | combinational | `A0&S` | 164 | 242 | 118 | 183 | 275 | 128 |
-| S | X | combinational | `A0&!A1` | 213 | 319 | 147 | 232 | 352 | 159 |
-| S | X | combinational | `!A0&A1` | 165 | 246 | 116 | 183 | 278 | 124 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A0 | X | combinational | `!A1&!S` | 93.4 | 146 | 60.7 | 80.4 | 131 | 54.5 |
-| A0 | X | combinational | `A1&!S` | 94.2 | 146 | 61.5 | 76.6 | 125 | 52.0 |
-| A1 | X | combinational | `!A0&S` | 93.3 | 145 | 60.5 | 79.7 | 130 | 54.1 |
-| A1 | X | combinational | `A0&S` | 94.2 | 146 | 61.5 | 76.6 | 125 | 52.1 |
-| S | X | combinational | `A0&!A1` | 93.6 | 146 | 60.5 | 76.6 | 125 | 51.9 |
-| S | X | combinational | `!A0&A1` | 93.4 | 145 | 60.5 | 76.5 | 125 | 52.0 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A0 | X | `!A1&!S` | 16.9 | 13.9 | 20.8 |
-| A0 | X | `A1&!S` | 16.6 | 13.7 | 20.5 |
-| A1 | X | `!A0&S` | 16.7 | 13.8 | 20.6 |
-| A1 | X | `A0&S` | 16.5 | 13.6 | 20.4 |
-| S | X | `A0&!A1` | 27.0 | 22.0 | 33.1 |
-| S | X | `!A0&A1` | 25.1 | 20.6 | 30.9 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+| From | To | Corner | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| A0 | X | typ_1p20V_25C | 165 | 184 | 94.2 | 80.4 | 16.9 |
+| A0 | X | slow_1p08V_125C | 244 | 276 | 146 | 131 | 13.9 |
+| A0 | X | fast_1p32V_m40C | 119 | 128 | 61.5 | 54.5 | 20.8 |
+| A1 | X | typ_1p20V_25C | 164 | 183 | 94.2 | 79.7 | 16.7 |
+| A1 | X | slow_1p08V_125C | 242 | 275 | 146 | 130 | 13.8 |
+| A1 | X | fast_1p32V_m40C | 118 | 128 | 61.5 | 54.1 | 20.6 |
+| S | X | typ_1p20V_25C | 213 | 232 | 93.6 | 76.6 | 27.0 |
+| S | X | slow_1p08V_125C | 319 | 352 | 146 | 125 | 22.0 |
+| S | X | fast_1p32V_m40C | 147 | 159 | 60.5 | 52.0 | 33.1 |
 
 ## Leakage
-
-Leakage is the cell's mean over its states, as cell_leakage_power gives it, with its least and greatest state.
 
 | Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
 |---|---|---|---|---|---|
@@ -79,86 +38,20 @@ Leakage is the cell's mean over its states, as cell_leakage_power gives it, with
 | slow_1p08V_125C | 1.04 | 0.723 | `!A0&!A1&!S` | 1.50 | `!A0&A1&S` |
 | fast_1p32V_m40C | 0.333 | 0.180 | `A0&A1&S` | 0.506 | `!A0&!A1&!S` |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
 ## Beside sg13g2_mux2_1
 
-The kit's sg13g2_mux2_1 is the like cell of shd_mux2. We read its tables at the same slew and load by bilinear interpolation between their indexes, and a point outside a table fails rather than being extrapolated.
+Each delay ratio is our worst delay of the pair over the kit's worst from the same input at the same point, and the area ratio is our LEF's area over the kit's Liberty's.
 
-### Pins
-
-| Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
-|---|---|---|---|---|---|
-| X | output | `(!S*A0)+(S*A1)` | none | none | none |
-| A0 | input |  | 2.78 | 2.59 | 2.99 |
-| A1 | input |  | 2.88 | 2.70 | 3.10 |
-| S | input |  | 5.05 | 4.64 | 5.53 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A0 | X | combinational | always | 173 | 253 | 120 | 194 | 286 | 135 |
-| A1 | X | combinational | always | 171 | 253 | 121 | 194 | 286 | 135 |
-| S | X | combinational | `(!A0 * A1)` | 174 | 258 | 121 | 196 | 292 | 134 |
-| S | X | combinational | always | 174 | 258 | 121 | 196 | 292 | 134 |
-| S | X | combinational | `(A0 * !A1)` | 209 | 312 | 143 | 229 | 346 | 156 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A0 | X | combinational | always | 94.1 | 145 | 63.0 | 83.8 | 135 | 57.9 |
-| A1 | X | combinational | always | 95.7 | 145 | 63.3 | 83.9 | 135 | 57.9 |
-| S | X | combinational | `(!A0 * A1)` | 93.7 | 145 | 61.3 | 78.5 | 127 | 54.1 |
-| S | X | combinational | always | 93.7 | 145 | 61.3 | 78.5 | 127 | 54.1 |
-| S | X | combinational | `(A0 * !A1)` | 93.5 | 145 | 60.7 | 78.6 | 128 | 53.4 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A0 | X | always | 17.5 | 13.3 | 22.0 |
-| A1 | X | always | 17.5 | 13.3 | 22.1 |
-| S | X | `(A0 * !A1)` | 19.2 | 15.6 | 24.7 |
-| S | X | `(!A0 * A1)` | 18.3 | 14.8 | 23.6 |
-| S | X | always | 18.3 | 15.5 | 23.6 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Leakage
-
-| Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.246 | 0.220 | `!A0&A1&!S` | 0.274 | `!A0&A1&S` |
-| slow_1p08V_125C | 1.06 | 0.752 | `!A0&!A1&!S` | 1.49 | `!A0&A1&S` |
-| fast_1p32V_m40C | 0.559 | 0.481 | `!A0&A1&!S` | 0.662 | `A0&A1&S` |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Ours over kit
-
-We set each data arc of shd_mux2 beside the kit's arc from the same input, under the same condition where the kit has one and its arc with no condition otherwise.
-
-| From | To | Condition | Kit condition | Rise typ (ratio) | Rise slow (ratio) | Rise fast (ratio) | Fall typ (ratio) | Fall slow (ratio) | Fall fast (ratio) |
-|---|---|---|---|---|---|---|---|---|---|
-| A0 | X | `!A1&!S` | always | 0.954 | 0.962 | 0.988 | 0.947 | 0.967 | 0.947 |
-| A0 | X | `A1&!S` | always | 0.951 | 0.959 | 0.981 | 0.945 | 0.961 | 0.950 |
-| A1 | X | `!A0&S` | always | 0.959 | 0.956 | 0.975 | 0.943 | 0.962 | 0.945 |
-| A1 | X | `A0&S` | always | 0.958 | 0.956 | 0.971 | 0.945 | 0.961 | 0.951 |
-| S | X | `A0&!A1` | `(A0 * !A1)` | 1.02 | 1.02 | 1.02 | 1.01 | 1.02 | 1.02 |
-| S | X | `!A0&A1` | `(!A0 * A1)` | 0.948 | 0.956 | 0.952 | 0.933 | 0.953 | 0.926 |
-
-|  | Ours (um2) | Kit (um2) | Ours over kit |
+| Ours over sg13g2_mux2_1 | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| Area | 18.144 | 18.144 | 1.00 |
+| A0 to X delay rise | 0.954 | 0.962 | 0.988 |
+| A0 to X delay fall | 0.947 | 0.967 | 0.950 |
+| A1 to X delay rise | 0.959 | 0.956 | 0.975 |
+| A1 to X delay fall | 0.945 | 0.962 | 0.951 |
+| S to X delay rise | 1.02 | 1.02 | 1.02 |
+| S to X delay fall | 1.01 | 1.02 | 1.02 |
+| Area | 1.00 | 1.00 | 1.00 |
 
-Ratios of our figures from lib/ over the kit figures above, read at the same point. Our area is the LEF's and the kit's its Liberty's.
+## Sources
+
+Our figures are from shd_typ_1p20V_25C.lib, shd_slow_1p08V_125C.lib and shd_fast_1p32V_m40C.lib and the size from shd_mux2.lef, all written by `make library` (char/char.tcl from the netlists of `signoff extract`, gen/views.tcl for the LEF). The kit's figures are from sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib of ihp-sg13g2 under PDK_ROOT, read at the same point by bilinear interpolation between their indexes.

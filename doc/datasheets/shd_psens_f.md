@@ -3,24 +3,14 @@
 
 PMOS fast sensor: while RST is high, PF is asserted at a fast PMOS corner.
 
-## Pins
+## Pins and size
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
 | RST | input |  | 3.76 | 3.52 | 3.82 |
 | PF | output | no logic function | none | none | none |
-| VDD | power |  |  |  |  |
-| VSS | ground |  |  |  |  |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-## Size
-
-| Area (um2) | Width by height (um) |
-|---|---|
-| 214.099 | 56.64 by 3.78 |
-
-Size from lef/shd_psens_f.lef, which the views build of `make views` (gen/views.tcl) writes.
+The supply pins are VDD for power and VSS for ground. The cell is 56.64 um wide and 3.78 um high, 214.099 um2.
 
 ## Leakage
 
@@ -30,10 +20,12 @@ Size from lef/shd_psens_f.lef, which the views build of `make views` (gen/views.
 | `RST` | 70200 | 37100 | 102000 |
 | mean | 35100 | 18600 | 51200 |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
 With RST high the sensor draws its static current, and the Liberty holds that current times the supply as the leakage of state `RST`. That row is the sensor's working power, not a leak.
 
 ## Settle
 
 PF is no logic function of RST, so this page has no timing table. The flag settles after RST rises, and "Corner sensor cells", section "Settle and current", gives the settle time and the on and off currents at each corner.
+
+## Sources
+
+Our figures are from shd_typ_1p20V_25C.lib, shd_slow_1p08V_125C.lib and shd_fast_1p32V_m40C.lib and the size from shd_psens_f.lef, all written by `make library` (char/char.tcl from the netlists of `signoff extract`, gen/views.tcl for the LEF).

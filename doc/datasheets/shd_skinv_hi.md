@@ -3,58 +3,26 @@
 
 High-skew inverter, switching above VDD/2: ZN is the inverse of A.
 
-## Pins
+## Pins and size
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
 | A | input |  | 134 | 127 | 162 |
 | ZN | output | `!A` | none | none | none |
-| VDD | power |  |  |  |  |
-| VSS | ground |  |  |  |  |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-## Size
-
-| Area (um2) | Width by height (um) |
-|---|---|
-| 45.36 | 12 by 3.78 |
-
-Size from lef/shd_skinv_hi.lef, which the views build of `make views` (gen/views.tcl) writes.
+The supply pins are VDD for power and VSS for ground. The cell is 12 um wide and 3.78 um high, 45.36 um2.
 
 ## Timing and energy
 
-We read every timing and energy figure at an input slew of 0.1 ns into a load of 0.02 pF. Both are grid points of our tables, so our figures are table entries and not interpolations.
+We read every figure at an input slew of 0.1 ns into 0.02 pF, and both are grid points of our tables. Each row gives the worst of the pair's conditions, each figure taken on its own, and the energy is the rise and fall tables added, one rising and one falling output.
 
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | ZN | combinational | always | 245 | 360 | 181 | 391 | 689 | 261 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | ZN | combinational | always | 137 | 204 | 101 | 221 | 418 | 140 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A | ZN | always | 50.9 | 43.1 | 58.5 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+| From | To | Corner | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| A | ZN | typ_1p20V_25C | 245 | 391 | 137 | 221 | 50.9 |
+| A | ZN | slow_1p08V_125C | 360 | 689 | 204 | 418 | 43.1 |
+| A | ZN | fast_1p32V_m40C | 181 | 261 | 101 | 140 | 58.5 |
 
 ## Leakage
-
-Leakage is the cell's mean over its states, as cell_leakage_power gives it, with its least and greatest state.
 
 | Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
 |---|---|---|---|---|---|
@@ -62,4 +30,6 @@ Leakage is the cell's mean over its states, as cell_leakage_power gives it, with
 | slow_1p08V_125C | 3.78 | 1.66 | `A` | 5.90 | `!A` |
 | fast_1p32V_m40C | 1.29 | 0.00376 | `A` | 2.58 | `!A` |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+## Sources
+
+Our figures are from shd_typ_1p20V_25C.lib, shd_slow_1p08V_125C.lib and shd_fast_1p32V_m40C.lib and the size from shd_skinv_hi.lef, all written by `make library` (char/char.tcl from the netlists of `signoff extract`, gen/views.tcl for the LEF).

@@ -3,58 +3,26 @@
 
 Low-skew inverter, switching below VDD/2: ZN is the inverse of A.
 
-## Pins
+## Pins and size
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
 | A | input |  | 14.3 | 13.6 | 15.4 |
 | ZN | output | `!A` | none | none | none |
-| VDD | power |  |  |  |  |
-| VSS | ground |  |  |  |  |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-## Size
-
-| Area (um2) | Width by height (um) |
-|---|---|
-| 16.33 | 4.32 by 3.78 |
-
-Size from lef/shd_skinv_lo.lef, which the views build of `make views` (gen/views.tcl) writes.
+The supply pins are VDD for power and VSS for ground. The cell is 4.32 um wide and 3.78 um high, 16.33 um2.
 
 ## Timing and energy
 
-We read every timing and energy figure at an input slew of 0.1 ns into a load of 0.02 pF. Both are grid points of our tables, so our figures are table entries and not interpolations.
+We read every figure at an input slew of 0.1 ns into 0.02 pF, and both are grid points of our tables. Each row gives the worst of the pair's conditions, each figure taken on its own, and the energy is the rise and fall tables added, one rising and one falling output.
 
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | ZN | combinational | always | 597 | 943 | 404 | 77.4 | 111 | 54.2 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | ZN | combinational | always | 633 | 984 | 435 | 55.4 | 84.3 | 46.7 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A | ZN | always | 7.31 | 6.44 | 8.51 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+| From | To | Corner | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | Energy (fJ) |
+|---|---|---|---|---|---|---|---|
+| A | ZN | typ_1p20V_25C | 597 | 77.4 | 633 | 55.4 | 7.31 |
+| A | ZN | slow_1p08V_125C | 943 | 111 | 984 | 84.3 | 6.44 |
+| A | ZN | fast_1p32V_m40C | 404 | 54.2 | 435 | 46.7 | 8.51 |
 
 ## Leakage
-
-Leakage is the cell's mean over its states, as cell_leakage_power gives it, with its least and greatest state.
 
 | Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
 |---|---|---|---|---|---|
@@ -62,4 +30,6 @@ Leakage is the cell's mean over its states, as cell_leakage_power gives it, with
 | slow_1p08V_125C | 2.81 | 0.118 | `A` | 5.51 | `!A` |
 | fast_1p32V_m40C | 0.0815 | 0.000419 | `A` | 0.163 | `!A` |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+## Sources
+
+Our figures are from shd_typ_1p20V_25C.lib, shd_slow_1p08V_125C.lib and shd_fast_1p32V_m40C.lib and the size from shd_skinv_lo.lef, all written by `make library` (char/char.tcl from the netlists of `signoff extract`, gen/views.tcl for the LEF).

@@ -3,7 +3,7 @@
 
 Segmented driver: Z follows A while any EN bit is high and floats otherwise.
 
-## Pins
+## Pins and size
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
@@ -12,84 +12,29 @@ Segmented driver: Z follows A while any EN bit is high and floats otherwise.
 | EN[1] | input |  | 4.41 | 4.24 | 4.62 |
 | EN[2] | input |  | 4.64 | 4.21 | 4.57 |
 | Z | three-state output | `A`, high impedance while `!(EN[0]\|EN[1]\|EN[2])` | 23.9 | 22.3 | 28.4 |
-| VDD | power |  |  |  |  |
-| VSS | ground |  |  |  |  |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-## Size
-
-| Area (um2) | Width by height (um) |
-|---|---|
-| 96.163 | 25.44 by 3.78 |
-
-Size from lef/shd_tbuf3.lef, which the views build of `make views` (gen/views.tcl) writes.
+The supply pins are VDD for power and VSS for ground. The cell is 25.44 um wide and 3.78 um high, 96.163 um2.
 
 ## Timing and energy
 
-We read every timing and energy figure at an input slew of 0.1 ns into a load of 0.25 pF, the result bus load. Both are grid points of our tables, so our figures are table entries and not interpolations.
+We read every figure at an input slew of 0.1 ns into 0.25 pF, the result bus load, and both are grid points of our tables. Each row gives the worst of the pair's conditions, each figure taken on its own, and the energy is the rise and fall tables added, one rising and one falling output. Disable is the slower edge of the disable arc, the time until the cell lets go of the output, and none where the pair has no disable arc.
 
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | `!EN[0]&!EN[1]&EN[2]` | 279 | 426 | 194 | 357 | 563 | 237 |
-| A | Z | combinational | `!EN[0]&EN[1]&!EN[2]` | 384 | 587 | 257 | 458 | 739 | 306 |
-| A | Z | combinational | `!EN[0]&EN[1]&EN[2]` | 222 | 336 | 157 | 290 | 454 | 192 |
-| A | Z | combinational | `EN[0]&!EN[1]&!EN[2]` | 675 | 1050 | 442 | 790 | 1300 | 525 |
-| A | Z | combinational | `EN[0]&!EN[1]&EN[2]` | 249 | 379 | 174 | 324 | 512 | 215 |
-| A | Z | combinational | `EN[0]&EN[1]&!EN[2]` | 299 | 456 | 203 | 373 | 596 | 248 |
-| A | Z | combinational | `EN[0]&EN[1]&EN[2]` | 208 | 315 | 147 | 276 | 432 | 183 |
-| EN[0] | Z | disable | `!EN[1]&!EN[2]` | 119 | 167 | 86.5 | 129 | 178 | 96.5 |
-| EN[0] | Z | enable | `!EN[1]&!EN[2]` | 674 | 1050 | 437 | 797 | 1300 | 530 |
-| EN[1] | Z | disable | `!EN[0]&!EN[2]` | 123 | 172 | 90.6 | 117 | 158 | 88.9 |
-| EN[1] | Z | enable | `!EN[0]&!EN[2]` | 382 | 587 | 253 | 479 | 766 | 322 |
-| EN[2] | Z | disable | `!EN[0]&!EN[1]` | 126 | 174 | 94.0 | 127 | 170 | 96.7 |
-| EN[2] | Z | enable | `!EN[0]&!EN[1]` | 274 | 420 | 188 | 377 | 590 | 253 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-A disable arc has no output transition, so it stands in the delay table alone. Its delay is the time until the leg lets go of the output, and its table is read over slew alone.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | `!EN[0]&!EN[1]&EN[2]` | 211 | 328 | 136 | 221 | 363 | 150 |
-| A | Z | combinational | `!EN[0]&EN[1]&!EN[2]` | 404 | 627 | 259 | 408 | 676 | 279 |
-| A | Z | combinational | `!EN[0]&EN[1]&EN[2]` | 145 | 225 | 94.4 | 155 | 254 | 105 |
-| A | Z | combinational | `EN[0]&!EN[1]&!EN[2]` | 804 | 1250 | 514 | 806 | 1340 | 552 |
-| A | Z | combinational | `EN[0]&!EN[1]&EN[2]` | 172 | 267 | 111 | 181 | 296 | 123 |
-| A | Z | combinational | `EN[0]&EN[1]&!EN[2]` | 272 | 423 | 175 | 276 | 457 | 189 |
-| A | Z | combinational | `EN[0]&EN[1]&EN[2]` | 126 | 196 | 82.6 | 136 | 222 | 92.4 |
-| EN[0] | Z | enable | `!EN[1]&!EN[2]` | 803 | 1250 | 514 | 806 | 1340 | 552 |
-| EN[1] | Z | enable | `!EN[0]&!EN[2]` | 404 | 627 | 259 | 408 | 676 | 279 |
-| EN[2] | Z | enable | `!EN[0]&!EN[1]` | 211 | 328 | 137 | 222 | 364 | 151 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A | Z | `!EN[0]&!EN[1]&EN[2]` | 75.3 | 61.8 | 90.8 |
-| A | Z | `!EN[0]&EN[1]&!EN[2]` | 57.8 | 47.7 | 69.8 |
-| A | Z | `!EN[0]&EN[1]&EN[2]` | 104 | 85.4 | 126 |
-| A | Z | `EN[0]&!EN[1]&!EN[2]` | 46.3 | 38.5 | 55.5 |
-| A | Z | `EN[0]&!EN[1]&EN[2]` | 93.3 | 76.7 | 112 |
-| A | Z | `EN[0]&EN[1]&!EN[2]` | 76.2 | 63.0 | 91.8 |
-| A | Z | `EN[0]&EN[1]&EN[2]` | 122 | 100 | 147 |
-| EN[0] | Z | `!EN[1]&!EN[2]` | 37.8 | 31.2 | 45.4 |
-| EN[1] | Z | `!EN[0]&!EN[2]` | 44.6 | 36.7 | 53.7 |
-| EN[2] | Z | `!EN[0]&!EN[1]` | 56.9 | 46.3 | 69.1 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+| From | To | Corner | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | Energy (fJ) | Disable (ps) |
+|---|---|---|---|---|---|---|---|---|
+| A | Z | typ_1p20V_25C | 675 | 790 | 804 | 806 | 122 | none |
+| A | Z | slow_1p08V_125C | 1050 | 1300 | 1250 | 1340 | 100 | none |
+| A | Z | fast_1p32V_m40C | 442 | 525 | 514 | 552 | 147 | none |
+| EN[0] | Z | typ_1p20V_25C | 674 | 797 | 803 | 806 | 37.8 | 129 |
+| EN[0] | Z | slow_1p08V_125C | 1050 | 1300 | 1250 | 1340 | 31.2 | 178 |
+| EN[0] | Z | fast_1p32V_m40C | 437 | 530 | 514 | 552 | 45.4 | 96.5 |
+| EN[1] | Z | typ_1p20V_25C | 382 | 479 | 404 | 408 | 44.6 | 123 |
+| EN[1] | Z | slow_1p08V_125C | 587 | 766 | 627 | 676 | 36.7 | 172 |
+| EN[1] | Z | fast_1p32V_m40C | 253 | 322 | 259 | 279 | 53.7 | 90.6 |
+| EN[2] | Z | typ_1p20V_25C | 274 | 377 | 211 | 222 | 56.9 | 127 |
+| EN[2] | Z | slow_1p08V_125C | 420 | 590 | 328 | 364 | 46.3 | 174 |
+| EN[2] | Z | fast_1p32V_m40C | 188 | 253 | 137 | 151 | 69.1 | 96.7 |
 
 ## Leakage
-
-Leakage is the cell's mean over its states, as cell_leakage_power gives it, with its least and greatest state.
 
 | Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
 |---|---|---|---|---|---|
@@ -97,80 +42,16 @@ Leakage is the cell's mean over its states, as cell_leakage_power gives it, with
 | slow_1p08V_125C | 4.13 | 1.74 | `A&!EN[0]&!EN[1]&!EN[2]` | 5.97 | `!A&EN[0]&EN[1]&EN[2]` |
 | fast_1p32V_m40C | 0.952 | 0.493 | `A&!EN[0]&!EN[1]&!EN[2]` | 1.56 | `!A&EN[0]&EN[1]&EN[2]` |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
 ## Beside sg13g2_ebufn_2
 
-The kit's sg13g2_ebufn_2 is the like cell of shd_tbuf3. We read its tables at the same slew and load by bilinear interpolation between their indexes, and a point outside a table fails rather than being extrapolated.
+Each delay ratio is our worst delay of the pair over the kit's worst from the same input at the same point, and the area ratio is our LEF's area over the kit's Liberty's.
 
-### Pins
-
-| Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
-|---|---|---|---|---|---|
-| Z | three-state output | `A`, high impedance while `TE_B` | 5.95 | 5.62 | 6.20 |
-| A | input |  | 2.62 | 2.44 | 2.83 |
-| TE_B | input |  | 6.38 | 5.99 | 6.89 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | always | 809 | 1250 | 520 | 614 | 980 | 428 |
-| TE_B | Z | disable | always | 75.0 | 104 | 55.6 | 27.6 | 40.1 | 23.4 |
-| TE_B | Z | enable | always | 774 | 1200 | 497 | 947 | 1710 | 578 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-A disable arc has no output transition, so it stands in the delay table alone.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | always | 1000 | 1560 | 641 | 683 | 1120 | 482 |
-| TE_B | Z | enable | always | 1000 | 1560 | 641 | 683 | 1120 | 482 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A | Z | always | 18.1 | 10.2 | 24.5 |
-| TE_B | Z | always | 62.5 | 63.5 | 54.7 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Leakage
-
-| Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.236 | 0.138 | `!A&TE_B` | 0.331 | `!A&!TE_B` |
-| slow_1p08V_125C | 0.932 | 0.766 | `!A&TE_B` | 1.20 | `!A&!TE_B` |
-| fast_1p32V_m40C | 0.524 | 0.219 | `!A&TE_B` | 0.835 | `!A&!TE_B` |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Ours over kit
-
-We set each data arc of shd_tbuf3 beside the kit's arc from the same input, under the same condition where the kit has one and its arc with no condition otherwise.
-
-| From | To | Condition | Kit condition | Rise typ (ratio) | Rise slow (ratio) | Rise fast (ratio) | Fall typ (ratio) | Fall slow (ratio) | Fall fast (ratio) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | `!EN[0]&!EN[1]&EN[2]` | always | 0.345 | 0.340 | 0.373 | 0.581 | 0.575 | 0.553 |
-| A | Z | `!EN[0]&EN[1]&!EN[2]` | always | 0.474 | 0.468 | 0.494 | 0.747 | 0.754 | 0.715 |
-| A | Z | `!EN[0]&EN[1]&EN[2]` | always | 0.275 | 0.268 | 0.301 | 0.472 | 0.463 | 0.450 |
-| A | Z | `EN[0]&!EN[1]&!EN[2]` | always | 0.834 | 0.837 | 0.849 | 1.29 | 1.32 | 1.23 |
-| A | Z | `EN[0]&!EN[1]&EN[2]` | always | 0.307 | 0.302 | 0.334 | 0.529 | 0.522 | 0.502 |
-| A | Z | `EN[0]&EN[1]&!EN[2]` | always | 0.369 | 0.363 | 0.390 | 0.607 | 0.608 | 0.579 |
-| A | Z | `EN[0]&EN[1]&EN[2]` | always | 0.257 | 0.251 | 0.283 | 0.449 | 0.441 | 0.427 |
-
-|  | Ours (um2) | Kit (um2) | Ours over kit |
+| Ours over sg13g2_ebufn_2 | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| Area | 96.163 | 18.144 | 5.30 |
+| A to Z delay rise | 0.834 | 0.837 | 0.849 |
+| A to Z delay fall | 1.29 | 1.32 | 1.23 |
+| Area | 5.30 | 5.30 | 5.30 |
 
-Ratios of our figures from lib/ over the kit figures above, read at the same point. Our area is the LEF's and the kit's its Liberty's.
+## Sources
+
+Our figures are from shd_typ_1p20V_25C.lib, shd_slow_1p08V_125C.lib and shd_fast_1p32V_m40C.lib and the size from shd_tbuf3.lef, all written by `make library` (char/char.tcl from the netlists of `signoff extract`, gen/views.tcl for the LEF). The kit's figures are from sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib of ihp-sg13g2 under PDK_ROOT, read at the same point by bilinear interpolation between their indexes.

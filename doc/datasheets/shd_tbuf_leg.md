@@ -3,65 +3,30 @@
 
 Unit driver leg: Z follows A while EN is high and floats otherwise.
 
-## Pins
+## Pins and size
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
 | A | input |  | 6.02 | 6.05 | 6.39 |
 | EN | input |  | 3.59 | 3.33 | 3.60 |
 | Z | three-state output | `A`, high impedance while `!EN` | 4.30 | 4.34 | 4.14 |
-| VDD | power |  |  |  |  |
-| VSS | ground |  |  |  |  |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-## Size
-
-| Area (um2) | Width by height (um) |
-|---|---|
-| 27.216 | 7.2 by 3.78 |
-
-Size from lef/shd_tbuf_leg.lef, which the views build of `make views` (gen/views.tcl) writes.
+The supply pins are VDD for power and VSS for ground. The cell is 7.2 um wide and 3.78 um high, 27.216 um2.
 
 ## Timing and energy
 
-We read every timing and energy figure at an input slew of 0.1 ns into a load of 0.25 pF, the result bus load. Both are grid points of our tables, so our figures are table entries and not interpolations.
+We read every figure at an input slew of 0.1 ns into 0.25 pF, the result bus load, and both are grid points of our tables. Each row gives the worst of the pair's conditions, each figure taken on its own, and the energy is the rise and fall tables added, one rising and one falling output. Disable is the slower edge of the disable arc, the time until the cell lets go of the output, and none where the pair has no disable arc.
 
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | `EN` | 648 | 1010 | 425 | 759 | 1240 | 504 |
-| EN | Z | disable | always | 119 | 167 | 86.5 | 129 | 178 | 96.5 |
-| EN | Z | enable | always | 645 | 1000 | 420 | 765 | 1250 | 509 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-A disable arc has no output transition, so it stands in the delay table alone. Its delay is the time until the leg lets go of the output, and its table is read over slew alone.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | `EN` | 763 | 1180 | 489 | 765 | 1270 | 523 |
-| EN | Z | enable | always | 763 | 1180 | 489 | 764 | 1270 | 524 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A | Z | `EN` | 24.2 | 19.9 | 29.2 |
-| EN | Z | always | 17.0 | 14.0 | 20.7 |
-
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
+| From | To | Corner | Delay rise (ps) | Delay fall (ps) | Slew rise (ps) | Slew fall (ps) | Energy (fJ) | Disable (ps) |
+|---|---|---|---|---|---|---|---|---|
+| A | Z | typ_1p20V_25C | 648 | 759 | 763 | 765 | 24.2 | none |
+| A | Z | slow_1p08V_125C | 1010 | 1240 | 1180 | 1270 | 19.9 | none |
+| A | Z | fast_1p32V_m40C | 425 | 504 | 489 | 523 | 29.2 | none |
+| EN | Z | typ_1p20V_25C | 645 | 765 | 763 | 764 | 17.0 | 129 |
+| EN | Z | slow_1p08V_125C | 1000 | 1250 | 1180 | 1270 | 14.0 | 178 |
+| EN | Z | fast_1p32V_m40C | 420 | 509 | 489 | 524 | 20.7 | 96.5 |
 
 ## Leakage
-
-Leakage is the cell's mean over its states, as cell_leakage_power gives it, with its least and greatest state.
 
 | Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
 |---|---|---|---|---|---|
@@ -69,74 +34,16 @@ Leakage is the cell's mean over its states, as cell_leakage_power gives it, with
 | slow_1p08V_125C | 0.625 | 0.309 | `A&!EN` | 0.989 | `!A&EN` |
 | fast_1p32V_m40C | 0.152 | 0.0862 | `A&!EN` | 0.245 | `!A&EN` |
 
-Figures from lib/shd_typ_1p20V_25C.lib, lib/shd_slow_1p08V_125C.lib and lib/shd_fast_1p32V_m40C.lib, written by the characterisation run of `make char` (char/char.tcl) from the netlists that signoff extract writes.
-
 ## Beside sg13g2_ebufn_2
 
-The kit's sg13g2_ebufn_2 is the like cell of shd_tbuf_leg. We read its tables at the same slew and load by bilinear interpolation between their indexes, and a point outside a table fails rather than being extrapolated.
+Each delay ratio is our worst delay of the pair over the kit's worst from the same input at the same point, and the area ratio is our LEF's area over the kit's Liberty's.
 
-### Pins
-
-| Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
-|---|---|---|---|---|---|
-| Z | three-state output | `A`, high impedance while `TE_B` | 5.95 | 5.62 | 6.20 |
-| A | input |  | 2.62 | 2.44 | 2.83 |
-| TE_B | input |  | 6.38 | 5.99 | 6.89 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Delay
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | always | 809 | 1250 | 520 | 614 | 980 | 428 |
-| TE_B | Z | disable | always | 75.0 | 104 | 55.6 | 27.6 | 40.1 | 23.4 |
-| TE_B | Z | enable | always | 774 | 1200 | 497 | 947 | 1710 | 578 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-A disable arc has no output transition, so it stands in the delay table alone.
-
-### Output transition
-
-| From | To | Kind | Condition | Rise typ (ps) | Rise slow (ps) | Rise fast (ps) | Fall typ (ps) | Fall slow (ps) | Fall fast (ps) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | combinational | always | 1000 | 1560 | 641 | 683 | 1120 | 482 |
-| TE_B | Z | enable | always | 1000 | 1560 | 641 | 683 | 1120 | 482 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Internal energy
-
-The energy of an arc is its rise and fall tables added, so it is one rising and one falling output together.
-
-| From | To | Condition | Energy typ (fJ) | Energy slow (fJ) | Energy fast (fJ) |
-|---|---|---|---|---|---|
-| A | Z | always | 18.1 | 10.2 | 24.5 |
-| TE_B | Z | always | 62.5 | 63.5 | 54.7 |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Leakage
-
-| Corner | Mean (nW) | Least (nW) | Least state | Greatest (nW) | Greatest state |
-|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.236 | 0.138 | `!A&TE_B` | 0.331 | `!A&!TE_B` |
-| slow_1p08V_125C | 0.932 | 0.766 | `!A&TE_B` | 1.20 | `!A&!TE_B` |
-| fast_1p32V_m40C | 0.524 | 0.219 | `!A&TE_B` | 0.835 | `!A&!TE_B` |
-
-Kit figures from sg13g2_stdcell_CORNER.lib of the kit ihp-sg13g2 in PDK_ROOT, interpolated at the same point.
-
-### Ours over kit
-
-We set each data arc of shd_tbuf_leg beside the kit's arc from the same input, under the same condition where the kit has one and its arc with no condition otherwise.
-
-| From | To | Condition | Kit condition | Rise typ (ratio) | Rise slow (ratio) | Rise fast (ratio) | Fall typ (ratio) | Fall slow (ratio) | Fall fast (ratio) |
-|---|---|---|---|---|---|---|---|---|---|
-| A | Z | `EN` | always | 0.801 | 0.802 | 0.816 | 1.24 | 1.27 | 1.18 |
-
-|  | Ours (um2) | Kit (um2) | Ours over kit |
+| Ours over sg13g2_ebufn_2 | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| Area | 27.216 | 18.144 | 1.50 |
+| A to Z delay rise | 0.801 | 0.802 | 0.816 |
+| A to Z delay fall | 1.24 | 1.27 | 1.18 |
+| Area | 1.50 | 1.50 | 1.50 |
 
-Ratios of our figures from lib/ over the kit figures above, read at the same point. Our area is the LEF's and the kit's its Liberty's.
+## Sources
+
+Our figures are from shd_typ_1p20V_25C.lib, shd_slow_1p08V_125C.lib and shd_fast_1p32V_m40C.lib and the size from shd_tbuf_leg.lef, all written by `make library` (char/char.tcl from the netlists of `signoff extract`, gen/views.tcl for the LEF). The kit's figures are from sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib of ihp-sg13g2 under PDK_ROOT, read at the same point by bilinear interpolation between their indexes.
