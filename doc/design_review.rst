@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own. In the third round a draw of 40 dies showed that no die of the chosen sensor held the spread, and the plan now judges a sensor on 30 fixed-seed dies in one deck each and at the resistor corners. In the fourth round 300 draws of the kit's global statistics showed that the model corners hide how real dies latch, so the plan adds a population row over dies of global and local variation, judges the on current with each chain held at its trip, keeps the sensor's switch short and runs each bench that sweeps its own points once.
+Most of what the review of the SHARD plan found lies where the chip turns a process corner into drive strength. In the first round the sensor node could not name a corner at 1.2 V, a flag and the code path had the wrong polarity, one code for both edges could not hold the slew spread, and the OE arc that OpenSTA reports was the unit leg's alone. In the second round the slew bench re-sensed the corner at every temperature while the chip latches its code once, silicon raised nine flag states where the encoder knew five, a keeper as strong as a leg stalled a takeover, and no code was defined before the first sample. The plan now sets the sensor's targets by the half step between corners in cornerMOSlv, ranks sensor candidates by the slew spread they give, looks both codes up from all four flags, loads the OE variant under a cell name of its own and gives re-measurement an input of its own. In the third round a draw of 40 dies showed that no die of the chosen sensor held the spread, and the plan now judges a sensor on 30 fixed-seed dies in one deck each and at the resistor corners. In the fourth round 300 draws of the kit's global statistics showed that the model corners hide how real dies latch, so the plan adds a population row over dies of global and local variation, judges the on current with each chain held at its trip, keeps the sensor's switch short and runs each bench that sweeps its own points once. In the fifth round the slice and its LEF block came into view. A macro's inside is closed to the router, so the slice draws its own inner nets, the demonstrator's upper byte becomes one shd_bus8 under the same routed check, the block's timing reads the macro's netlist of leaves, a mux width of 2 gets a data select of its own, and a second build characterises only the cells it changes.
 
-"Design review of the SHARD plan" gives twenty-nine findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
+"Design review of the SHARD plan" gives thirty-four findings, and "SHARD architecture" was changed for each without easing a limit. We number them as the review does. The figures of the failing cases are the review's, worked with short ngspice decks on the kit's models or from the kit's Liberty and LEF files. Findings 10 to 14 began as the project's own reading of the plan and the specification, and the review's second round took them up. For those the last column also gives what our reading showed.
 
 Most tests that cover a finding belong to parts that are not built yet. There the entry names the step of "SHARD architecture", section Order of work, that builds the test, and the item stays on the pending list. "Parts not built yet" describes each of those parts as the plan now has it.
 
@@ -164,8 +164,35 @@ Findings
      - medium
      - The switch stays short. Leakage is cut in the chain's NMOS or with two stacked short switches, and every change is run again through the named, die and population rows as drawn.
      - bench/sensor_table.tcl and bench/sensor_dies.tcl on the drawn cells. The switch is 4 um in four fingers at 0.13 um (gen/sizes.tcl), unchanged. The leakage cut is not designed yet, and the off current stays missed at 14.8 nA at slow_1p08V_125C (step 6, pending as shard:case:sensor_leakage_cut).
+   * - 30
+     - In shd_bus8 each slice has four nets between its leaves, the data bit to the three leg selects' S and the driver's A, and each leg select's X to its EN. The row template leaves them to the router, and a macro's OBS closes its inside, so 32 nets stay open and shd_bus8 fails lvs.
+     - high
+     - shd_slice draws its four inner nets on Metal3 between the power straps, with its vias off the bus tracks, and the template lists those Metal3 tracks.
+     - lvs of shd_bus8 in signoff run. shd_slice and shd_bus8 are not built yet (step 5), pending as shard:cell:shd_slice, shard:cell:shd_bus8 and shard:case:slice_inner_nets. Today's first routed block has row-form slices only, whose inner nets the router joins.
+   * - 31
+     - signoff's routed check counts the block's own components, so a placed shd_bus8 would leave shd_mux2, shd_mux4 and shd_tbuf3 unused and fail. A trial block to find this out, and a second ORFS block outside signoff run, would leave the macro form of the fourth use unchecked.
+     - high
+     - The demonstrator drives a sixteen-bit bus, bits 0 to 7 as row-form slices and bits 8 to 15 as one shd_bus8 on the same tracks, judged by one routed check. There is no trial block and no second block.
+     - The routed check of the demonstrator. shd_first_block has two row-form slices and no macro yet. The macro joins it with shd_bus8 (step 5) and the sixteen bits come with the demonstrator (step 9), pending as shard:block:demonstrator and shard:case:bus8_in_demonstrator. No second block was built.
+   * - 32
+     - A timing model of shd_bus8 from OpenSTA takes each pin pair's worst path through the leaves' Liberty, so PG[0] to Z is the unit leg's enable arc, 1.05 ns rise and 1.30 ns fall at slow_1p08V_125C and 0.25 pF. With encoder and track that is about 1.7 to 1.95 ns against 1.2 ns, and Z loses its three-state nature.
+     - high
+     - The block's STA reads the macro's structural netlist of leaves with the slow code's shd_tbuf3 variant in place and lumped wire capacitance from its extraction. A timing model per code, with Z three-state, is a later view.
+     - bench/block_sta.tcl with its ngspice comparison, not written yet (step 9), pending as shard:bench:block_sta and shard:case:bus8_timing_netlist.
+   * - 33
+     - With a mux width of 2 the data select is a shd_mux2, whose A0 and A1 are Metal2 lines the cell's height. Tiled eight times they meet at every shared rail and join all data inputs, and S never reaches the S[0] track. CI never built this, since its second parameter file has a mux width of 4.
+     - high
+     - The data select of width 2 is shd_mux2_d, the shd_mux2 circuit on shd_mux4's pin plan, and CI's second build takes a mux width of 2.
+     - drc, lvs and liberty of the second build. CI's second build, configs/two_legs.tcl, now runs through ``make library`` and is held to drc, lvs, lef and liberty, with a mux width of 4. shd_mux2_d is not drawn yet (step 5), so the second file keeps a width of 4 until it is, pending as shard:cell:shd_mux2_d and shard:case:second_build_mux_width_2.
+   * - 34
+     - The last two-core run took 1618 s. A second build characterised whole (about 480 s on two cores), a second block (about 250 s) and the population bench (about 10 minutes) bring it near 50 minutes before shd_mux4, shd_tinv, shd_keep, three sensors and the demonstrator, and the budget table had no two-core column.
+     - high
+     - A build characterises only the cells whose extracted netlists differ from the default build's, the second block is gone (finding 31), shd_bus8 has a structural Verilog model for the logic check, and the budget table holds both machines, with a step past its budget listed as pending.
+     - CI step times on 8 and 2 cores. ``make library`` characterises a build other than build/ with ``--reuse build`` (doc/characterisation.md, Other parameter files), and the two-leg build runs 36 decks for its driver where the default build runs 132. tests/library.test holds the choice: a netlist equal to the default build's is not characterised again, and one with a device more or less is. The README's budget table, section CI and budgets, holds both machines' budgets with a clean-clone run on each, and a step past its budget is pending under shard:budget. shd_bus8's structural Verilog model comes with it (step 5).
 
 The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound. Its fourth round found that judging the rows fed by the sensor table, the die bench and the slew spread bench at the one corner typ_1p20V_25C gives the same figures from one run.
+
+The fifth round also asked for a datasheet of one row per input and output pair with the worst of its conditions, since a 60-line page cannot list shd_mux4's arcs condition by condition, and for a macro SIZE that covers the outer rails' halves. The first is in char/datasheet.tcl, whose pages are at most 60 lines (tests/datasheet.test), and the second comes with shd_bus8 (step 5). It found sound that mirroring keeps S, PG and NG joined across slices at a mux width of 4, that TopMetal1 power vias to Metal3 straps miss the code tracks, and that ``signoff extract`` keeps each build's netlists apart. We give each build's extraction its own folder with ``--to`` as well, so that the second build never writes over build/extracted.
 
 Keeper contention with kit stand-ins
 ------------------------------------

@@ -210,7 +210,7 @@ test registry-2.5 {a notice holds a file name with line ends and a backslash on 
 
 # SIGNOFF CONFIGURATION
 # The cell list names the driver through the variable driver, whose default is
-# the default build's and whose second build's value stands in the Makefile.
+# the default build's and whose value for another build bin/shard vars gives.
 test registry-3.1 {signoff's cell list is the registry's drawn cells for the default build} -body {
     set toml [read_toml [file join $root signoff shd.toml]]
     set driver [dict get $toml vars driver]
@@ -239,9 +239,13 @@ test registry-3.4 {signoff's extra cells are the registry's schematic-only cells
     list [expr {$unlaid eq [registry::schematic_only [config::load [file join $root configs default.tcl]]]}] $result
 } -result {1 {shd_psens_f - - sensor_table 1 shd_psens_s {} {} sensor_table 1 shd_nsens_f {} {} sensor_table 1 shd_nsens_s {} {} sensor_table 1}}
 
-test registry-3.2 {the Makefile names the second build's driver as the registry does} -body {
-    regexp -line {^TWO_LEGS_DRIVER = (\S+)$} [read_file [file join $root Makefile]] -> driver
+# The Makefile names the second build's parameter file, and bin/shard vars
+# gives signoff that file's driver from the registry.
+test registry-3.2 {signoff's driver for the Makefile's second build is the registry's} -body {
     regexp -line {^TWO_LEGS_CONFIG = (\S+)$} [read_file [file join $root Makefile]] -> config
+    regexp -line {^TWO_LEGS_BUILD = (\S+)$} [read_file [file join $root Makefile]] -> folder
+    set vars [exec tclsh [file join $root bin shard] vars [file join $root $config] [file join $root $folder]]
+    regexp {driver=(\S+)} $vars -> driver
     list $driver [lindex [registry::names [config::load [file join $root $config]]] 2]
 } -result {shd_tbuf2_w13 shd_tbuf2_w13}
 

@@ -8,26 +8,28 @@ Every leaf is a Magic layout on the kit's CoreSite row, drawn by a Tcl script fr
 
 `gen/registry.tcl` holds one record per cell, with its ports, function and three-state enable. The default parameter file builds shd_endcap, shd_tbuf_leg and shd_tbuf3 with their layouts, and `doc/segmented_driver.md` describes them with their bench figures. It draws shd_mux2, the select cell that sets each leg's enable, which `doc/select_cells.md` describes beside the kit's sg13g2_mux2_1. It also draws the skew inverters shd_skinv_hi and shd_skinv_lo and the PMOS fast sensor shd_psens_f, which `doc/sensor_cells.md` describes. The other three corner sensors exist as schematics, CDL and Verilog models, and their layouts are not drawn yet. `doc/sensor_study.md` gives the sensors' design. The cells still to come, and every figure of the specification not met yet, are listed in `signoff/pending`.
 
-Every drawn cell also has Liberty at the three signed-off corners in `lib/`, a Verilog model with specify delays in `verilog/shd_cells.v` and a datasheet in `doc/datasheets/`. The characteriser in `char/` writes all three from the netlists that `signoff extract` writes, and `doc/characterisation.md` describes it.
+Every drawn cell also has Liberty at the three signed-off corners in `lib/`, a Verilog model with specify delays in `verilog/shd_cells.v` and a one-page datasheet in `doc/datasheets/`. The characteriser in `char/` writes all three from the netlists that `signoff extract` writes, and `doc/characterisation.md` describes it.
 
 ## Use
 
 Two commands do everything, from a clone on a machine with the tools below.
 
 ```
-make views    # builds every view of the default parameter file into build/
-make check    # characterises, runs the tests, signoff run signoff/shd.toml, and the second build's checks
+make library  # builds every view of the default parameter file into build/
+make check    # the routed block, the second build, the tests and signoff run signoff/shd.toml
 ```
 
-`make check` first runs `make block`, which places and routes shd_first_block, the first block with every drawn row cell, through ORFS from `block/config.mk` into build/block. `doc/block.md` describes it. Then `make char` extracts every drawn cell with `signoff extract` and characterises it into build/lib, then `make verilog` and `make datasheets`, which write build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built. `make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, `make rc-check` holds two Liberty delays against the output devices' on-resistance, and `make second-check` holds a disable delay and a max_capacitance, which signoff does not simulate, against decks of their own.
+`make library` builds the layouts, GDS, CDL and LEF with `bin/shard build`, extracts every drawn cell with `signoff extract` into build/extracted and characterises it into build/lib, then writes build/verilog/shd_cells.v and build/datasheets from those files. signoff judges the committed copies and holds them equal to the ones just built.
 
-On the last clean-clone run of `.ci/run` on 8 cores (run 20261220T200331Z in `runs/ci_times.csv`), `make views` took 1 s and `make check` 517 s, of which the characterisation took 112 s, the tests 128 s, `signoff run` 262 s and the second build with its checks 13 s. The whole run took 522 s. "CI and budgets" below gives a two-core run as well.
+`make library CONFIG=FILE BUILD=DIR` does the same for another parameter file in the folder DIR. `bin/shard vars CONFIG DIR` gives signoff that file's driver name and folder. A cell whose extracted netlist and LEF equal those of the default build in build/ takes its tables from build/lib, so another build characterises only what it changes. A missing or garbled parameter file, or a DIR that is the repository's root, is refused before anything is written.
 
-`make check` also builds `configs/two_legs.tcl`, two legs of weights 1 and 3, into build/two_legs and holds its cells to drc, lvs and lef with `signoff run ... --only drc,lvs,lef`.
+`make check` runs `make library`, then `make block`, which places and routes shd_first_block, the first block with every drawn row cell, through ORFS from `block/config.mk` into build/block. `doc/block.md` describes it. It then builds `configs/two_legs.tcl`, two legs of weights 1 and 3, through `make library` into build/two_legs, runs the tests and `signoff run`, and holds the second build to drc, lvs, lef and liberty with `signoff run ... --only drc,lvs,lef,liberty`.
+
+`make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, `make rc-check` holds two Liberty delays against the output devices' on-resistance, and `make second-check` holds a disable delay and a max_capacitance, which signoff does not simulate, against decks of their own.
 
 `make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study. `make select-check` holds the growth of a delay of the select bench against the output device's on-resistance on the extracted shd_mux2.
 
-`make update` copies the built layouts, schematics, Verilog models, CDL, LEF, Liberty, Verilog with specify and datasheets over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. `bin/shard build CONFIG FOLDER` builds from another parameter file into another folder.
+`make update` copies the built layouts, schematics, Verilog models, CDL, LEF, Liberty, Verilog with specify and datasheets over the committed ones after a change to a cell's file, to `gen/sizes.tcl` or to the template. It copies from build/ alone and refuses another BUILD.
 
 ## CI and budgets
 
@@ -104,7 +106,7 @@ The project needs Magic 8.3, ngspice, KLayout, netgen, Tcl 8.6 with tcllib and T
 - `doc/segmented_driver.md` describes shd_tbuf_leg and shd_tbuf3 and gives their bench figures.
 - `doc/sensor_cells.md` describes the drawn skew inverters and shd_psens_f, with their settle and current figures.
 - `doc/block.md` describes the first routed block, its placement and its size.
-- `doc/design_review.rst` keeps the twenty-nine findings of the four rounds of the design review, with the test or step that covers each.
+- `doc/design_review.rst` keeps the thirty-four findings of the five rounds of the design review, with the test or step that covers each.
 - `doc/sensor_study.md` gives the corner sensor candidates, their tables and the chosen design.
 - `doc/parts.md` holds the rules for parts not built yet, and `doc/reports/` the study reports.
 

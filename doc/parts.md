@@ -147,3 +147,13 @@ The characteriser writes three-state enable and disable arcs from each EN pin of
 - The bench prints which arc it used, and that arc is held against an ngspice run of the extracted path, the row's second simulation. The bench is step 9.
 
 The review timed code 7 at 0.24 and 0.31 ns from EN to Z at the slow corner, inside the 0.55 ns of its stage.
+
+## Slice and LEF block
+
+shd_slice is the tile of one bit, one row high. It places the data select, three shd_mux2 and shd_tbuf3 as instances of the leaves at the template's slice plan, and shd_bus8 tiles it eight times with odd slices mirrored and shd_endcap at both ends of every row. Both are step 5, and the rules below come from the fifth round of the review.
+
+- A macro's OBS closes its inside to the router, so shd_slice draws its four inner nets itself on Metal3 between the power straps. These are the data bit to the three leg selects' S and the driver's A, and each leg select's X to its EN. Their vias stay off the bus tracks, and `tech/template.tcl` lists the Metal3 tracks (finding 30).
+- shd_bus8 has LEF CLASS BLOCK with a SIZE of whole sites and rows that covers the outer rails' halves, S, PG and NG pins at the top and bottom edges on their tracks, each slice's A0 to A3 and Z on Metal3 at the west and east edges, and a structural Verilog model of its leaves for the logic check (finding 34).
+- The demonstrator drives bits 0 to 7 as row-form slices and bits 8 to 15 as one shd_bus8 on the same tracks, and one routed check judges both forms (finding 31).
+- The block's STA reads the macro's structural netlist with the slow code's shd_tbuf3 variant in place and lumped wire capacitance from its extraction, since a timing model from OpenSTA would take the unit leg's enable arc for PG to Z and lose Z's three-state nature (finding 32).
+- With a mux width of 2 the data select is shd_mux2_d, the shd_mux2 circuit on shd_mux4's pin plan with A0 and A1 on Metal1 and S on the S[0] track. A plain shd_mux2 tiled eight times would join all data inputs at the shared rails. CI's second parameter file takes a mux width of 2 once shd_mux2_d is drawn (finding 33).
