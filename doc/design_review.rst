@@ -48,7 +48,7 @@ Findings
      - A 7 by 7 grid at a fixed 10 ps step could not rebuild committed Liberty inside the 60-minute CI limit.
      - high
      - A 5 by 5 grid, ngspice's own step, one job per cell, corner and arc, the three signed-off corners only, and a record of every CI run's step times.
-     - The CI script appends step times to runs/ci_times.csv with the cores it saw. make char characterises the three corners on a 5 by 5 grid with one ngspice deck per cell, corner and arc and ngspice's own step (doc/characterisation.md). Since step 4 every run also places and routes the first block (doc/block.md). In the clean-clone run 20261220T213455Z on 8 cores characterisation took 130 s against 8 minutes, the block 71 s against 6, and the whole run 700 s. Its runs project 492 s of characterisation on 2 cores, and run 20261220T214715Z pinned to 2 cores took 477 s of characterisation, 85 s for the block and 1618 s in all, within 60 minutes.
+     - The CI script appends step times to runs/ci_times.csv with the cores it saw. make char characterises the three corners on a 5 by 5 grid with one ngspice deck per cell, corner and arc and ngspice's own step (doc/characterisation.md). Since step 4 every run also places and routes the first block (doc/block.md). In the clean-clone run 20261220T213455Z on 8 cores characterisation took 130 s against 8 minutes, the block 71 s against 6, and the whole run 700 s. Its runs project 492 s of characterisation on 2 cores, and run 20261220T214715Z pinned to 2 cores took 477 s of characterisation, 85 s for the block and 1618 s in all, within 60 minutes. The runs of dfdb096, which add the second build's characterisation, took 803 s on 8 cores (20261221T003240Z) and 2485 s on 2 (20261221T004720Z).
    * - 7
      - With RST low at 125 C the sensor's large NMOS gates leak, and a lean sensor drew 9 nA at tt and 32 to 44 nA at ff against 10 nA.
      - medium
@@ -188,7 +188,7 @@ Findings
      - The last two-core run took 1618 s. A second build characterised whole (about 480 s on two cores), a second block (about 250 s) and the population bench (about 10 minutes) bring it near 50 minutes before shd_mux4, shd_tinv, shd_keep, three sensors and the demonstrator, and the budget table had no two-core column.
      - high
      - A build characterises only the cells whose extracted netlists differ from the default build's, the second block is gone (finding 31), shd_bus8 has a structural Verilog model for the logic check, and the budget table holds both machines, with a step past its budget listed as pending.
-     - CI step times on 8 and 2 cores. ``make library`` characterises a build other than build/ with ``--reuse build`` (doc/characterisation.md, Other parameter files), and the two-leg build runs 36 decks for its driver where the default build runs 132. tests/library.test holds the choice: a netlist equal to the default build's is not characterised again, and one with a device more or less is. The README's budget table, section CI and budgets, holds both machines' budgets with a clean-clone run on each, and a step past its budget is pending under shard:budget. shd_bus8's structural Verilog model comes with it (step 5).
+     - CI step times on 8 and 2 cores. ``make library`` characterises a build other than build/ with ``--reuse build`` (doc/characterisation.md, Other parameter files), and the two-leg build runs 36 decks for its driver where the default build runs 132. tests/library.test holds the choice: a netlist equal to the default build's is not characterised again, and one with a device more or less is. The README's budget table, section CI and budgets, holds both machines' budgets with a clean-clone run on each. In runs 20261221T003240Z (8 cores) and 20261221T004720Z (2 cores) the second build's ``make library`` took 59 s and 159 s, its checks 16 s and 25 s, and the whole run 803 s and 2485 s. The die bench and the tests are past their budgets and pending under shard:budget. shd_bus8's structural Verilog model comes with it (step 5).
 
 The review's second round also checked the keeper's strength and hold at every corner, its cost on the edges of codes 1 and 7, the load of a shd_skinv_hi on Z (about 39 fF, 5 % on code 7) and the OE budget with code 7 (EN to Z 0.24 and 0.31 ns at the slow corner, inside 0.55 ns), and found them sound. Its fourth round found that judging the rows fed by the sensor table, the die bench and the slew spread bench at the one corner typ_1p20V_25C gives the same figures from one run.
 

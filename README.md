@@ -33,30 +33,29 @@ make check    # the routed block, the second build, the tests and signoff run si
 
 ## CI and budgets
 
-`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The two runs below are clean clones of e434279, the commit that adds the routed block. The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc, the flow's, the characteriser's and signoff's job counts saw two cores, and nothing was left out or eased.
+`.ci/run` must end within 60 minutes, on this 8-core machine or on a 2-core one. Every run appends its step times, with the cores it saw, to `runs/ci_times.csv`. The budgets are those of "SHARD architecture", section CI and budgets, and the two runs below are clean clones of dfdb096, the commit that brings `make library` and the second build's Liberty. The two-core run was pinned to cores 0 and 1 with `taskset -c 0,1`, so that nproc, the flow's, the characteriser's and signoff's job counts saw two cores, and nothing was left out or eased.
 
-| step | budget on 8 cores | run 20261220T213455Z, 8 cores | run 20261220T214715Z, 2 cores |
-|---|---|---|---|
-| install | | 3 s | 5 s |
-| views | 2 min | 3 s | 3 s |
-| block synthesis, placement and routing | 6 min with STA | 71 s | 85 s |
-| signoff extract | | 2 s | 3 s |
-| characterisation of three corners | 8 min with the extraction | 130 s | 477 s |
-| Verilog and datasheets | 2 min with the tests | 0 s | 1 s |
-| tests | | 176 s | 152 s |
-| signoff run | 20 min | 298 s | 873 s |
-| die bench, inside signoff run | 2 min | 250 s | 650 s |
-| second build and its checks | | 17 s | 19 s |
-| whole run | 60 min | 700 s | 1618 s |
+| step | budget on 8 cores | budget on 2 cores | run 20261221T003240Z, 8 cores | run 20261221T004720Z, 2 cores |
+|---|---|---|---|---|
+| leaves, GDS, LEF, CDL (views) | 2 min | 2 min | 2 s | 3 s |
+| signoff extract, characterisation of three corners | 8 min | 12 min | 160 s | 596 s |
+| second build with its characterisation and checks | 2 min | 4 min | 75 s | 184 s |
+| Verilog, datasheets, tests | 2 min | 4 min | 163 s | 196 s |
+| block synthesis, placement and routing | 6 min with STA | 6 min with STA | 78 s | 102 s |
+| signoff run, with the benches inside it | 20 min | 30 min | 321 s | 1398 s |
+| of which sensor die bench | 2 min | 8 min | 228 s | 1292 s |
+| of which population slew bench | 4 min | 10 min | not built | not built |
+| install | | | 4 s | 6 s |
+| whole run | 60 min | 60 min | 803 s | 2485 s |
 
-- The block's flow gains little from more cores here, and two cores cost it 14 s. Inside signoff run the routed check took 26 s on 8 cores and 166 s on 2, beside the other checks.
-- The characteriser's runs project 492 s on two cores from the 8-core run (char_2core_projection in runs/ci_times.csv), and the two-core run took 477 s.
-- signoff's arcs check simulates the Liberty tables again, 405 items at three corners. It took 157 s of signoff run on 8 cores and 524 s on 2, alongside the other checks.
-- The rows of the sensor table and the die bench name typ_1p20V_25C alone, since both benches sweep the fifteen points themselves, so signoff runs each of them once. Before that, on run 20261220T143302Z, it ran each three times at once and the whole run took 1281 s on 8 cores.
+- Two steps are past their budgets and stand in `signoff/pending` under shard:budget. The die bench takes 228 s on 8 cores and 1292 s on 2, because the logic, abutment, routed, arcs and fault checks share the cores with it. The tests take 163 s on 8 cores against the 2 minutes of their row, of which tests/benches.test takes about 60 s.
+- The second build characterises only its driver, 36 decks where the default build runs 132, since the other six drawn cells equal the default build's and take its tables. Its `make library` took 59 s on 8 cores and 159 s on 2, and its drc, lvs, lef and liberty checks 16 s and 25 s.
+- The characteriser's runs project 599 s on two cores from the 8-core run (char_2core_projection in runs/ci_times.csv), and the two-core run took 592 s of characterisation.
+- signoff's arcs check simulates the Liberty tables again, 405 items at three corners. It took 149 s of signoff run on 8 cores and 1295 s on 2, alongside the other checks.
+- On this machine a step varies by up to a factor of two between runs. The clean-clone runs of e434279 took 700 s on 8 cores (20261220T213455Z) and 1618 s on 2 (20261220T214715Z), with a die bench of 250 s and 650 s. In the two-core run of dfdb096 signoff run took 1398 s against 873 s in run 20261220T214715Z, on the same cells, and its routed check 687 s against 166 s.
+- The rows of the sensor table and the die bench name typ_1p20V_25C alone, since both benches sweep the fifteen points themselves, so signoff runs each of them once.
 - signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items do not run the sensor table. They stay pending with a reason that starts with "tool:".
-- The die bench takes 250 s inside `signoff run` against its 2 minutes, because the logic, abutment, arcs and fault checks share the cores with it. It stays in `signoff/pending` as over its budget. In the last run before the block (20261220T204111Z, 8 cores) it took 185 s, and before characterisation 167 s and 304 s (20261220T181052Z and 20261220T183901Z), so on this machine a step varies by up to a factor of two between runs. The tests took 140 s in run 20261220T204111Z, and the block's own test file adds about 2 s of them.
-- The last runs before the block took 542 s on 8 cores (20261220T204111Z) and 1530 s on 2 (20261220T201351Z).
-- The population bench has no step yet.
+- The block has no STA step yet, and the population bench has no step yet.
 
 ## Parameter files
 
