@@ -115,7 +115,7 @@ The leakage of shd_psens_f with RST high is not simulated again by signoff eithe
 
 ## Time
 
-In the clean-clone runs of dfdb096 the default build's characterisation took 157 s on 8 cores (20261221T003240Z) and 592 s on 2 (20261221T004720Z), and the second build's, its driver alone, 51 s of runs in a `make library` of 59 s on 8 cores. Earlier runs follow.
+In the clean-clone runs of dfdb096 the default build's characterisation took 157 s on 8 cores (20261221T003240Z) and 592 s on 2 (20261221T004720Z), and the second build's, its driver alone, 51 s in a `make library` of 59 s on 8 cores. Earlier runs follow.
 
 In the clean-clone CI run 20261220T200331Z on this 8-core machine the characterisation of the three corners took 112 s against the budget's 8 minutes, and its 132 runs took 859 s of their own, so the projection for two cores is 429 s. `.ci/run` records both in runs/ci_times.csv, as char and char_2core_projection. The extraction before it took 2 s.
 
