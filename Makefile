@@ -192,6 +192,14 @@ code-table:
 sensor-dies: build/sensors.spice
 	tclsh bench/sensor_dies.tcl build/sensors.spice
 
+# The unit leg and sg13g2_ebufn_2 of the driver bench against 0.69 R C of their
+# output devices, and the leg ratio against the weights, at the typical corner.
+# The kit's cell is extracted into a folder of its own.
+driver-check: views
+	signoff extract $(SIGNOFF_CONFIG) shd_tbuf3 shd_tbuf_leg
+	signoff extract $(SIGNOFF_CONFIG) sg13g2_ebufn_2 --to build/extracted_kit
+	tclsh bench/driver_check.tcl build/extracted build/extracted_kit/sg13g2_ebufn_2.spice configs/default.tcl
+
 # EXTRACTED SENSORS
 # The drawn sensor cells as signoff extracts them, beside the schematics of the
 # sensors not drawn yet. signoff judges a sensor row on the schematics alone

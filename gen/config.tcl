@@ -1,10 +1,17 @@
 namespace eval config {
-    variable keys {legs leg_weights mux_width slices skinv_hi skinv_lo psens_f psens_s nsens_f nsens_s}
+    variable keys {legs leg_weights mux_width slices leg_topology skinv_hi skinv_lo psens_f psens_s nsens_f nsens_s}
     variable here [file dirname [file normalize [info script]]]
 
     # A slice is one bit of the result bus. Four times the plan's 16 bits is the
     # most we accept, so that a mistyped count never reaches the block generator.
     variable max_slices 64
+
+    # LEG TOPOLOGY
+    # The split leg has a NAND2 and a NOR2 before single output devices, and the
+    # stacked leg an inverter on A before two-high stacks with the enable outside.
+    # A file without the key keeps the split leg.
+    variable topologies {split stacked}
+    variable default_topology split
 
     # SENSOR DEVICES
     # Each skew inverter and sensor key holds a dict of these subkeys. A subkey
@@ -54,11 +61,16 @@ proc config::load {path} {
     variable keys
     variable subkeys
     variable max_slices
+    variable topologies
+    variable default_topology
 
     set config [pairs $path]
 
     # DRIVER
     foreach key $keys {
+        if {$key eq "leg_topology"} {
+            continue
+        }
         if {![dict exists $config $key] && ![dict exists $subkeys $key]} {
             fail "$path: $key: missing"
         }
@@ -97,6 +109,13 @@ proc config::load {path} {
     }
     if {$slices > $max_slices} {
         fail "$path: slices: $slices is more than $max_slices"
+    }
+    if {![dict exists $config leg_topology]} {
+        dict set config leg_topology $default_topology
+    }
+    set topology [dict get $config leg_topology]
+    if {$topology ni $topologies} {
+        fail "$path: leg_topology: '$topology' is not [join $topologies { or }]"
     }
 
     # SENSOR

@@ -238,7 +238,7 @@ registry::record shd_tbuf_leg {
     }
     function {Z A}
     enable {Z EN}
-    parameters no
+    parameters yes
 }
 
 registry::record shd_tbuf {

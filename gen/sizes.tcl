@@ -30,6 +30,32 @@ namespace eval sizes {
     # the parameter file refuses heavier legs.
     variable max_weight 5
 
+    # STACKED LEG
+    # Each device of a two-high stack is twice the split leg's single device, so a
+    # unit of weight has 1.48 um of NMOS and 3.0 um of PMOS in each position, in
+    # two NMOS and four PMOS fingers of the split leg's widths. In
+    # bench/leg_study.tcl the unit leg's worse slew at 0.25 pF then comes within
+    # 1 % of the split leg's at tt and 6 % under it at ss. The gate pads beside
+    # the rows would take fingers of up to 0.765 um.
+    # The A inverter drives the inner gates, 4.48 um per unit, and the EN inverter
+    # the outer PMOS gates, 3.0 um per unit. Each has one finger per unit of
+    # weight, with the PMOS as wide as the row holds, which loads it about four
+    # times its own gate. The A inverter's NMOS of 0.55 um speeds the AB fall that
+    # starts the rise of Z. In bench/leg_study.tcl at 100 fF, the unit leg's delay
+    # times area over sg13g2_ebufn_2 came to 1.05 (tt) and 1.06 (ss) with 0.37 um,
+    # 1.02 and 1.05 with 0.55 um, and 1.03 and 1.06 with 0.74 um, where the fall
+    # of Z, which this NMOS does not drive, is the slower edge.
+    variable stacked {
+        n_finger    0.74
+        p_finger    0.75
+        n_per_unit  2
+        p_per_unit  4
+        a_n         0.55
+        a_p         0.75
+        en_n        0.37
+        en_p        0.75
+    }
+
     # SELECT
     # Widths of shd_mux2, in micrometres, all at the gate length above. The select
     # inverter makes SB, the stack is the two clocked inverters that share Y, and

@@ -72,11 +72,12 @@ proc config_test::refusal {name} {
 }
 
 # GOOD FILES
-test config-1.1 {the default build loads with every key} -body {
+test config-1.1 {the default build loads with every key, and the split leg where it names none} -body {
     set config [config::load [config_test::case good]]
     list [dict get $config legs] [dict get $config leg_weights] \
-        [dict get $config mux_width] [dict get $config slices] [dict size $config]
-} -result {3 {1 2 4} 4 8 10}
+        [dict get $config mux_width] [dict get $config slices] \
+        [dict get $config leg_topology] [dict size $config]
+} -result {3 {1 2 4} 4 8 split 11}
 
 test config-1.2 {a two-leg file with mux width 2 and one slice loads} -body {
     set config [config::load [config_test::case good_mux2]]
@@ -304,7 +305,7 @@ test config-5.21 {a sensor dict with an unclosed quote is refused as garbled} -b
 test config-5.22 {a file without psens_s takes the library's psens_s and keeps its other five} -body {
     set config [config::load [config_test::case sensor_missing]]
     list [config_test::taken $config [config_test::case sensor_missing]] [dict size $config]
-} -result {{file file file library file file} 10}
+} -result {{file file file library file file} 11}
 
 # RESISTOR SINK
 test config-5.23 {an rppd sink of 0.5 um by 100 um, at both of its limits, is accepted} -body {
@@ -437,7 +438,7 @@ foreach {number name legs weights mux_width slices} {
         set config [config::load $path]
         list [dict get $config legs] [dict get $config leg_weights] [dict get $config mux_width] \
             [dict get $config slices] [dict size $config] [config_test::taken $config $path]
-    } -result [list $legs $weights $mux_width $slices 10 {library library library library library library}]
+    } -result [list $legs $weights $mux_width $slices 11 {library library library library library library}]
 }
 
 test config-6.5 {a file that sets skinv_lo keeps its own and takes the library's other five} -body {
@@ -489,6 +490,42 @@ test config-6.13 {a library sensor file without nsens_f is refused by its name} 
 test config-6.14 {the library sensor file is put back after the cases that change it} -body {
     expr {$sizes::library_sensor eq $config_test::library_sensor}
 } -result 1
+
+# LEG TOPOLOGY
+test config-8.1 {the stacked leg is taken by name} -body {
+    dict get [config::load [config_test::case topology_stacked]] leg_topology
+} -result stacked
+
+test config-8.2 {the split leg named outright loads as the split leg} -body {
+    dict get [config::load [config_test::case topology_split]] leg_topology
+} -result split
+
+test config-8.3 {an unknown topology is refused by key and value} -body {
+    config_test::refusal topology_unknown
+} -match glob -result {SHARD CONFIG / *config_topology_unknown.tcl: leg_topology: 'stack' is not split or stacked}
+
+test config-8.4 {a topology in capitals is refused} -body {
+    config_test::refusal topology_capital
+} -match glob -result {SHARD CONFIG / *: leg_topology: 'Stacked' is not split or stacked}
+
+test config-8.5 {two topologies in braces are refused with the value quoted} -body {
+    config_test::refusal topology_braced
+} -match glob -result {SHARD CONFIG / *: leg_topology: 'stacked split' is not split or stacked}
+
+test config-8.6 {an empty topology is refused} -body {
+    config_test::refusal topology_empty
+} -match glob -result {SHARD CONFIG / *: leg_topology: '' is not split or stacked}
+
+test config-8.7 {a topology given twice is refused} -body {
+    config_test::refusal topology_twice
+} -match glob -result {SHARD CONFIG / *: line 6: key 'leg_topology' is given twice}
+
+test config-8.8 {the committed stacked file is the default file with the stacked leg} -body {
+    set default [config::load [file join $config_test::root configs default.tcl]]
+    set stacked [config::load [file join $config_test::root configs leg_stacked.tcl]]
+    list [dict get $default leg_topology] [dict get $stacked leg_topology] \
+        [expr {[dict remove $default leg_topology] eq [dict remove $stacked leg_topology]}]
+} -result {split stacked 1}
 
 # FILE NAMES
 # The case file holds a two-leg build. The test copies it to a name with control

@@ -186,7 +186,7 @@ test registry-2.2 {the driver's name tells its weights apart} -body {
 test registry-2.3 {only the cells that depend on the parameter file name it} -body {
     join [lmap cell [registry::cells [case good]] {registry::sources $cell configs/trial.tcl}] \n
 } -result {gen/cells/shd_endcap.tcl
-gen/cells/shd_tbuf_leg.tcl
+gen/cells/shd_tbuf_leg.tcl configs/trial.tcl
 gen/cells/shd_tbuf.tcl configs/trial.tcl
 gen/cells/shd_mux2.tcl
 gen/cells/shd_skinv.tcl configs/trial.tcl

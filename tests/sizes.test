@@ -25,12 +25,12 @@ test sizes-1.1 {the checks run outside Magic, with no sg13g2::ruleset loaded} -b
 } -result 0
 
 test sizes-1.2 {the committed parameter files fit every drawn cell} -body {
-    lmap name {default two_legs} {
+    lmap name {default two_legs leg_stacked} {
         set path [file join $root configs $name.tcl]
         registry::check_sizes [config::load $path] $path
         set name
     }
-} -result {default two_legs}
+} -result {default two_legs leg_stacked}
 
 # An inverter NMOS finger of 0.96 um, a PMOS finger of 1.24 um, a node finger of
 # 0.30 um and an rppd 0.51 um wide, each the most its row holds.
@@ -65,5 +65,50 @@ test sizes-2.6 {an rst sink, which shd_psens_f does not draw, is refused} -body 
 test sizes-2.7 {a mixed sink, which shd_psens_f does not draw, is refused} -body {
     check sizes_mixed_sink
 } -result {SHARD SIZES / sizes_mixed_sink.tcl: shd_psens_f cannot be drawn: psens_f: only an rppd sink is drawn, not mixed}
+
+# STACKED LEG
+# The stacked fingers come from gen/sizes.tcl, so each case sets them for one
+# check and puts them back however the check ends.
+proc check_stacked {name changes} {
+    set kept $sizes::stacked
+    set sizes::stacked [dict merge $kept $changes]
+    try {
+        set path [file join $::root configs $name.tcl]
+        if {[catch {registry::check_sizes [config::load $path] $path} message options]} {
+            return "[dict get $options -errorcode] / [string map [list $::root/ {}] $message]"
+        }
+        return fits
+    } finally {
+        set sizes::stacked $kept
+    }
+}
+
+test sizes-3.1 {stacked fingers of 0.765 um, the most the pads allow, fit} -body {
+    check_stacked leg_stacked {n_finger 0.765 p_finger 0.765}
+} -result fits
+
+test sizes-3.2 {a stacked NMOS finger one grid step wider is refused before Magic starts} -body {
+    check_stacked leg_stacked {n_finger 0.77}
+} -result {SHARD SIZES / configs/leg_stacked.tcl: shd_tbuf_leg cannot be drawn: stacked leg: 0.77 um NMOS and 0.75 um PMOS fingers leave the NMOS and the EN pads 0.065 um apart, under Gat.d 0.07 um}
+
+test sizes-3.3 {a stacked PMOS finger one grid step wider is refused} -body {
+    check_stacked leg_stacked {p_finger 0.77}
+} -result {SHARD SIZES / configs/leg_stacked.tcl: shd_tbuf_leg cannot be drawn: stacked leg: 0.74 um NMOS and 0.77 um PMOS fingers leave the ENB pads and the PMOS 0.065 um apart, under Gat.d 0.07 um}
+
+test sizes-3.4 {the split leg does not read the stacked sizes} -body {
+    check_stacked default {n_finger 0.77}
+} -result fits
+
+test sizes-3.5 {a stacked size that gen/sizes.tcl leaves out is refused} -body {
+    set kept $sizes::stacked
+    set sizes::stacked [dict remove $kept p_finger]
+    try {
+        set path [file join $root configs leg_stacked.tcl]
+        catch {registry::check_sizes [config::load $path] $path} message options
+        list [dict get $options -errorcode] [string match "*cannot be drawn: key \"p_finger\" not known in dictionary" $message]
+    } finally {
+        set sizes::stacked $kept
+    }
+} -result {{SHARD SIZES} 1}
 
 cleanupTests

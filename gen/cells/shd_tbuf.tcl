@@ -17,10 +17,10 @@ proc shd_tbuf::name {config} {
 
 # DEVICES
 # Internal nets and device names take the prefix L<index>, and EN becomes EN[index].
-proc shd_tbuf::placed_leg {index weight} {
+proc shd_tbuf::placed_leg {index weight {topology split}} {
     set ports {A EN Z VDD VSS}
     set devices {}
-    foreach device [shd_tbuf_leg::leg_devices $weight] {
+    foreach device [shd_tbuf_leg::leg_devices $weight $topology] {
         set name M[format L%d_%s $index [string range [lindex $device 0] 1 end]]
         set nets {}
         foreach net [lrange $device 2 5] {
@@ -39,9 +39,10 @@ proc shd_tbuf::placed_leg {index weight} {
 
 proc shd_tbuf::devices {config} {
     set sections {}
+    set topology [shd_tbuf_leg::topology $config]
     set index 0
     foreach weight [dict get $config leg_weights] {
-        lappend sections "LEG $index, WEIGHT $weight" [placed_leg $index $weight]
+        lappend sections "LEG $index, WEIGHT $weight" [placed_leg $index $weight $topology]
         incr index
     }
     return $sections
@@ -53,8 +54,9 @@ proc shd_tbuf::devices {config} {
 proc shd_tbuf::draw {config} {
     set origin 0
     set enables {}
+    set topology [shd_tbuf_leg::topology $config]
     foreach weight [dict get $config leg_weights] {
-        set info [shd_tbuf_leg::draw_leg $origin $weight]
+        set info [shd_tbuf_leg::draw_leg $origin $weight $topology]
         lappend enables [dict get $info en_x]
         incr origin [dict get $info width]
     }

@@ -14,7 +14,11 @@ namespace eval shd_tbuf_leg {
 # DEVICES
 # One leg of weight k as a device list {name type drain gate source bulk width length fingers}.
 # Net names are local to the leg, and A, EN, Z, VDD and VSS are its ports.
-proc shd_tbuf_leg::leg_devices {weight} {
+proc shd_tbuf_leg::leg_devices {weight {topology split}} {
+    known $topology
+    if {$topology eq "stacked"} {
+        return [stacked_devices $weight]
+    }
     set w [sizes::predriver $weight]
     set n_fingers $weight
     set p_fingers [expr {$sizes::out_p_per_unit * $weight}]
@@ -36,7 +40,29 @@ proc shd_tbuf_leg::leg_devices {weight} {
 }
 
 proc shd_tbuf_leg::devices {config} {
-    return [list {} [leg_devices 1]]
+    return [list {} [leg_devices 1 [topology $config]]]
+}
+
+# A configuration made in a test rather than read from a file may leave the key out.
+proc shd_tbuf_leg::topology {config} {
+    if {[dict exists $config leg_topology]} {
+        return [dict get $config leg_topology]
+    }
+    return $config::default_topology
+}
+
+# SIZES
+# bin/shard refuses stacked fingers that the floorplan cannot hold before Magic starts.
+proc shd_tbuf_leg::check {config} {
+    if {[topology $config] eq "stacked"} {
+        stacked_place 0 1 [stacked_floorplan]
+    }
+}
+
+proc shd_tbuf_leg::known {topology} {
+    if {$topology ni $config::topologies} {
+        error "shd_tbuf_leg: no leg topology '$topology', only [join $config::topologies { and }]"
+    }
 }
 
 # FLOORPLAN
@@ -149,7 +175,11 @@ proc shd_tbuf_leg::shared_diffusion {plan layer left shared right left_width rig
 # From left to right NOR2, inverter, NAND2 and the output fingers, in integer
 # nanometres from x = origin. Returns the leg's width and the x of its EN track,
 # where the caller puts the pin.
-proc shd_tbuf_leg::draw_leg {origin weight} {
+proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
+    known $topology
+    if {$topology eq "stacked"} {
+        return [stacked_draw_leg $origin $weight]
+    }
     set plan [floorplan]
     dict with plan {}
     set p [place $weight $plan]
@@ -296,6 +326,482 @@ proc shd_tbuf_leg::draw_leg {origin weight} {
     return [dict create width $width en_x [expr {($gEN2 + $gEN1) / 2}]]
 }
 
+# STACKED DEVICES
+# Each outer device has a series node of its own with the inner device beside it,
+# as the layout draws them, so the stacks are listed one finger at a time.
+proc shd_tbuf_leg::stacked_devices {weight} {
+    set length $sizes::length
+    set size $sizes::stacked
+    set n_finger [dict get $size n_finger]
+    set p_finger [dict get $size p_finger]
+    set devices [list \
+        [list MNIA nmos AB A VSS VSS [expr {[dict get $size a_n] * $weight}] $length $weight] \
+        [list MPIA pmos AB A VDD VDD [expr {[dict get $size a_p] * $weight}] $length $weight] \
+        [list MNIE nmos ENB EN VSS VSS [expr {[dict get $size en_n] * $weight}] $length $weight] \
+        [list MPIE pmos ENB EN VDD VDD [expr {[dict get $size en_p] * $weight}] $length $weight] \
+    ]
+    for {set j 0} {$j < [dict get $size n_per_unit] * $weight} {incr j} {
+        lappend devices [list MNEN$j nmos NSTACK$j EN VSS VSS $n_finger $length 1]
+        lappend devices [list MNAB$j nmos Z AB NSTACK$j VSS $n_finger $length 1]
+    }
+    for {set j 0} {$j < [dict get $size p_per_unit] * $weight} {incr j} {
+        lappend devices [list MPEN$j pmos PSTACK$j ENB VDD VDD $p_finger $length 1]
+        lappend devices [list MPAB$j pmos Z AB PSTACK$j VDD $p_finger $length 1]
+    }
+    return $devices
+}
+
+# STACKED FLOORPLAN
+# The stacked leg keeps the A bus on T2, EN and ENB on T3 and the Z bus and Z
+# line of the split leg. EN runs on a track of its own below T2, where the poly
+# band that joins the inner gates leaves room for it.
+proc shd_tbuf_leg::stacked_floorplan {} {
+    set plan [floorplan]
+    set to_contact [row::rule diffusion_past_contact]
+    set pad_half [row::rule poly_past_contact]
+    set poly_space [rules::rule Gat.b]
+    set to_poly [rules::rule Gat.d]
+
+    # ROWS
+    set n_top [expr {[dict get $plan n_bottom] + [row::nm [dict get $sizes::stacked n_finger]]}]
+    set p_bottom [expr {[dict get $plan p_top] - [row::nm [dict get $sizes::stacked p_finger]]}]
+    dict set plan n_top $n_top
+    dict set plan p_bottom $p_bottom
+    dict set plan n_high [expr {$n_top - $to_contact}]
+    dict set plan p_low [expr {$p_bottom + $to_contact}]
+
+    # GATE BLOCKS
+    # Gates that join beyond their diffusion do so Gat.d clear of it.
+    dict set plan n_block [expr {$n_top + $to_poly}]
+    dict set plan p_block [expr {$p_bottom - $to_poly}]
+
+    # BAND AND EN TRACK
+    # The band lies one poly space under the ENB pads of T3, and the pads of the
+    # EN track one poly space under the band.
+    set t3_pad [expr {[row::mid [dict get $plan t3]] - $pad_half}]
+    set band_top [expr {$t3_pad - $poly_space}]
+    set band_bottom [expr {$band_top - [rules::rule Gat.a]}]
+    dict set plan band [list $band_bottom $band_top]
+    set en_middle [expr {$band_bottom - $poly_space - $pad_half}]
+    set half [row::rule via_landing_side]
+    dict set plan entrack [list [expr {$en_middle - $half}] [expr {$en_middle + $half}]]
+
+    # CLEARANCES
+    # Finger widths from gen/sizes.tcl that these leave no room for are refused.
+    set contact_half [expr {[row::rule contact] / 2}]
+    set en_middle [row::mid [dict get $plan entrack]]
+    set t3_middle [row::mid [dict get $plan t3]]
+    set checks [list \
+        "the EN track and the Z line" [expr {$en_middle - $half - [lindex [dict get $plan zline] 1]}] M1.b \
+        "the EN track and the A bus" [expr {[lindex [dict get $plan t2] 0] - $en_middle - $half}] M1.b \
+        "the NMOS and the EN pads" [expr {$en_middle - $pad_half - $n_top}] Gat.d \
+        "the NMOS and the EN pad contacts" [expr {$en_middle - $contact_half - $n_top}] Cnt.e \
+        "the ENB pads and the PMOS" [expr {$p_bottom - $t3_middle - $pad_half}] Gat.d \
+        "the ENB pad contacts and the PMOS" [expr {$p_bottom - $t3_middle - $contact_half}] Cnt.e \
+    ]
+    foreach {name space rule} $checks {
+        if {$space < [rules::rule $rule]} {
+            error "stacked leg: [dict get $sizes::stacked n_finger] um NMOS and [dict get $sizes::stacked p_finger] um PMOS fingers leave $name [expr {$space / 1000.0}] um apart, under $rule [expr {[rules::rule $rule] / 1000.0}] um"
+        }
+    }
+    return $plan
+}
+
+# STACKED PLACEMENT
+# Columns from the left, in nanometres from x = origin: the EN strap, the EN
+# inverter, the stacks and the A inverter. Each stack pair is a rail contact, an
+# outer gate, an inner gate, the Z contact and the same mirrored, and pairs share
+# their rail contacts. The NMOS pairs lie under the first PMOS pairs.
+proc shd_tbuf_leg::stacked_place {origin weight plan} {
+    set size $sizes::stacked
+    set step [row::rule gate_to_contact]
+    set series [expr {[row::nm $sizes::length] + [rules::rule Gat.b]}]
+    set pad_half [row::rule poly_past_contact]
+    set gate_half [row::rule gate_half]
+    foreach key {n_per_unit p_per_unit} {
+        if {[dict get $size $key] % 2} {
+            error "stacked leg: $key [dict get $size $key] is odd, and the stacks come in pairs of fingers"
+        }
+    }
+
+    set p [dict create]
+    dict set p n_pairs [expr {[dict get $size n_per_unit] * $weight / 2}]
+    dict set p p_pairs [expr {[dict get $size p_per_unit] * $weight / 2}]
+
+    # EN INVERTER
+    # EN rises from its track to its pin on T3 by the first Metal2 track. The pin's
+    # piece of T3 is long enough for M1.d, and the ENB drains, each on a Metal2
+    # track, start a metal space after it. The inverter's contacts alternate
+    # drains and rail contacts, and the last is the stack's first rail contact.
+    set strap [expr {$origin + [row::t metal2_track offset]}]
+    dict set p en_strap $strap
+    set landing_end [row::rule via_landing_end]
+    set height [expr {[lindex [dict get $plan t3] 1] - [lindex [dict get $plan t3] 0]}]
+    set grid [row::t grid]
+    set length [expr {int(ceil(double([rules::area M1.d]) / $height / $grid)) * $grid}]
+    set pin_end [expr {$strap - $landing_end + $length}]
+    dict set p en_pin_end $pin_end
+    set first_drain [expr {$pin_end + [row::rule metal_spacing] + $landing_end}]
+    set columns $weight
+    set x [expr {$origin + [dict get $plan first_contact]}]
+    if {$columns % 2} {
+        lassign [drain_place $x $first_drain] x track
+        set contacts [list [list $x drain $track]]
+    } else {
+        set contacts [list [list $x rail]]
+    }
+    set gates {}
+    for {set index [expr {$columns - 1}]} {$index >= 0} {incr index -1} {
+        set gate [expr {$x + $step}]
+        lappend gates $gate
+        set x [expr {$gate + $step}]
+        if {$index % 2} {
+            lassign [drain_place $x $first_drain] x track
+            lappend contacts [list $x drain $track]
+        } else {
+            lappend contacts [list $x rail]
+        }
+    }
+    dict set p en_contacts $contacts
+    dict set p en_gates $gates
+
+    # STACKS
+    set rails {}
+    set outputs {}
+    set pair [expr {2 * (2 * $step + $series)}]
+    for {set j 0} {$j <= [dict get $p p_pairs]} {incr j} {
+        lappend rails [expr {$x + $j * $pair}]
+        if {$j < [dict get $p p_pairs]} {
+            lappend outputs [expr {$x + $j * $pair + $pair / 2}]
+        }
+    }
+    dict set p rails $rails
+    dict set p outputs $outputs
+    dict set p zstrap [row::nearest_track [lindex $outputs 0]]
+
+    # A INVERTER
+    # The last ENB pad leans towards its gate, and the first A pad sits beside
+    # its gate, a poly space from that ENB pad. The contacts alternate AB drains
+    # on Metal2 tracks and rail contacts.
+    set lean [expr {$gate_half - $step + [rules::rule Gat.b] + $pad_half}]
+    dict set p lean $lean
+    set last [lindex $rails end]
+    set gate [expr {$last + $step}]
+    dict set p a_pad [expr {max($gate, $last - $lean + 2 * $pad_half + [rules::rule Gat.b])}]
+    set gates {}
+    set contacts {}
+    for {set index 1} {$index <= $weight} {incr index} {
+        lappend gates $gate
+        set x [expr {$gate + $step}]
+        if {$index % 2} {
+            lassign [drain_place $x $x] x track
+            lappend contacts [list $x drain $track]
+        } else {
+            lappend contacts [list $x rail]
+        }
+        set gate [expr {$x + $step}]
+    }
+    dict set p a_gates $gates
+    dict set p a_contacts $contacts
+
+    # RIGHT EDGE
+    # Diffusion and the last AB landing on the EN track keep half their spacing
+    # from the edge.
+    set right [expr {max($x + [row::rule diffusion_past_contact] + [dict get $plan edge_margin], \
+        $track + $landing_end + [row::rule metal_spacing] / 2)}]
+    set site [row::t site_width]
+    dict set p width [expr {int(ceil(double($right - $origin) / $site)) * $site}]
+    return $p
+}
+
+# Diffusion through contacts that devices of different widths share. The step in
+# width sits on each shared contact's edge, towards the narrower side.
+proc shd_tbuf_leg::diffusion_run {plan layer ends widths} {
+    set to_contact [row::rule diffusion_past_contact]
+    set edges [list [expr {[lindex $ends 0] - $to_contact}]]
+    for {set index 1} {$index < [llength $ends] - 1} {incr index} {
+        set shared [lindex $ends $index]
+        set left [lindex $widths $index-1]
+        set right [lindex $widths $index]
+        if {$left > $right} {
+            lappend edges [expr {$shared + [row::rule diffusion_step]}]
+        } elseif {$left < $right} {
+            lappend edges [expr {$shared - [row::rule diffusion_step]}]
+        } else {
+            lappend edges $shared
+        }
+    }
+    lappend edges [expr {[lindex $ends end] + $to_contact}]
+    foreach width $widths x0 [lrange $edges 0 end-1] x1 [lrange $edges 1 end] {
+        $layer $plan $x0 $x1 $width
+    }
+}
+
+# DRAINS ON TRACKS
+# A drain contact within reach of a Metal2 track keeps its place, and a landing
+# on its row joins it to the strap. One further away moves to within reach of the
+# next track. The reach keeps that landing a metal space from the rail contacts
+# on either side. Returns the contact's x and the track's.
+proc shd_tbuf_leg::drain_place {natural earliest} {
+    set reach [expr {2 * [row::rule gate_to_contact] - [row::rule metal_half_width] \
+        - [row::rule metal_spacing] - [row::rule via_landing_side]}]
+    set track [row::track_at_or_after [expr {max($natural - $reach, $earliest)}]]
+    return [list [expr {max($natural, $track - $reach)}] $track]
+}
+
+# Landing on a row that holds the via at the track and covers the contact, wide
+# enough for M1.d. It grows away from the track, so that a last drain keeps its
+# metal clear of the cell's edge.
+proc shd_tbuf_leg::drain_landing {x track y} {
+    set side [row::rule via_landing_side]
+    set half_height [row::rule lone_landing_half_height]
+    set width [expr {2 * [row::rule lone_landing_half_width]}]
+    if {$track >= $x} {
+        set x1 [expr {$track + $side}]
+        set x0 [expr {min($x1 - $width, $x - $side)}]
+    } else {
+        set x0 [expr {$track - $side}]
+        set x1 [expr {max($x0 + $width, $x + $side)}]
+    }
+    row::square via1 $track $y [row::rule via]
+    row::rect metal1 $x0 [expr {$y - $half_height}] $x1 [expr {$y + $half_height}]
+}
+
+# Drain contacts at x on the rows named, joined by a Metal2 strap on the track,
+# with a via on the Metal1 track that carries the net on. An NMOS drain left out
+# of the strap rises to that track on Metal1.
+proc shd_tbuf_leg::drain_strap {plan x track rows wire} {
+    set n_low [dict get $plan n_low]
+    set p_high [dict get $plan p_high]
+    set bottom [row::mid $wire]
+    row::diffusion_contact ndc $x $n_low
+    if {"n" in $rows} {
+        drain_landing $x $track $n_low
+        set bottom $n_low
+    } else {
+        row::stub $x [expr {$n_low - [row::rule metal_past_contact]}] [lindex $wire 0]
+    }
+    row::diffusion_contact pdc $x $p_high
+    drain_landing $x $track $p_high
+    row::via $track [row::mid $wire] track
+    row::strap $track $bottom $p_high
+}
+
+# Rail contacts on the rows that have diffusion at x.
+proc shd_tbuf_leg::rail_contact {plan x rows} {
+    set metal_end [row::rule metal_past_contact]
+    if {"n" in $rows} {
+        row::diffusion_contact ndc $x [dict get $plan n_low]
+        row::stub $x 0 [expr {[dict get $plan n_low] + $metal_end}]
+    }
+    if {"p" in $rows} {
+        set vdd_bottom [expr {[row::t vdd_y] - [row::t rail_width] / 2}]
+        row::diffusion_contact pdc $x [dict get $plan p_high]
+        row::stub $x [expr {[dict get $plan p_high] - $metal_end}] $vdd_bottom
+    }
+}
+
+# STACKED LEG
+# From left to right the EN strap, the EN inverter, the stacks and the A
+# inverter. Returns the leg's width and the x of its EN pin.
+proc shd_tbuf_leg::stacked_draw_leg {origin weight} {
+    set plan [stacked_floorplan]
+    set p [stacked_place $origin $weight $plan]
+    set size $sizes::stacked
+    set step [row::rule gate_to_contact]
+    set series [expr {[row::nm $sizes::length] + [rules::rule Gat.b]}]
+    set pad_half [row::rule poly_past_contact]
+    set metal_end [row::rule metal_past_contact]
+    set landing_end [row::rule via_landing_end]
+    set block_half [expr {$step + [row::rule gate_half]}]
+    set gate_bottom [expr {[dict get $plan n_bottom] - [row::rule gate_extension]}]
+    set gate_top [expr {[dict get $plan p_top] + [row::rule gate_extension]}]
+    set n_block [dict get $plan n_block]
+    set p_block [dict get $plan p_block]
+    set entrack [dict get $plan entrack]
+    set t2 [dict get $plan t2]
+    set t3 [dict get $plan t3]
+    set en_pad_bottom [expr {[row::mid $entrack] - $pad_half}]
+    set en_pad_top [expr {[row::mid $entrack] + $pad_half}]
+    set enb_pad_bottom [expr {[row::mid $t3] - $pad_half}]
+    set lean [dict get $p lean]
+
+    set rails [dict get $p rails]
+    set outputs [dict get $p outputs]
+    set n_pairs [dict get $p n_pairs]
+    set p_pairs [dict get $p p_pairs]
+    set en_contacts [lmap contact [dict get $p en_contacts] {lindex $contact 0}]
+    set a_contacts [lmap contact [dict get $p a_contacts] {lindex $contact 0}]
+    set first [lindex $rails 0]
+    set last [lindex $rails end]
+
+    # DIFFUSION
+    # The NMOS stack ends with the NMOS pairs, and the A inverter's NMOS starts
+    # again under the last rail contact.
+    diffusion_run $plan ndiff [list [lindex $en_contacts 0] $first [lindex $rails $n_pairs]] \
+        [list [dict get $size en_n] [dict get $size n_finger]]
+    ndiff $plan [expr {$last - [row::rule diffusion_past_contact]}] \
+        [expr {[lindex $a_contacts end] + [row::rule diffusion_past_contact]}] [dict get $size a_n]
+    diffusion_run $plan pdiff [list [lindex $en_contacts 0] $first $last [lindex $a_contacts end]] \
+        [list [dict get $size en_p] [dict get $size p_finger] [dict get $size a_p]]
+
+    # INVERTER GATES
+    # The EN gate beside the stack joins the first EN block. The others take pads
+    # on the EN track, and every A gate a pad on the A bus.
+    set en_gates [dict get $p en_gates]
+    foreach x $en_gates {
+        row::gate $x $gate_bottom $gate_top
+    }
+    foreach x [lrange $en_gates 0 end-1] {
+        row::poly_contact $x $entrack
+    }
+    foreach x [dict get $p a_gates] {
+        row::gate $x $gate_bottom $gate_top
+    }
+    row::poly_contact [dict get $p a_pad] $t2
+    foreach x [lrange [dict get $p a_gates] 1 end] {
+        row::poly_contact $x $t2
+    }
+
+    # STACK GATES
+    # Inner gates of an NMOS pair run through both rows. The inner gates of a pair
+    # join in a block over its Z contact, and the outer gates beside a rail
+    # contact join in blocks over that contact.
+    for {set j 0} {$j < $p_pairs} {incr j} {
+        set rail [lindex $rails $j]
+        set z [lindex $outputs $j]
+        set outer [list [expr {$rail + $step}] [expr {$z + $step + $series}]]
+        set inner [list [expr {$rail + $step + $series}] [expr {$z + $step}]]
+        if {$j < $n_pairs} {
+            foreach x $inner {
+                row::gate $x $gate_bottom $gate_top
+            }
+            foreach x $outer {
+                row::gate $x $gate_bottom $n_block
+                row::gate $x $p_block $gate_top
+            }
+            row::rect poly [expr {$z - $block_half}] $n_block [expr {$z + $block_half}] $p_block
+        } else {
+            foreach x [concat $inner $outer] {
+                row::gate $x $p_block $gate_top
+            }
+            row::rect poly [expr {$z - $block_half}] $en_pad_bottom [expr {$z + $block_half}] $p_block
+            row::poly_contact $z $entrack
+        }
+    }
+
+    # EN AND ENB BLOCKS
+    for {set j 0} {$j <= $n_pairs} {incr j} {
+        set rail [lindex $rails $j]
+        row::rect poly [expr {$rail - $block_half}] $n_block [expr {$rail + $block_half}] $en_pad_top
+        row::poly_contact $rail $entrack
+    }
+    for {set j 0} {$j <= $p_pairs} {incr j} {
+        set rail [lindex $rails $j]
+        set left [expr {$rail - $block_half}]
+        set right [expr {$rail + $block_half}]
+        set pad $rail
+        if {$j == 0} {
+            set pad [expr {$rail + $lean}]
+            set left [expr {$pad - $pad_half}]
+        } elseif {$j == $p_pairs} {
+            set pad [expr {$rail - $lean}]
+            set right [expr {$pad + $pad_half}]
+        }
+        row::rect poly $left $enb_pad_bottom $right $p_block
+        row::poly_contact $pad $t3
+    }
+
+    # BAND
+    row::rect poly [expr {[lindex $outputs 0] - $block_half}] [lindex [dict get $plan band] 0] \
+        [expr {[lindex $outputs end] + $block_half}] [lindex [dict get $plan band] 1]
+
+    # RAIL CONTACTS
+    foreach contact [dict get $p en_contacts] {
+        lassign $contact x kind
+        if {$kind eq "rail" && $x != $first} {
+            rail_contact $plan $x {n p}
+        }
+    }
+    for {set j 0} {$j <= $p_pairs} {incr j} {
+        set rows p
+        if {$j <= $n_pairs || $j == $p_pairs} {
+            lappend rows n
+        }
+        rail_contact $plan [lindex $rails $j] $rows
+    }
+    foreach contact [dict get $p a_contacts] {
+        lassign $contact x kind
+        if {$kind eq "rail"} {
+            rail_contact $plan $x {n p}
+        }
+    }
+
+    # ENB
+    # Inverter drains to the ENB pads on T3.
+    set drains {}
+    foreach contact [dict get $p en_contacts] {
+        lassign $contact x kind track
+        if {$kind eq "drain"} {
+            drain_strap $plan $x $track {n p} $t3
+            lappend drains $track
+        }
+    }
+    row::hline $t3 [expr {[lindex $drains 0] - $landing_end}] [expr {$last - $lean + $metal_end}]
+
+    # EN
+    # From the pin on T3 down to the EN track, which joins the EN gates.
+    set strap [dict get $p en_strap]
+    row::via $strap [row::mid $t3] track
+    row::via $strap [row::mid $entrack] track
+    row::strap $strap [row::mid $entrack] [row::mid $t3]
+    row::hline $t3 [expr {$strap - $landing_end}] [dict get $p en_pin_end]
+    row::hline $entrack [expr {$strap - $landing_end}] [expr {[lindex $rails $n_pairs] + $metal_end}]
+
+    # AB
+    # Inverter drains to the pads of the inner gates of the PMOS-only pairs.
+    set drains {}
+    foreach contact [dict get $p a_contacts] {
+        lassign $contact x kind track
+        if {$kind eq "drain"} {
+            drain_strap $plan $x $track p $entrack
+            lappend drains $track
+        }
+    }
+    row::hline $entrack [expr {[lindex $outputs $n_pairs] - $metal_end}] [expr {[lindex $drains end] + $landing_end}]
+
+    # Z
+    # As in the split leg, the PMOS Z contacts reach the Z bus over their row and
+    # the NMOS ones meet on the Z line, which one strap lifts to the Z bus.
+    set zbus [dict get $plan zbus]
+    set zline [dict get $plan zline]
+    set n_low [dict get $plan n_low]
+    set n_high [dict get $plan n_high]
+    set p_low [dict get $plan p_low]
+    set p_upper [expr {$p_low + [row::rule contact_pitch]}]
+    set zstrap [dict get $p zstrap]
+    set z_ends [list $zstrap]
+    for {set j 0} {$j < $p_pairs} {incr j} {
+        set x [lindex $outputs $j]
+        row::diffusion_contact pdc $x $p_low
+        row::diffusion_contact pdc $x $p_upper
+        row::stub $x [lindex $zbus 0] [expr {$p_upper + $metal_end}]
+        if {$j < $n_pairs} {
+            row::diffusion_contact ndc $x $n_low
+            row::diffusion_contact ndc $x $n_high
+            row::stub $x [expr {$n_low - $metal_end}] [lindex $zline 1]
+            lappend z_ends $x
+        }
+    }
+    row::hline $zline [expr {[tcl::mathfunc::min {*}$z_ends] - $landing_end}] \
+        [expr {[tcl::mathfunc::max {*}$z_ends] + $landing_end}]
+    row::via $zstrap [row::mid $zline] track
+    row::via $zstrap [row::mid $zbus] track
+    row::strap $zstrap [row::mid $zline] [row::mid $zbus]
+
+    return [dict create width [dict get $p width] en_x $strap]
+}
+
 # Buses of A and Z over a run of legs, short of the outer edges.
 proc shd_tbuf_leg::buses {x0 x1} {
     set plan [floorplan]
@@ -310,7 +816,7 @@ proc shd_tbuf_leg::track {name} {
 
 # DRAW
 proc shd_tbuf_leg::draw {config} {
-    set info [draw_leg 0 1]
+    set info [draw_leg 0 1 [topology $config]]
     set width [dict get $info width]
     row::frame $width
     buses 0 $width

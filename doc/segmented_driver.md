@@ -71,7 +71,145 @@ To find the heaviest leg that meets it, we built three-leg drivers from paramete
 
 The NG rise at the fast corner decides. A weight-5 leg keeps at least 11 % of margin in every set, and a weight-6 leg passes only beside legs of weights 1 and 2, by less than 1 ps. Neighbouring legs move a leg's edges by up to about 10 %, while its position in the cell moves them by less than 0.1 ps. The generator therefore accepts weights up to 5 and refuses 6 and above by name. Only three-leg drivers were measured, which is every driver the generator accepts.
 
+## Beside the kit
+
+Two benches hold the driver to the specification's rows, both on the netlists that `signoff extract` writes.
+
+`bench/tbuf3_vs_ebufn2.sp` sets shd_tbuf3 with all three legs on beside sg13g2_ebufn_2 with TE_B low, each on 0.25 pF, and the unit leg beside a second sg13g2_ebufn_2, each on 100 fF. One straight 50 ps ramp on A drives all four cells. Delays run from A's 50 % point to Z's, and slews from 20 to 80 % of Z. The post step `bench/tbuf3_vs_ebufn2.tcl` takes each cell's worse edge, the larger delay of rise and fall, and the areas from the SIZE lines of the unit leg's LEF and the kit's standard-cell LEF, 27.22 and 18.14 um2.
+
+The figures below come from `signoff run signoff/shd.toml --only spec,faults`, and `signoff sim signoff/shd.toml tbuf3_vs_ebufn2 --corner C` gives the same. Delays are in ps, rise over fall.
+
+| corner | shd_tbuf3, 0.25 pF | sg13g2_ebufn_2, 0.25 pF | delay ratio, at most 0.5 |
+|---|---|---|---|
+| typ_1p20V_25C | 182 / 256 | 781 / 577 | 0.328 |
+| slow_1p08V_125C | 289 / 411 | 1225 / 945 | 0.336 |
+
+| corner | shd_tbuf_leg, 100 fF | sg13g2_ebufn_2, 100 fF | delay x area ratio, at most 1.0 |
+|---|---|---|---|
+| typ_1p20V_25C | 314 / 410 | 351 / 272 | 1.753 |
+| slow_1p08V_125C | 499 / 674 | 548 / 438 | 1.845 |
+
+- shd_tbuf3 meets its row with a third of the kit cell's delay. Its worse edge is the fall and the kit cell's is the rise.
+- The unit leg misses its row at both corners. Its fall at 100 fF is 17 % slower than the kit cell's rise at typ_1p20V_25C, and it takes 1.5 times the area. The row stays on the pending list until the topology study below chooses the leg.
+
+`bench/leg_ratio.sp` holds Z of four copies of shd_tbuf3 at half supply by a source, with EN[2] alone or EN[0] alone high and A high for the pull-up current or low for the pull-down current. It prints leg2_to_leg0 once for each side, and signoff judges both values. We tried this with `signoff sim signoff/shd.toml leg_ratio --corner typ_1p20V_25C` and a third line for the trial, 7.5 after the two and then 2.0 before them, and each failed the row.
+
+| corner | pull-up, EN[2] / EN[0] (uA) | ratio | pull-down, EN[2] / EN[0] (uA) | ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | 1046.2 / 261.6 | 4.000 | 1013.1 / 253.3 | 4.000 |
+| slow_1p08V_125C | 605.7 / 151.4 | 4.000 | 546.7 / 136.7 | 4.000 |
+| fast_1p32V_m40C | 1806.8 / 451.7 | 4.000 | 1645.7 / 411.4 | 4.000 |
+
+These come from `signoff sim signoff/shd.toml leg_ratio`. With Z held, the current follows the output fingers alone, and the weight-4 leg has four times the unit leg's fingers of the same width, so the ratio is 4 to five digits. The planted EN swap, `tests/faults/tbuf3_en_swap.patch`, reads 0.25 and fails the row as well as lvs.
+
+### Hand checks
+
+`make driver-check` holds both benches once at typ_1p20V_25C. It runs the two decks on the extracted netlists through `gen/sim.tcl` and reads them with the post step's reader.
+
+The on-resistance of each output device is the mean of V/I with Z forced to the far rail and to half supply, from the operating-point decks of `char/rc_check.tcl`. The hand delay is 0.69 R C on 100 fF. It leaves out the input ramp and the predriver, so it lies below the bench's delay, and at 100 fF the output stage is the larger part of each delay, so it is at least half of it. The check holds each edge's hand over bench within 0.5 to 1.0, which a doubled or halved delay falls outside. The kit cell's PMOS stack has 1.4 times the on-resistance of its NMOS stack, so its edges swapped fall outside as well, while the leg's two devices differ by 7 % and a swap of its edges moves neither the check nor the figure.
+
+| cell | edge | on-resistance (ohm) | hand (ps) | bench (ps) | hand over bench |
+|---|---|---|---|---|---|
+| shd_tbuf_leg | rise | 3031 | 209.2 | 313.7 | 0.667 |
+| shd_tbuf_leg | fall | 3254 | 224.5 | 410.3 | 0.547 |
+| sg13g2_ebufn_2 | rise | 4277 | 295.1 | 351.1 | 0.840 |
+| sg13g2_ebufn_2 | fall | 3027 | 208.9 | 272.2 | 0.767 |
+
+The hand delay x area ratio is 1.141 against the bench's 1.753. From its output devices alone the leg would miss the row by 14 %. The rest of the gap lies in the leg's fall, where the hand figure covers the least of the bench's delay, since NG rises through the NOR2's series PMOS before the output NMOS turns on.
+
+The check also holds each side's leg2_to_leg0 against the weight of EN[2] over that of EN[0], 4 over 1, which it takes from the registry's driver and configs/default.tcl. Each side must lie within 0.85 to 1.15 of it, the row's 3.4 to 4.6, and both sides give 1.000.
+
+The figures of this section's hand checks come from `tclsh bench/driver_check.tcl build/extracted build/extracted_kit/sg13g2_ebufn_2.spice configs/default.tcl`, the last step of `make driver-check`, with the kit cell extracted by `signoff extract signoff/shd.toml sg13g2_ebufn_2 --to build/extracted_kit`. `tests/driver_benches.test` holds the readers, the worse-edge choice, both bands and the two copies of the bench output with the kit cell's edges swapped and with the leg's fall doubled.
+
+## Topology study
+
+We compare candidate legs with the kit's three-state buffers sg13g2_ebufn_2, _4 and _8 to choose the leg that the segmented driver is built from. Three legs are to be drawn on the template and extracted.
+
+- Today's leg, the NAND2 and NOR2 predriver with single output devices described above.
+- A stacked output behind one inverter on A, with the enable on the outer devices.
+- A predriver that grows with the leg's weight across more sites.
+
+`bench/leg_study.tcl` takes each candidate's build folder and reads the extracted unit leg and its LEF there. It has `signoff extract` write the three kit cells into its own output folder, writes one deck for each cell and corner, and runs the decks through `gen/sim.tcl` three at a time. Every figure comes from extracted netlists on both sides.
+
+- A moves as a straight ramp of 50 ps from rail to rail, which is 30 ps from 20 to 80 %, with the enable on and 10 fF, 100 fF or 0.25 pF on Z. Delays run from A's 50 % point to Z's, and slews from 20 to 80 % of Z. The tables give the worse edge, the larger of rise and fall.
+- Energy is what the supply gives over one rise and one fall of Z into 100 fF, less the load's C V^2, which is 144 fJ at typ_1p20V_25C and 117 fJ at slow_1p08V_125C. What remains is the cell's own energy for the pair of edges.
+- Pin capacitance is the charge that the pin's source gives over the swing, with 10 fF on Z. It is the mean of rise and fall from each level of the other input. A moves with the enable on and off, and EN, which is TE_B on the kit's cells, moves with A at each level, so Z keeps its level.
+- Leakage is the supply's power at the operating point, as the mean over the four states of A and EN.
+- Area is the SIZE in the LEF, ours from the build folder and the kit's from its standard-cell LEF.
+- The delay x area ratio is the leg's worse-edge delay times its area over the same product of a kit cell, at the same load and corner.
+
+The corners are the kit's mos_tt at 1.2 V and 25 C (typ_1p20V_25C) and mos_ss at 1.08 V and 125 C (slow_1p08V_125C). A missing, failed or garbled figure, or a Z that is not within 2 % of its rail before the next edge, stops the run with its reason, and no table is written.
+
+### Results
+
+The tables come from `tclsh bench/leg_study.tcl --folder build/leg_study today=build stacked=build/leg_stacked`. That run holds today's leg, from the default build, and the stacked leg, from the build of configs/leg_stacked.tcl. A first run, `tclsh bench/leg_study.tcl --folder build/leg_study today=build` on today's leg only, gave the same figures for today's leg and the kit cells. The leg whose predriver grows with its weight joins the table when it is drawn, as one more NAME=BUILD_FOLDER on the same command. build/leg_study/leg_study.csv holds the last run with rise and fall apart.
+
+Delay and 20 to 80 % slew of A to Z in ps, the worse edge, r for rise and f for fall.
+
+| name | corner | delay 10 fF | delay 100 fF | delay 0.25 pF | slew 10 fF | slew 100 fF | slew 0.25 pF |
+|---|---|---|---|---|---|---|---|
+| today | typ_1p20V_25C | 200 f | 411 f | 740 f | 61 f | 318 f | 763 f |
+| today | slow_1p08V_125C | 326 f | 674 f | 1224 f | 99 f | 526 f | 1263 f |
+| stacked | typ_1p20V_25C | 113 r | 308 r | 627 r | 53 r | 318 r | 762 r |
+| stacked | slow_1p08V_125C | 178 r | 484 r | 988 r | 84 r | 494 r | 1184 r |
+| sg13g2_ebufn_2 | typ_1p20V_25C | 91 r | 351 r | 781 r | 55 r | 415 r | 1016 r |
+| sg13g2_ebufn_2 | slow_1p08V_125C | 138 r | 548 r | 1225 r | 85 r | 644 r | 1576 r |
+| sg13g2_ebufn_4 | typ_1p20V_25C | 96 f | 223 r | 439 r | 38 r | 217 r | 518 r |
+| sg13g2_ebufn_4 | slow_1p08V_125C | 144 f | 347 r | 686 r | 59 r | 336 r | 803 r |
+| sg13g2_ebufn_8 | typ_1p20V_25C | 85 f | 148 r | 257 r | 29 r | 117 r | 267 r |
+| sg13g2_ebufn_8 | slow_1p08V_125C | 128 f | 229 r | 400 r | 45 r | 182 r | 415 r |
+
+Pin capacitance as charge over swing, EN being TE_B on the kit's cells. Energy is the supply's over a rise and a fall of Z at 100 fF, less the load's C V^2. Leakage is the mean over the four input states.
+
+| name | corner | A (fF) | EN (fF) | energy (fJ) | leakage (nW) | area (um2) |
+|---|---|---|---|---|---|---|
+| today | typ_1p20V_25C | 5.79 | 3.44 | 25.3 | 0.111 | 27.22 |
+| today | slow_1p08V_125C | 5.71 | 3.33 | 20.8 | 0.625 | 27.22 |
+| stacked | typ_1p20V_25C | 4.22 | 5.56 | 24.7 | 0.174 | 23.59 |
+| stacked | slow_1p08V_125C | 4.15 | 5.41 | 19.8 | 0.834 | 23.59 |
+| sg13g2_ebufn_2 | typ_1p20V_25C | 2.90 | 5.34 | 19.8 | 0.196 | 18.14 |
+| sg13g2_ebufn_2 | slow_1p08V_125C | 2.80 | 5.13 | 15.8 | 0.916 | 18.14 |
+| sg13g2_ebufn_4 | typ_1p20V_25C | 3.41 | 8.30 | 36.9 | 0.321 | 27.22 |
+| sg13g2_ebufn_4 | slow_1p08V_125C | 3.29 | 7.96 | 29.5 | 1.37 | 27.22 |
+| sg13g2_ebufn_8 | typ_1p20V_25C | 6.07 | 12.71 | 71.7 | 0.597 | 45.36 |
+| sg13g2_ebufn_8 | slow_1p08V_125C | 5.83 | 12.17 | 57.2 | 2.45 | 45.36 |
+
+Worse-edge delay times area, over the kit cell's at the same load and corner.
+
+| name | corner | load | against ebufn_2 | against ebufn_4 | against ebufn_8 |
+|---|---|---|---|---|---|
+| today | typ_1p20V_25C | 10 fF | 3.32 | 2.10 | 1.41 |
+| today | typ_1p20V_25C | 100 fF | 1.75 | 1.84 | 1.66 |
+| today | typ_1p20V_25C | 0.25 pF | 1.42 | 1.69 | 1.72 |
+| today | slow_1p08V_125C | 10 fF | 3.55 | 2.26 | 1.53 |
+| today | slow_1p08V_125C | 100 fF | 1.85 | 1.94 | 1.77 |
+| today | slow_1p08V_125C | 0.25 pF | 1.50 | 1.78 | 1.84 |
+| stacked | typ_1p20V_25C | 10 fF | 1.62 | 1.03 | 0.69 |
+| stacked | typ_1p20V_25C | 100 fF | 1.14 | 1.20 | 1.08 |
+| stacked | typ_1p20V_25C | 0.25 pF | 1.04 | 1.24 | 1.27 |
+| stacked | slow_1p08V_125C | 10 fF | 1.68 | 1.07 | 0.72 |
+| stacked | slow_1p08V_125C | 100 fF | 1.15 | 1.21 | 1.10 |
+| stacked | slow_1p08V_125C | 0.25 pF | 1.05 | 1.25 | 1.28 |
+
+We make each comparison at all three loads and both corners, against each of the three kit cells.
+
+- Today's leg loses on delay x area to every kit cell at every load and corner, by 1.41 to 3.55 times, and by 1.66 to 1.94 times at 100 fF.
+- Its worse edge is the fall at every load. At 10 fF it takes 200 ps against 85 to 96 ps for the kit cells, since the fall waits for NG to rise through the NOR2's series PMOS, the slower of the two predriver edges in the table above.
+- At 0.25 pF its output devices carry it. It takes 740 ps against 781 ps for sg13g2_ebufn_2 with a slew of 763 against 1016 ps, but sg13g2_ebufn_2 needs two thirds of the area.
+- The stacked leg is 13 sites wide against 15, and quicker at every load and corner. At 100 fF its delay x area is 1.08 to 1.21 times the kit cells', against 1.66 to 1.94 for today's leg. At 10 fF it beats sg13g2_ebufn_8 (0.69 and 0.72) and comes within 7 % of sg13g2_ebufn_4, and at 0.25 pF within 5 % of sg13g2_ebufn_2.
+- Its worse edge is the rise, at 113 ps into 10 fF at the typical corner.
+- A loads its driver with 5.8 fF on today's leg, which drives both devices of the NAND2 and of the NOR2, and with 4.2 fF on the stacked leg, against 2.9 and 3.4 fF on sg13g2_ebufn_2 and _4. EN takes 3.4 fF on today's leg and 5.6 fF on the stacked leg, whose enable reaches the outer output devices.
+- Both legs' own energy for a rise and a fall at 100 fF is about 25 fJ at the typical corner, between the 19.8 fJ of sg13g2_ebufn_2 and the 36.9 fJ of sg13g2_ebufn_4. Today's leg leaks least of all five cells, and the stacked leg leaks less than every kit cell.
+
+Of the two legs measured, the stacked leg is ahead on every delay x area figure. The choice waits for the third leg.
+
+### Checks on the study
+
+- `tests/leg_study.test` runs the same deck on build/extracted/shd_tbuf_leg.spice at typ_1p20V_25C with the ramp of the Liberty's 0.1 ns slew row, 0.1 / 0.6 ns from rail to rail, into 0.25 pF, and holds each edge within 10 % of the committed Liberty's A to Z table. That deck, run once from tclsh, gave 647 ps for the rise and 758 ps for the fall against 648 and 759 ps in the table.
+- The study's leakage of today's leg at typ_1p20V_25C, 110.5 pW, is the Liberty's cell leakage.
+- The kit's Liberty states TE_B at 6.4, 10.4 and 17.6 fF for the three cells at the typical corner, above the study's 5.3, 8.3 and 12.7 fF. We have not traced the difference, and the study takes every cell's pins in the one way.
+
 ## Open points
 
-- The comparison with sg13g2_ebufn_2 and the leg weight ratio are the specification's rows for the segmented driver study and are on the pending list.
+- The unit leg misses leg_delay_area_vs_ebufn2, 1.753 and 1.845 against 1.0, and the row is on the pending list until the topology study chooses the leg. shd_tbuf3 meets tbuf3_delay_vs_ebufn2, and the driver meets leg_weight_ratio.
 - The unit leg is 27.2 um2 against 18.1 um2 for sg13g2_ebufn_2. Its predriver and the three tracks take most of the difference.
