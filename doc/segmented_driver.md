@@ -71,6 +71,23 @@ To find the heaviest leg that meets it, we built three-leg drivers from paramete
 
 The NG rise at the fast corner decides. A weight-5 leg keeps at least 11 % of margin in every set, and a weight-6 leg passes only beside legs of weights 1 and 2, by less than 1 ps. Neighbouring legs move a leg's edges by up to about 10 %, while its position in the cell moves them by less than 0.1 ps. The generator therefore accepts weights up to 5 and refuses 6 and above by name. Only three-leg drivers were measured, which is every driver the generator accepts.
 
+## Stacked leg
+
+A parameter file with `leg_topology stacked` builds the second topology of the study under the same cell names. An inverter on A makes AB, which drives the inner gates of both output stacks, next to Z. The outer devices are the enables, EN on the NMOS stack and ENB from an inverter on EN on the PMOS stack. Each outer device and its inner neighbour share an uncontacted diffusion node, so the schematic lists the stacks one finger at a time, as they are drawn.
+
+| device | unit leg | leg of weight k |
+|---|---|---|
+| NMOS stack, EN outside and AB inside | 2 and 2 fingers of 0.74 um | 2k and 2k fingers |
+| PMOS stack, ENB outside and AB inside | 4 and 4 fingers of 0.75 um | 4k and 4k fingers |
+| A inverter | 0.55 um NMOS, 0.75 um PMOS | k fingers |
+| EN inverter | 0.37 um NMOS, 0.75 um PMOS | k fingers |
+
+Each stacked device is twice today's single device, so the drive stays at today's. From left to right the leg holds the EN strap, the EN inverter, the stack pairs and the A inverter, and its pins are where today's are. The unit leg is 12 sites, 21.77 um2, the weight-2 leg 20 sites and the weight-4 leg 38, so shd_tbuf3 grows from 53 to 70 sites. The build of configs/leg_stacked.tcl passed signoff's drc, lvs, pex, lef, abutment, original and liberty on both cells with `signoff run signoff/shd.toml $(bin/shard vars configs/leg_stacked.tcl build/leg_stacked) --only drc,lvs,lef,pex,abutment,original,liberty`.
+
+- EN on its track costs about 1.5 um at the left end, its strap, the pin piece and the ENB strap beside it. An 11-site leg would need EN pinned elsewhere, which changes the pin plan.
+- Stack fingers of 0.765 um, the widest the contacts allow, gave delay x area of 1.00 and 1.03 times sg13g2_ebufn_2 at 100 fF, at a stronger drive than today's. We kept 0.74 and 0.75 um so that the drive and the code tables stay where they are.
+- The weight limit of 5 comes from the split leg's predriver and is not measured on the stacked leg yet.
+
 ## Beside the kit
 
 Two benches hold the driver to the specification's rows, both on the netlists that `signoff extract` writes.
@@ -142,7 +159,7 @@ The corners are the kit's mos_tt at 1.2 V and 25 C (typ_1p20V_25C) and mos_ss at
 
 ### Results
 
-The tables come from `tclsh bench/leg_study.tcl --folder build/leg_study today=build stacked=build/leg_stacked`. That run holds today's leg, from the default build, and the stacked leg, from the build of configs/leg_stacked.tcl. A first run, `tclsh bench/leg_study.tcl --folder build/leg_study today=build` on today's leg only, gave the same figures for today's leg and the kit cells. The leg whose predriver grows with its weight joins the table when it is drawn, as one more NAME=BUILD_FOLDER on the same command. build/leg_study/leg_study.csv holds the last run with rise and fall apart.
+The tables come from `tclsh bench/leg_study.tcl --folder build/leg_study today=build stacked=build/leg_stacked`. That run holds today's leg, from the default build, and the stacked leg of 12 sites, from `make library CONFIG=configs/leg_stacked.tcl BUILD=build/leg_stacked`. A first run on today's leg alone, and a run on an earlier stacked leg of 13 sites, gave the same figures for today's leg and the kit cells. The leg whose predriver grows with its weight joins the table when it is drawn, as one more NAME=BUILD_FOLDER on the same command. build/leg_study/leg_study.csv holds the last run with rise and fall apart.
 
 Delay and 20 to 80 % slew of A to Z in ps, the worse edge, r for rise and f for fall.
 
@@ -150,8 +167,8 @@ Delay and 20 to 80 % slew of A to Z in ps, the worse edge, r for rise and f for 
 |---|---|---|---|---|---|---|---|
 | today | typ_1p20V_25C | 200 f | 411 f | 740 f | 61 f | 318 f | 763 f |
 | today | slow_1p08V_125C | 326 f | 674 f | 1224 f | 99 f | 526 f | 1263 f |
-| stacked | typ_1p20V_25C | 113 r | 308 r | 627 r | 53 r | 318 r | 762 r |
-| stacked | slow_1p08V_125C | 178 r | 484 r | 988 r | 84 r | 494 r | 1184 r |
+| stacked | typ_1p20V_25C | 113 f | 300 f | 608 r | 50 f | 316 r | 760 r |
+| stacked | slow_1p08V_125C | 172 f | 481 f | 988 f | 81 f | 492 r | 1182 r |
 | sg13g2_ebufn_2 | typ_1p20V_25C | 91 r | 351 r | 781 r | 55 r | 415 r | 1016 r |
 | sg13g2_ebufn_2 | slow_1p08V_125C | 138 r | 548 r | 1225 r | 85 r | 644 r | 1576 r |
 | sg13g2_ebufn_4 | typ_1p20V_25C | 96 f | 223 r | 439 r | 38 r | 217 r | 518 r |
@@ -165,8 +182,8 @@ Pin capacitance as charge over swing, EN being TE_B on the kit's cells. Energy i
 |---|---|---|---|---|---|---|
 | today | typ_1p20V_25C | 5.79 | 3.44 | 25.3 | 0.111 | 27.22 |
 | today | slow_1p08V_125C | 5.71 | 3.33 | 20.8 | 0.625 | 27.22 |
-| stacked | typ_1p20V_25C | 4.22 | 5.56 | 24.7 | 0.174 | 23.59 |
-| stacked | slow_1p08V_125C | 4.15 | 5.41 | 19.8 | 0.834 | 23.59 |
+| stacked | typ_1p20V_25C | 4.46 | 5.56 | 25.0 | 0.177 | 21.77 |
+| stacked | slow_1p08V_125C | 4.38 | 5.41 | 20.1 | 0.851 | 21.77 |
 | sg13g2_ebufn_2 | typ_1p20V_25C | 2.90 | 5.34 | 19.8 | 0.196 | 18.14 |
 | sg13g2_ebufn_2 | slow_1p08V_125C | 2.80 | 5.13 | 15.8 | 0.916 | 18.14 |
 | sg13g2_ebufn_4 | typ_1p20V_25C | 3.41 | 8.30 | 36.9 | 0.321 | 27.22 |
@@ -184,21 +201,21 @@ Worse-edge delay times area, over the kit cell's at the same load and corner.
 | today | slow_1p08V_125C | 10 fF | 3.55 | 2.26 | 1.53 |
 | today | slow_1p08V_125C | 100 fF | 1.85 | 1.94 | 1.77 |
 | today | slow_1p08V_125C | 0.25 pF | 1.50 | 1.78 | 1.84 |
-| stacked | typ_1p20V_25C | 10 fF | 1.62 | 1.03 | 0.69 |
-| stacked | typ_1p20V_25C | 100 fF | 1.14 | 1.20 | 1.08 |
-| stacked | typ_1p20V_25C | 0.25 pF | 1.04 | 1.24 | 1.27 |
-| stacked | slow_1p08V_125C | 10 fF | 1.68 | 1.07 | 0.72 |
-| stacked | slow_1p08V_125C | 100 fF | 1.15 | 1.21 | 1.10 |
-| stacked | slow_1p08V_125C | 0.25 pF | 1.05 | 1.25 | 1.28 |
+| stacked | typ_1p20V_25C | 10 fF | 1.49 | 0.94 | 0.63 |
+| stacked | typ_1p20V_25C | 100 fF | 1.02 | 1.07 | 0.97 |
+| stacked | typ_1p20V_25C | 0.25 pF | 0.93 | 1.11 | 1.13 |
+| stacked | slow_1p08V_125C | 10 fF | 1.50 | 0.95 | 0.65 |
+| stacked | slow_1p08V_125C | 100 fF | 1.05 | 1.11 | 1.01 |
+| stacked | slow_1p08V_125C | 0.25 pF | 0.97 | 1.15 | 1.19 |
 
 We make each comparison at all three loads and both corners, against each of the three kit cells.
 
 - Today's leg loses on delay x area to every kit cell at every load and corner, by 1.41 to 3.55 times, and by 1.66 to 1.94 times at 100 fF.
 - Its worse edge is the fall at every load. At 10 fF it takes 200 ps against 85 to 96 ps for the kit cells, since the fall waits for NG to rise through the NOR2's series PMOS, the slower of the two predriver edges in the table above.
 - At 0.25 pF its output devices carry it. It takes 740 ps against 781 ps for sg13g2_ebufn_2 with a slew of 763 against 1016 ps, but sg13g2_ebufn_2 needs two thirds of the area.
-- The stacked leg is 13 sites wide against 15, and quicker at every load and corner. At 100 fF its delay x area is 1.08 to 1.21 times the kit cells', against 1.66 to 1.94 for today's leg. At 10 fF it beats sg13g2_ebufn_8 (0.69 and 0.72) and comes within 7 % of sg13g2_ebufn_4, and at 0.25 pF within 5 % of sg13g2_ebufn_2.
-- Its worse edge is the rise, at 113 ps into 10 fF at the typical corner.
-- A loads its driver with 5.8 fF on today's leg, which drives both devices of the NAND2 and of the NOR2, and with 4.2 fF on the stacked leg, against 2.9 and 3.4 fF on sg13g2_ebufn_2 and _4. EN takes 3.4 fF on today's leg and 5.6 fF on the stacked leg, whose enable reaches the outer output devices.
+- The stacked leg is 12 sites wide against 15, and quicker at every load and corner. At 100 fF its delay x area is 0.97 to 1.11 times the kit cells', against 1.66 to 1.94 for today's leg, and 1.02 and 1.05 times sg13g2_ebufn_2's, just past the row's 1.0. At 10 fF it beats sg13g2_ebufn_4 and _8, and at 0.25 pF sg13g2_ebufn_2 (0.93 and 0.97).
+- Its worse edge is the fall at 10 and 100 fF, at 113 ps into 10 fF at the typical corner, and the rise or the fall at 0.25 pF.
+- A loads its driver with 5.8 fF on today's leg, which drives both devices of the NAND2 and of the NOR2, and with 4.5 fF on the stacked leg, against 2.9 and 3.4 fF on sg13g2_ebufn_2 and _4. EN takes 3.4 fF on today's leg and 5.6 fF on the stacked leg, whose enable reaches the outer output devices.
 - Both legs' own energy for a rise and a fall at 100 fF is about 25 fJ at the typical corner, between the 19.8 fJ of sg13g2_ebufn_2 and the 36.9 fJ of sg13g2_ebufn_4. Today's leg leaks least of all five cells, and the stacked leg leaks less than every kit cell.
 
 Of the two legs measured, the stacked leg is ahead on every delay x area figure. The choice waits for the third leg.
@@ -211,5 +228,6 @@ Of the two legs measured, the stacked leg is ahead on every delay x area figure.
 
 ## Open points
 
-- The unit leg misses leg_delay_area_vs_ebufn2, 1.753 and 1.845 against 1.0, and the row is on the pending list until the topology study chooses the leg. shd_tbuf3 meets tbuf3_delay_vs_ebufn2, and the driver meets leg_weight_ratio.
+- The unit leg misses leg_delay_area_vs_ebufn2, 1.753 and 1.845 against 1.0, and the row is on the pending list until the topology study chooses the leg. The stacked leg reaches 1.02 and 1.05 in the study. shd_tbuf3 meets tbuf3_delay_vs_ebufn2, and the driver meets leg_weight_ratio.
+- The third leg, whose predriver grows with its weight, is not drawn yet. The choice of leg, its weight limit and the driver and code tables that follow from it wait for it.
 - The unit leg is 27.2 um2 against 18.1 um2 for sg13g2_ebufn_2. Its predriver and the three tracks take most of the difference.
