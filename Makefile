@@ -33,7 +33,7 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 .PHONY: all library views extract block char verilog datasheets datasheet-pictures rc-check second-check update update-folder \
 	test signoff second-library two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
-	sensor-extracted select-check
+	sensor-extracted select-check driver-check
 
 all: library
 
