@@ -9,8 +9,9 @@ namespace eval config {
     # LEG TOPOLOGY
     # The split leg has a NAND2 and a NOR2 before single output devices, and the
     # stacked leg an inverter on A before two-high stacks with the enable outside.
-    # A file without the key keeps the split leg.
-    variable topologies {split stacked}
+    # The grown leg is the split leg with a predriver that keeps growing with the
+    # weight, in more fingers. A file without the key keeps the split leg.
+    variable topologies {split stacked grown}
     variable default_topology split
 
     # SENSOR DEVICES
@@ -48,6 +49,14 @@ namespace eval config {
 }
 source [file join $config::here sizes.tcl]
 source [file join [file dirname $config::here] tech template.tcl]
+
+# Names in a sentence, as in "split, stacked or grown".
+proc config::choices {names word} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] $word [lindex $names end]"
+}
 
 # The slice plan gives each leg enable a PG and an NG track, so a leg more than
 # it routes cannot join a slice.
@@ -115,7 +124,7 @@ proc config::load {path} {
     }
     set topology [dict get $config leg_topology]
     if {$topology ni $topologies} {
-        fail "$path: leg_topology: '$topology' is not [join $topologies { or }]"
+        fail "$path: leg_topology: '$topology' is not [config::choices $topologies or]"
     }
 
     # SENSOR

@@ -30,6 +30,19 @@ namespace eval sizes {
     # the parameter file refuses heavier legs.
     variable max_weight 5
 
+    # GROWN PREDRIVER
+    # The grown leg keeps the unit widths above at every weight, times the weight,
+    # so that its predriver edges stay near the unit leg's. Each gate takes the
+    # fewest fingers whose equal widths fit the row, and a count that would leave a
+    # finger off the layout grid takes one more. A PMOS finger may take the
+    # 0.765 um that the pads on T3 leave (Gat.d), which gives one finger up to
+    # weight 2 and two at weight 4. The NMOS stops at the output finger's 0.74 um,
+    # and the PMOS needs at least as many fingers at every weight.
+    variable grown {
+        max_n 0.74
+        max_p 0.765
+    }
+
     # STACKED LEG
     # Each device of a two-high stack is twice the split leg's single device, so a
     # unit of weight has 1.48 um of NMOS and 3.0 um of PMOS in each position, in
@@ -107,6 +120,46 @@ proc sizes::predriver {weight} {
         set cap [expr {[string match *_n $name] ? $max_n : $max_p}]
         set scaled [expr {min($cap, $width * $weight)}]
         dict set widths $name [expr {round($scaled * 100) / 100.0}]
+    }
+    return $widths
+}
+
+# Widths of a grown leg's NAND2 and NOR2 as for sizes::predriver, with the
+# fingers of each gate. The NMOS and PMOS of a gate share their gates, so both
+# take the count that the one needing more asks for.
+proc sizes::grown_predriver {weight} {
+    variable unit_widths
+    variable grown
+    set grid [expr {round([dict get $::template grid] * 1000)}]
+    set widths {}
+    foreach gate {nand nor} {
+        set totals {}
+        foreach side {n p} {
+            set total [expr {round([dict get $unit_widths ${gate}_$side] * $weight * 1000)}]
+            if {$total % $grid} {
+                error "grown leg: $gate [string toupper $side]MOS of [expr {$total / 1000.0}] um is off the [expr {$grid / 1000.0}] um grid"
+            }
+            dict set totals $side $total
+        }
+        set fingers 1
+        while 1 {
+            set fits 1
+            foreach side {n p} {
+                set total [dict get $totals $side]
+                set cap [expr {round([dict get $grown max_$side] * 1000)}]
+                if {$total % ($fingers * $grid) || $total / $fingers > $cap} {
+                    set fits 0
+                }
+            }
+            if {$fits} {
+                break
+            }
+            incr fingers
+        }
+        foreach side {n p} {
+            dict set widths ${gate}_$side [expr {[dict get $totals $side] / 1000.0}]
+        }
+        dict set widths ${gate}_fingers $fingers
     }
     return $widths
 }

@@ -502,19 +502,19 @@ test config-8.2 {the split leg named outright loads as the split leg} -body {
 
 test config-8.3 {an unknown topology is refused by key and value} -body {
     config_test::refusal topology_unknown
-} -match glob -result {SHARD CONFIG / *config_topology_unknown.tcl: leg_topology: 'stack' is not split or stacked}
+} -match glob -result {SHARD CONFIG / *config_topology_unknown.tcl: leg_topology: 'stack' is not split, stacked or grown}
 
 test config-8.4 {a topology in capitals is refused} -body {
     config_test::refusal topology_capital
-} -match glob -result {SHARD CONFIG / *: leg_topology: 'Stacked' is not split or stacked}
+} -match glob -result {SHARD CONFIG / *: leg_topology: 'Stacked' is not split, stacked or grown}
 
 test config-8.5 {two topologies in braces are refused with the value quoted} -body {
     config_test::refusal topology_braced
-} -match glob -result {SHARD CONFIG / *: leg_topology: 'stacked split' is not split or stacked}
+} -match glob -result {SHARD CONFIG / *: leg_topology: 'stacked split' is not split, stacked or grown}
 
 test config-8.6 {an empty topology is refused} -body {
     config_test::refusal topology_empty
-} -match glob -result {SHARD CONFIG / *: leg_topology: '' is not split or stacked}
+} -match glob -result {SHARD CONFIG / *: leg_topology: '' is not split, stacked or grown}
 
 test config-8.7 {a topology given twice is refused} -body {
     config_test::refusal topology_twice
@@ -526,6 +526,22 @@ test config-8.8 {the committed stacked file is the default file with the stacked
     list [dict get $default leg_topology] [dict get $stacked leg_topology] \
         [expr {[dict remove $default leg_topology] eq [dict remove $stacked leg_topology]}]
 } -result {split stacked 1}
+
+test config-8.9 {the grown leg is taken by name} -body {
+    dict get [config::load [config_test::case topology_grown]] leg_topology
+} -result grown
+
+test config-8.10 {the committed grown file is the default file with the grown leg} -body {
+    set default [config::load [file join $config_test::root configs default.tcl]]
+    set grown [config::load [file join $config_test::root configs leg_grown.tcl]]
+    list [dict get $grown leg_topology] \
+        [expr {[dict remove $default leg_topology] eq [dict remove $grown leg_topology]}]
+} -result {grown 1}
+
+test config-8.11 {names in a sentence take commas and the last word} -body {
+    list [config::choices {split} or] [config::choices {split stacked} or] \
+        [config::choices {split stacked grown} and]
+} -result {split {split or stacked} {split, stacked and grown}}
 
 # FILE NAMES
 # The case file holds a two-leg build. The test copies it to a name with control

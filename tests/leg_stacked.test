@@ -154,7 +154,7 @@ test leg_stacked-1.5 {shd_tbuf3 of the stacked file takes stacked legs with thei
 
 test leg_stacked-1.6 {a topology that the parameter file would refuse is refused here as well} -body {
     list [catch {shd_tbuf_leg::leg_devices 1 stack} message] $message
-} -result {1 {shd_tbuf_leg: no leg topology 'stack', only split and stacked}}
+} -result {1 {shd_tbuf_leg: no leg topology 'stack', only split, stacked and grown}}
 
 # DRAINS ON TRACKS
 # Tracks lie at 240 + 480 k nm and the reach is 145 nm.

@@ -25,12 +25,12 @@ test sizes-1.1 {the checks run outside Magic, with no sg13g2::ruleset loaded} -b
 } -result 0
 
 test sizes-1.2 {the committed parameter files fit every drawn cell} -body {
-    lmap name {default two_legs leg_stacked} {
+    lmap name {default two_legs leg_stacked leg_grown} {
         set path [file join $root configs $name.tcl]
         registry::check_sizes [config::load $path] $path
         set name
     }
-} -result {default two_legs leg_stacked}
+} -result {default two_legs leg_stacked leg_grown}
 
 # An inverter NMOS finger of 0.96 um, a PMOS finger of 1.24 um, a node finger of
 # 0.30 um and an rppd 0.51 um wide, each the most its row holds.
@@ -108,6 +108,50 @@ test sizes-3.5 {a stacked size that gen/sizes.tcl leaves out is refused} -body {
         list [dict get $options -errorcode] [string match "*cannot be drawn: key \"p_finger\" not known in dictionary" $message]
     } finally {
         set sizes::stacked $kept
+    }
+} -result {{SHARD SIZES} 1}
+
+# GROWN LEG
+# The finger caps come from gen/sizes.tcl and are put back however the check ends.
+proc check_grown {name changes} {
+    set kept $sizes::grown
+    set sizes::grown [dict merge $kept $changes]
+    try {
+        set path [file join $::root configs $name.tcl]
+        if {[catch {registry::check_sizes [config::load $path] $path} message options]} {
+            return "[dict get $options -errorcode] / [string map [list $::root/ {}] $message]"
+        }
+        return fits
+    } finally {
+        set sizes::grown $kept
+    }
+}
+
+test sizes-4.1 {grown fingers of 0.9 um NMOS and 0.765 um PMOS, the most the row holds, fit} -body {
+    check_grown leg_grown {max_n 0.9 max_p 0.765}
+} -result fits
+
+test sizes-4.2 {a grown NMOS cap one grid step wider is refused before Magic starts} -body {
+    check_grown leg_grown {max_n 0.905}
+} -result {SHARD SIZES / configs/leg_grown.tcl: shd_tbuf_leg cannot be drawn: grown leg: 0.905 um NMOS and 0.765 um PMOS fingers leave the NMOS and the NWell 0.305 um apart, under NW.d 0.31 um}
+
+test sizes-4.3 {a grown PMOS cap one grid step wider is refused} -body {
+    check_grown leg_grown {max_p 0.77}
+} -result {SHARD SIZES / configs/leg_grown.tcl: shd_tbuf_leg cannot be drawn: grown leg: 0.74 um NMOS and 0.77 um PMOS fingers leave the pads on T3 and the PMOS 0.065 um apart, under Gat.d 0.07 um}
+
+test sizes-4.4 {the split and stacked legs do not read the grown caps} -body {
+    list [check_grown default {max_p 0.77}] [check_grown leg_stacked {max_p 0.77}]
+} -result {fits fits}
+
+test sizes-4.5 {a grown cap that gen/sizes.tcl leaves out is refused} -body {
+    set kept $sizes::grown
+    set sizes::grown [dict remove $kept max_p]
+    try {
+        set path [file join $root configs leg_grown.tcl]
+        catch {registry::check_sizes [config::load $path] $path} message options
+        list [dict get $options -errorcode] [string match "*cannot be drawn: key \"max_p\" not known in dictionary" $message]
+    } finally {
+        set sizes::grown $kept
     }
 } -result {{SHARD SIZES} 1}
 

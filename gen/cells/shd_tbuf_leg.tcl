@@ -19,24 +19,71 @@ proc shd_tbuf_leg::leg_devices {weight {topology split}} {
     if {$topology eq "stacked"} {
         return [stacked_devices $weight]
     }
-    set w [sizes::predriver $weight]
+    if {$topology eq "grown"} {
+        set w [sizes::grown_predriver $weight]
+    } else {
+        set w [sizes::predriver $weight]
+    }
     set n_fingers $weight
     set p_fingers [expr {$sizes::out_p_per_unit * $weight}]
     set length $sizes::length
-    return [list \
-        [list MNNA nmos PG A NANDX VSS [dict get $w nand_n] $length 1] \
-        [list MNNE nmos NANDX EN VSS VSS [dict get $w nand_n] $length 1] \
-        [list MPNA pmos PG A VDD VDD [dict get $w nand_p] $length 1] \
-        [list MPNE pmos PG EN VDD VDD [dict get $w nand_p] $length 1] \
+    set nand [fingers $w nand]
+    set nor [fingers $w nor]
+    set devices [stack NANDX {{MNNA nmos PG A NANDX VSS} {MNNE nmos NANDX EN VSS VSS}} \
+        [dict get $w nand_n] $nand]
+    lappend devices \
+        [list MPNA pmos PG A VDD VDD [dict get $w nand_p] $length $nand] \
+        [list MPNE pmos PG EN VDD VDD [dict get $w nand_p] $length $nand] \
         [list MNIN nmos ENB EN VSS VSS $sizes::inv_n $length 1] \
         [list MPIN pmos ENB EN VDD VDD $sizes::inv_p $length 1] \
-        [list MNRA nmos NG A VSS VSS [dict get $w nor_n] $length 1] \
-        [list MNRB nmos NG ENB VSS VSS [dict get $w nor_n] $length 1] \
-        [list MPRA pmos NORX A VDD VDD [dict get $w nor_p] $length 1] \
-        [list MPRB pmos NG ENB NORX VDD [dict get $w nor_p] $length 1] \
+        [list MNRA nmos NG A VSS VSS [dict get $w nor_n] $length $nor] \
+        [list MNRB nmos NG ENB VSS VSS [dict get $w nor_n] $length $nor]
+    lappend devices {*}[stack NORX {{MPRA pmos NORX A VDD VDD} {MPRB pmos NG ENB NORX VDD}} \
+        [dict get $w nor_p] $nor]
+    lappend devices \
         [list MNOUT nmos Z NG VSS VSS [expr {$sizes::out_n_finger * $n_fingers}] $length $n_fingers] \
-        [list MPOUT pmos Z PG VDD VDD [expr {$sizes::out_p_finger * $p_fingers}] $length $p_fingers] \
-    ]
+        [list MPOUT pmos Z PG VDD VDD [expr {$sizes::out_p_finger * $p_fingers}] $length $p_fingers]
+    return $devices
+}
+
+# Fingers of a predriver gate. The split leg's gates have one each.
+proc shd_tbuf_leg::fingers {widths gate} {
+    if {[dict exists $widths ${gate}_fingers]} {
+        return [dict get $widths ${gate}_fingers]
+    }
+    return 1
+}
+
+# A grown leg whose NAND2 and NOR2 each fit one finger is drawn as the split leg.
+proc shd_tbuf_leg::single {widths} {
+    return [expr {[fingers $widths nand] == 1 && [fingers $widths nor] == 1}]
+}
+
+# Devices in series, each given as {name type drain gate source bulk} with the
+# series node named middle. A gate of several fingers has a stack per finger,
+# each with its own series node as the layout draws them, so the stacks are
+# listed one at a time with the finger's index on the names.
+proc shd_tbuf_leg::stack {middle devices width fingers} {
+    set finger $width
+    set suffixes {{}}
+    if {$fingers > 1} {
+        set finger [expr {round($width * 1000) / $fingers / 1000.0}]
+        set suffixes {}
+        for {set index 0} {$index < $fingers} {incr index} {
+            lappend suffixes $index
+        }
+    }
+    set listed {}
+    foreach device $devices {
+        lassign $device name type drain gate source bulk
+        foreach suffix $suffixes {
+            set nets [lmap net [list $drain $gate $source] {
+                expr {$net eq $middle ? "$middle$suffix" : $net}
+            }]
+            lappend listed [list $name$suffix $type {*}$nets $bulk $finger $sizes::length 1]
+        }
+    }
+    return $listed
 }
 
 proc shd_tbuf_leg::devices {config} {
@@ -57,11 +104,14 @@ proc shd_tbuf_leg::check {config} {
     if {[topology $config] eq "stacked"} {
         stacked_place 0 1 [stacked_floorplan]
     }
+    if {[topology $config] eq "grown"} {
+        grown_floorplan
+    }
 }
 
 proc shd_tbuf_leg::known {topology} {
     if {$topology ni $config::topologies} {
-        error "shd_tbuf_leg: no leg topology '$topology', only [join $config::topologies { and }]"
+        error "shd_tbuf_leg: no leg topology '$topology', only [config::choices $config::topologies and]"
     }
 }
 
@@ -129,21 +179,27 @@ proc shd_tbuf_leg::place {weight plan} {
     dict set p gA [expr {[dict get $p c5] + $step}]
     dict set p c6 [row::track_at_or_after [expr {[dict get $p gA] + $step}]]
 
+    return [output_columns $p [expr {[dict get $p c6] + $break}] $weight $plan 0]
+}
+
+# OUTPUT COLUMNS
+# The output fingers' contact columns from the first one at d0, the Z strap on
+# the track closest to the first output drain, and the leg's width in whole
+# sites from its origin.
+proc shd_tbuf_leg::output_columns {p d0 weight plan origin} {
+    set step [row::rule gate_to_contact]
     set fingers [expr {$sizes::out_p_per_unit * $weight}]
-    set d0 [expr {[dict get $p c6] + $break}]
     set outputs {}
     for {set j 0} {$j <= $fingers} {incr j} {
         lappend outputs [expr {$d0 + 2 * $step * $j}]
     }
     dict set p out $outputs
-
-    # Z strap on the track closest to the first output drain.
     dict set p zstrap [row::nearest_track [lindex $outputs 1]]
 
     set right [expr {[lindex $outputs end] + [row::rule diffusion_past_contact] \
         + [dict get $plan edge_margin]}]
     set site [row::t site_width]
-    dict set p width [expr {int(ceil(double($right) / $site)) * $site}]
+    dict set p width [expr {int(ceil(double($right - $origin) / $site)) * $site}]
     return $p
 }
 
@@ -172,14 +228,28 @@ proc shd_tbuf_leg::shared_diffusion {plan layer left shared right left_width rig
 }
 
 # LEG
-# From left to right NOR2, inverter, NAND2 and the output fingers, in integer
-# nanometres from x = origin. Returns the leg's width and the x of its EN track,
-# where the caller puts the pin.
+# One leg of the topology, in integer nanometres from x = origin. Returns the
+# leg's width and the x of its EN track, where the caller puts the pin.
 proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
     known $topology
     if {$topology eq "stacked"} {
         return [stacked_draw_leg $origin $weight]
     }
+    if {$topology eq "grown"} {
+        set widths [sizes::grown_predriver $weight]
+        if {[single $widths]} {
+            return [split_draw_leg $origin $weight $widths]
+        }
+        return [grown_draw_leg $origin $weight $widths]
+    }
+    return [split_draw_leg $origin $weight [sizes::predriver $weight]]
+}
+
+# SPLIT LEG
+# From left to right NOR2, inverter, NAND2 and the output fingers. The widths
+# are those of sizes::predriver, or of a grown leg whose NAND2 and NOR2 each
+# take one finger.
+proc shd_tbuf_leg::split_draw_leg {origin weight w} {
     set plan [floorplan]
     dict with plan {}
     set p [place $weight $plan]
@@ -191,13 +261,10 @@ proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
         }
         set $key $value
     }
-    set w [sizes::predriver $weight]
     set to_contact [row::rule diffusion_past_contact]
     set metal_end [row::rule metal_past_contact]
     set stub_half [row::rule metal_half_width]
     set landing_end [row::rule via_landing_end]
-    set pad_half [row::rule poly_past_contact]
-    set step [row::rule gate_to_contact]
     set vdd_bottom [expr {[row::t vdd_y] - [row::t rail_width] / 2}]
     set gate_bottom [expr {$n_bottom - [row::rule gate_extension]}]
     set gate_top [expr {$p_top + [row::rule gate_extension]}]
@@ -217,26 +284,7 @@ proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
     row::gate $gA $gate_bottom $gate_top
 
     # OUTPUT STAGE
-    # PMOS gates end on the poly contact pads of T3, NMOS gates on those of T1.
-    set fingers [expr {[llength $out] - 1}]
-    set n_fingers $weight
-    set first [lindex $out 0]
-    set last [lindex $out end]
-    ndiff $plan [expr {$first - $to_contact}] [expr {[lindex $out $n_fingers] + $to_contact}] $sizes::out_n_finger
-    pdiff $plan [expr {$first - $to_contact}] [expr {$last + $to_contact}] $sizes::out_p_finger
-    set n_gates {}
-    set p_gates {}
-    for {set j 0} {$j < $fingers} {incr j} {
-        set x [expr {[lindex $out $j] + $step}]
-        lappend p_gates $x
-        row::gate $x [expr {[row::mid $t3] - $pad_half}] $gate_top
-        row::poly_contact $x $t3
-        if {$j < $n_fingers} {
-            lappend n_gates $x
-            row::gate $x $gate_bottom [expr {[row::mid $t1] + $pad_half}]
-            row::poly_contact $x $t1
-        }
-    }
+    lassign [output_devices $plan $out $weight] n_gates p_gates
 
     # RAIL CONTACTS
     foreach x [list $c0 $c2 $c4] {
@@ -247,15 +295,7 @@ proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
         row::diffusion_contact pdc $x $p_high
         row::stub $x [expr {$p_high - $metal_end}] $vdd_bottom
     }
-    for {set j 0} {$j <= $fingers} {incr j 2} {
-        set x [lindex $out $j]
-        row::diffusion_contact pdc $x $p_high
-        row::stub $x [expr {$p_high - $metal_end}] $vdd_bottom
-        if {$j <= $n_fingers} {
-            row::diffusion_contact ndc $x $n_low
-            row::stub $x 0 [expr {$n_low + $metal_end}]
-        }
-    }
+    output_rails $plan $out $weight
 
     # POLY CONTACTS
     row::poly_contact $gA2 $t2
@@ -300,8 +340,73 @@ proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
     row::hline $t3 [expr {$c5 - $landing_end}] [expr {[lindex $p_gates end] + $metal_end}]
 
     # Z
-    # Output drains take two contacts each. The NMOS drains meet on a line at the top
-    # of their row, which one strap lifts to the Z bus over the PMOS row.
+    output_z $plan $out $weight $zstrap
+
+    return [dict create width $width en_x [expr {($gEN2 + $gEN1) / 2}]]
+}
+
+# OUTPUT STAGE
+# One NMOS finger and out_p_per_unit PMOS fingers per unit of weight on the
+# columns out. PMOS gates end on the poly contact pads of T3, NMOS gates on those
+# of T1. Returns the x of the NMOS gates and of the PMOS gates.
+proc shd_tbuf_leg::output_devices {plan out weight} {
+    set to_contact [row::rule diffusion_past_contact]
+    set pad_half [row::rule poly_past_contact]
+    set step [row::rule gate_to_contact]
+    set gate_bottom [expr {[dict get $plan n_bottom] - [row::rule gate_extension]}]
+    set gate_top [expr {[dict get $plan p_top] + [row::rule gate_extension]}]
+    set t1 [dict get $plan t1]
+    set t3 [dict get $plan t3]
+    set fingers [expr {[llength $out] - 1}]
+    set first [lindex $out 0]
+    set last [lindex $out end]
+    ndiff $plan [expr {$first - $to_contact}] [expr {[lindex $out $weight] + $to_contact}] $sizes::out_n_finger
+    pdiff $plan [expr {$first - $to_contact}] [expr {$last + $to_contact}] $sizes::out_p_finger
+    set n_gates {}
+    set p_gates {}
+    for {set j 0} {$j < $fingers} {incr j} {
+        set x [expr {[lindex $out $j] + $step}]
+        lappend p_gates $x
+        row::gate $x [expr {[row::mid $t3] - $pad_half}] $gate_top
+        row::poly_contact $x $t3
+        if {$j < $weight} {
+            lappend n_gates $x
+            row::gate $x $gate_bottom [expr {[row::mid $t1] + $pad_half}]
+            row::poly_contact $x $t1
+        }
+    }
+    return [list $n_gates $p_gates]
+}
+
+# Rail contacts of the output columns, every other one from the first.
+proc shd_tbuf_leg::output_rails {plan out weight} {
+    set metal_end [row::rule metal_past_contact]
+    set vdd_bottom [expr {[row::t vdd_y] - [row::t rail_width] / 2}]
+    set n_low [dict get $plan n_low]
+    set p_high [dict get $plan p_high]
+    set fingers [expr {[llength $out] - 1}]
+    for {set j 0} {$j <= $fingers} {incr j 2} {
+        set x [lindex $out $j]
+        row::diffusion_contact pdc $x $p_high
+        row::stub $x [expr {$p_high - $metal_end}] $vdd_bottom
+        if {$j <= $weight} {
+            row::diffusion_contact ndc $x $n_low
+            row::stub $x 0 [expr {$n_low + $metal_end}]
+        }
+    }
+}
+
+# Output drains take two contacts each. The NMOS drains meet on the Z line at the
+# top of their row, which one strap lifts to the Z bus over the PMOS row.
+proc shd_tbuf_leg::output_z {plan out weight zstrap} {
+    set metal_end [row::rule metal_past_contact]
+    set landing_end [row::rule via_landing_end]
+    set n_low [dict get $plan n_low]
+    set n_high [dict get $plan n_high]
+    set p_low [dict get $plan p_low]
+    set zbus [dict get $plan zbus]
+    set zline [dict get $plan zline]
+    set fingers [expr {[llength $out] - 1}]
     set p_upper [expr {$p_low + [row::rule contact_pitch]}]
     set z_ends {}
     for {set j 1} {$j <= $fingers} {incr j 2} {
@@ -309,7 +414,7 @@ proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
         row::diffusion_contact pdc $x $p_low
         row::diffusion_contact pdc $x $p_upper
         row::stub $x [lindex $zbus 0] [expr {$p_upper + $metal_end}]
-        if {$j <= $n_fingers} {
+        if {$j <= $weight} {
             row::diffusion_contact ndc $x $n_low
             row::diffusion_contact ndc $x $n_high
             row::stub $x [expr {$n_low - $metal_end}] [lindex $zline 1]
@@ -322,8 +427,285 @@ proc shd_tbuf_leg::draw_leg {origin weight {topology split}} {
     row::via $zstrap [row::mid $zline] track
     row::via $zstrap [row::mid $zbus] track
     row::strap $zstrap [row::mid $zline] [row::mid $zbus]
+}
 
-    return [dict create width $width en_x [expr {($gEN2 + $gEN1) / 2}]]
+# GROWN FLOORPLAN
+# The grown leg keeps the rows and tracks of the split leg. Its NAND2 has EN pads
+# on T3 between its PG drains, so PG runs on a line of its own at the height of
+# the Z line, over the NAND2's NMOS, and rises to T3 past the last EN pad.
+proc shd_tbuf_leg::grown_floorplan {} {
+    set plan [floorplan]
+    dict set plan pgline [dict get $plan zline]
+
+    # CLEARANCES
+    # Finger caps from gen/sizes.tcl that the NWell, the pSD band or the pads
+    # leave no room for are refused.
+    set max_n [dict get $sizes::grown max_n]
+    set max_p [dict get $sizes::grown max_p]
+    set n_top [expr {[dict get $plan n_bottom] + [row::nm $max_n]}]
+    set p_bottom [expr {[dict get $plan p_top] - [row::nm $max_p]}]
+    set pad_half [row::rule poly_past_contact]
+    set contact_half [expr {[row::rule contact] / 2}]
+    set t2_middle [row::mid [dict get $plan t2]]
+    set t3_middle [row::mid [dict get $plan t3]]
+    set checks [list \
+        "the NMOS and the NWell" [expr {[row::t nwell y0] - $n_top}] NW.d \
+        "the NMOS gates and the pSD" [expr {[row::t psd_upper y0] - $n_top}] pSD.j \
+        "the NMOS and the A pads" [expr {$t2_middle - $pad_half - $n_top}] Gat.d \
+        "the NMOS and the A pad contacts" [expr {$t2_middle - $contact_half - $n_top}] Cnt.e \
+        "the pads on T3 and the PMOS" [expr {$p_bottom - $t3_middle - $pad_half}] Gat.d \
+        "the pad contacts on T3 and the PMOS" [expr {$p_bottom - $t3_middle - $contact_half}] Cnt.e \
+        "the pSD edge and the PMOS gates" [expr {$p_bottom - [row::t psd_upper y0]}] pSD.i \
+    ]
+    foreach {name space rule} $checks {
+        if {$space < [rules::rule $rule]} {
+            error "grown leg: $max_n um NMOS and $max_p um PMOS fingers leave $name [expr {$space / 1000.0}] um apart, under $rule [expr {[rules::rule $rule] / 1000.0}] um"
+        }
+    }
+    return $plan
+}
+
+# GATE COLUMNS
+# The fingers of a gate mirror in turn, so that neighbours share a contact and
+# each finger's series node sits between its two gates without one. Column j
+# takes the role roles[j mod 4], and a drain column moves to within reach of a
+# Metal2 track. Returns the columns as {x role ?track?} and the gates as {x net}.
+proc shd_tbuf_leg::gate_columns {x fingers inputs roles} {
+    set step [row::rule gate_to_contact]
+    set columns [list [list $x [lindex $roles 0]]]
+    set gates {}
+    for {set index 0} {$index < 2 * $fingers} {incr index} {
+        set gate [expr {$x + $step}]
+        lappend gates [list $gate [lindex $inputs [expr {($index + $index / 2) % 2}]]]
+        set x [expr {$gate + $step}]
+        set role [lindex $roles [expr {($index + 1) % 4}]]
+        if {$role eq "drain"} {
+            lassign [drain_place $x $x] x track
+            lappend columns [list $x $role $track]
+        } else {
+            lappend columns [list $x $role]
+        }
+    }
+    return [list $columns $gates]
+}
+
+# GROWN PLACEMENT
+# Columns from the left, in nanometres from x = origin: the NOR2, the inverter,
+# the NAND2, the PG riser and the output stage.
+proc shd_tbuf_leg::grown_place {origin weight widths plan} {
+    set step [row::rule gate_to_contact]
+    set break [row::rule diffusion_break]
+    set spacing [row::rule metal_spacing]
+    set landing_end [row::rule via_landing_end]
+    set p [dict create]
+
+    # NOR2
+    # NG drains sit on the NMOS row in the odd columns and on the PMOS row in
+    # every other even one, the series nodes of the PMOS between them.
+    set x [expr {$origin + [dict get $plan first_contact]}]
+    lassign [gate_columns $x [dict get $widths nor_fingers] {A ENB} {rail ng drain ng}] columns gates
+    dict set p nor_columns $columns
+    dict set p nor_gates $gates
+
+    # INVERTER
+    # Its drain takes a Metal2 track a diffusion break past the NOR2, with its
+    # landings clear of the last NG landing.
+    lassign [lindex $columns end] last role track
+    set earliest [expr {$last + $break}]
+    if {$role eq "drain"} {
+        set right [lindex [landing_span $last $track] 1]
+        set earliest [expr {max($earliest, $right + $spacing + [row::rule lone_landing_half_width])}]
+    }
+    set c3 [row::track_at_or_after $earliest]
+    set gEN2 [expr {$c3 + [row::rule via_to_poly_contact]}]
+    set c4 [expr {$gEN2 + $step}]
+    dict set p c3 $c3
+    dict set p gEN2 $gEN2
+    dict set p c4 $c4
+
+    # NAND2
+    # PG drains sit on the PMOS row in the odd columns and on the NMOS row in
+    # every other even one, the series nodes of the NMOS between them.
+    lassign [gate_columns $c4 [dict get $widths nand_fingers] {EN A} {rail drain pg drain}] columns gates
+    dict set p nand_columns $columns
+    dict set p nand_gates $gates
+
+    # PG RISER
+    # A track one metal space past the last EN pad and past the last PG strap.
+    set en_last [tcl::mathfunc::max {*}[lmap gate $gates {
+        if {[lindex $gate 1] ne "EN"} continue
+        lindex $gate 0
+    }]]
+    set strap_last [tcl::mathfunc::max {*}[lmap column $columns {
+        if {[lindex $column 1] ne "drain"} continue
+        lindex $column 2
+    }]]
+    set riser [riser_track $en_last $strap_last]
+    dict set p riser $riser
+
+    # OUTPUT STAGE
+    # A diffusion break past the NAND2, and far enough past the riser that the Z
+    # line, at the PG line's height, starts a metal space after its landing.
+    set d0 [expr {max([lindex $columns end 0] + $break, \
+        $riser + 2 * $landing_end + $spacing - 2 * $step)}]
+    return [output_columns $p $d0 $weight $plan $origin]
+}
+
+# The PG riser's track, whose landing on T3 keeps a metal space from the last EN
+# pad and whose strap keeps a track from the last PG strap.
+proc shd_tbuf_leg::riser_track {en_last strap_last} {
+    set by_pad [expr {$en_last + [row::rule metal_past_contact] + [row::rule metal_spacing] \
+        + [row::rule via_landing_end]}]
+    set by_strap [expr {$strap_last + [row::t metal2_track pitch]}]
+    return [row::track_at_or_after [expr {max($by_pad, $by_strap)}]]
+}
+
+# Width of one finger of a grown gate's device, in micrometres.
+proc shd_tbuf_leg::finger_width {widths gate side} {
+    return [expr {[row::nm [dict get $widths ${gate}_$side]] / [dict get $widths ${gate}_fingers] / 1000.0}]
+}
+
+# GROWN LEG
+# From left to right NOR2, inverter, NAND2 and the output fingers, as in the split
+# leg. Returns the leg's width and the x of its EN track.
+proc shd_tbuf_leg::grown_draw_leg {origin weight widths} {
+    set plan [grown_floorplan]
+    set p [grown_place $origin $weight $widths $plan]
+    set to_contact [row::rule diffusion_past_contact]
+    set metal_end [row::rule metal_past_contact]
+    set stub_half [row::rule metal_half_width]
+    set landing_end [row::rule via_landing_end]
+    set gate_bottom [expr {[dict get $plan n_bottom] - [row::rule gate_extension]}]
+    set gate_top [expr {[dict get $plan p_top] + [row::rule gate_extension]}]
+    set n_low [dict get $plan n_low]
+    set p_high [dict get $plan p_high]
+    set t1 [dict get $plan t1]
+    set t2 [dict get $plan t2]
+    set t3 [dict get $plan t3]
+    set pgline [dict get $plan pgline]
+    set c3 [dict get $p c3]
+    set gEN2 [dict get $p gEN2]
+    set c4 [dict get $p c4]
+    set riser [dict get $p riser]
+    set out [dict get $p out]
+    set nor_columns [dict get $p nor_columns]
+    set nand_columns [dict get $p nand_columns]
+
+    # NOR2
+    set first [lindex $nor_columns 0 0]
+    set last [lindex $nor_columns end 0]
+    ndiff $plan [expr {$first - $to_contact}] [expr {$last + $to_contact}] [finger_width $widths nor n]
+    pdiff $plan [expr {$first - $to_contact}] [expr {$last + $to_contact}] [finger_width $widths nor p]
+    set enb_gates {}
+    foreach gate [dict get $p nor_gates] {
+        lassign $gate x net
+        row::gate $x $gate_bottom $gate_top
+        if {$net eq "A"} {
+            row::poly_contact $x $t2
+        } else {
+            row::poly_contact $x $t3
+            lappend enb_gates $x
+        }
+    }
+
+    # NG
+    # NMOS drains rise to T1, and PMOS drains come down to it on Metal2. T1 runs
+    # on to the gate of every output NMOS.
+    set ng_first {}
+    foreach column $nor_columns {
+        lassign $column x role track
+        switch -- $role {
+            rail {
+                rail_contact $plan $x {n p}
+            }
+            ng {
+                row::diffusion_contact ndc $x $n_low
+                row::stub $x [expr {$n_low - $metal_end}] [lindex $t1 1]
+                if {$ng_first eq {}} {
+                    set ng_first $x
+                }
+            }
+            drain {
+                rail_contact $plan $x n
+                row::diffusion_contact pdc $x $p_high
+                drain_landing $x $track $p_high
+                row::via $track [row::mid $t1] track
+                row::strap $track [row::mid $t1] $p_high
+            }
+        }
+    }
+
+    # INVERTER
+    # Its drains at c3 on both rows go to the NOR2's ENB pads on T3.
+    set nand_last [lindex $nand_columns end 0]
+    shared_diffusion $plan ndiff $c3 $c4 [expr {$nand_last + $to_contact}] $sizes::inv_n \
+        [finger_width $widths nand n]
+    shared_diffusion $plan pdiff $c3 $c4 [expr {$nand_last + $to_contact}] $sizes::inv_p \
+        [finger_width $widths nand p]
+    row::gate $gEN2 $gate_bottom $gate_top
+    row::poly_contact $gEN2 $t3
+    row::diffusion_contact ndc $c3 $n_low
+    row::via $c3 $n_low lone
+    row::diffusion_contact pdc $c3 $p_high
+    row::via $c3 $p_high lone
+    row::via $c3 [row::mid $t3] track
+    row::strap $c3 $n_low $p_high
+    row::hline $t3 [expr {[lindex $enb_gates 0] - $metal_end}] [expr {$c3 + $landing_end}]
+
+    # NAND2
+    set en_gates {}
+    foreach gate [dict get $p nand_gates] {
+        lassign $gate x net
+        row::gate $x $gate_bottom $gate_top
+        if {$net eq "A"} {
+            row::poly_contact $x $t2
+        } else {
+            row::poly_contact $x $t3
+            lappend en_gates $x
+        }
+    }
+
+    # EN
+    row::hline $t3 [expr {$gEN2 - $metal_end}] [expr {[lindex $en_gates end] + $metal_end}]
+
+    # PG
+    # NMOS drains rise to the PG line and PMOS drains come down to it on Metal2.
+    # The riser lifts it to T3, which runs on to the gate of every output PMOS.
+    set pg_ends {}
+    foreach column $nand_columns {
+        lassign $column x role track
+        switch -- $role {
+            rail {
+                rail_contact $plan $x {n p}
+            }
+            pg {
+                rail_contact $plan $x p
+                row::diffusion_contact ndc $x $n_low
+                row::stub $x [expr {$n_low - $metal_end}] [lindex $pgline 1]
+                lappend pg_ends [expr {$x - $stub_half}]
+            }
+            drain {
+                row::diffusion_contact pdc $x $p_high
+                drain_landing $x $track $p_high
+                row::via $track [row::mid $pgline] track
+                row::strap $track [row::mid $pgline] $p_high
+                lappend pg_ends [expr {$track - $landing_end}]
+            }
+        }
+    }
+    row::hline $pgline [tcl::mathfunc::min {*}$pg_ends] [expr {$riser + $landing_end}]
+    row::via $riser [row::mid $pgline] track
+    row::via $riser [row::mid $t3] track
+    row::strap $riser [row::mid $pgline] [row::mid $t3]
+
+    # OUTPUT STAGE
+    lassign [output_devices $plan $out $weight] n_gates p_gates
+    output_rails $plan $out $weight
+    output_z $plan $out $weight [dict get $p zstrap]
+    row::hline $t1 [expr {$ng_first - $stub_half}] [expr {[lindex $n_gates end] + $metal_end}]
+    row::hline $t3 [expr {$riser - $landing_end}] [expr {[lindex $p_gates end] + $metal_end}]
+
+    return [dict create width [dict get $p width] en_x [expr {($gEN2 + [lindex $en_gates 0]) / 2}]]
 }
 
 # STACKED DEVICES
@@ -553,8 +935,15 @@ proc shd_tbuf_leg::drain_place {natural earliest} {
 # enough for M1.d. It grows away from the track, so that a last drain keeps its
 # metal clear of the cell's edge.
 proc shd_tbuf_leg::drain_landing {x track y} {
-    set side [row::rule via_landing_side]
     set half_height [row::rule lone_landing_half_height]
+    lassign [landing_span $x $track] x0 x1
+    row::square via1 $track $y [row::rule via]
+    row::rect metal1 $x0 [expr {$y - $half_height}] $x1 [expr {$y + $half_height}]
+}
+
+# Left and right ends of that landing.
+proc shd_tbuf_leg::landing_span {x track} {
+    set side [row::rule via_landing_side]
     set width [expr {2 * [row::rule lone_landing_half_width]}]
     if {$track >= $x} {
         set x1 [expr {$track + $side}]
@@ -563,8 +952,7 @@ proc shd_tbuf_leg::drain_landing {x track y} {
         set x0 [expr {$track - $side}]
         set x1 [expr {max($x0 + $width, $x + $side)}]
     }
-    row::square via1 $track $y [row::rule via]
-    row::rect metal1 $x0 [expr {$y - $half_height}] $x1 [expr {$y + $half_height}]
+    return [list $x0 $x1]
 }
 
 # Drain contacts at x on the rows named, joined by a Metal2 strap on the track,

@@ -67,7 +67,7 @@ The four driver keys are required and the six sensor keys are optional. A sensor
 |---|---|
 | legs | 1 to 3, the leg enables that the slice plan routes |
 | leg_weights | one weight a leg, each 1 to 5, the largest weight whose predriver meets its edge rule |
-| leg_topology | split or stacked, optional and split by default. The split leg has a NAND2 and a NOR2 before single output devices, the stacked leg an inverter on A before two-high output stacks with the enable outside |
+| leg_topology | split, stacked or grown, optional and split by default. The split leg has a NAND2 and a NOR2 before single output devices, the stacked leg an inverter on A before two-high output stacks with the enable outside, and the grown leg the split leg's gates with a predriver of k times the unit widths in as many fingers as the row needs |
 | mux_width | 2 or 4 |
 | slices | 1 to 64 |
 | skinv_hi, skinv_lo | width, length and fingers of the PMOS and the NMOS |

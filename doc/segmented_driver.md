@@ -88,6 +88,24 @@ Each stacked device is twice today's single device, so the drive stays at today'
 - Stack fingers of 0.765 um, the widest the contacts allow, gave delay x area of 1.00 and 1.03 times sg13g2_ebufn_2 at 100 fF, at a stronger drive than today's. We kept 0.74 and 0.75 um so that the drive and the code tables stay where they are.
 - The weight limit of 5 comes from the split leg's predriver and is not measured on the stacked leg yet.
 
+## Grown predriver
+
+`leg_topology grown` keeps the split leg's gates and gives a leg of weight k a NAND2 and a NOR2 of exactly k times the unit widths, each in the fewest equal fingers that fit the row, rather than stopping at the row height. The PMOS finger stops at 0.765 um, what the pads on the upper track leave, and the NMOS at 0.74 um, and a count that would put a finger off the 5 nm grid takes one finger more. Weights 1 and 2 have one finger a gate, weights 3 and 4 two, and weight 5 five in the NAND2 and four in the NOR2.
+
+Where each gate fits one finger the split leg's code draws the leg, so the grown unit leg is the split unit leg, and its extracted netlist is the same file. With more fingers, PG runs on a line of its own at the Z line's height over the NAND2's NMOS, and a Metal2 riser lifts it to its track after the last EN pad. The pin plan does not change. The legs are 7.20, 8.16 and 11.04 um wide against 7.20, 8.16 and 10.08 um, and shd_tbuf3 is 55 sites against 53. The build of configs/leg_grown.tcl passed signoff's drc, lvs, pex, lef, abutment, original and liberty on both cells.
+
+The predriver edges of the weight-4 leg inside shd_tbuf3 with all legs on, from `signoff sim signoff/shd.toml leg_internal --corner C`, with and without the grown build's variables from `bin/shard vars`, in ps.
+
+| corner | split, PG fall / NG rise | grown, PG fall / NG rise | grown over its own unit leg |
+|---|---|---|---|
+| typ_1p20V_25C | 62.3 / 104.2 | 34.9 / 58.3 | 0.67 / 0.63 |
+| slow_1p08V_125C | 101.0 / 158.3 | 51.2 / 90.3 | 0.58 / 0.62 |
+| fast_1p32V_m40C | 48.0 / 67.9 | 30.1 / 40.6 | 0.76 / 0.69 |
+
+- The grown weight-4 leg's edges are quicker than its unit leg's, where the split leg's are 1.11 to 1.26 times slower, so the predriver no longer sets the weight limit. The limit of 5 stands until heavier grown legs are measured.
+- The unit leg inside the grown shd_tbuf3 is 2 to 6 % slower than inside today's, 51.8 / 93.1 against 49.4 / 90.4 ps at typ_1p20V_25C. We have not traced why.
+- The ENB inverter stays at the unit size, so at weight 4 it drives four times the NOR2 gate. No EN to Z timing of the grown leg was measured.
+
 ## Beside the kit
 
 Two benches hold the driver to the specification's rows, both on the netlists that `signoff extract` writes.
@@ -159,7 +177,7 @@ The corners are the kit's mos_tt at 1.2 V and 25 C (typ_1p20V_25C) and mos_ss at
 
 ### Results
 
-The tables come from `tclsh bench/leg_study.tcl --folder build/leg_study today=build stacked=build/leg_stacked`. That run holds today's leg, from the default build, and the stacked leg of 12 sites, from `make library CONFIG=configs/leg_stacked.tcl BUILD=build/leg_stacked`. A first run on today's leg alone, and a run on an earlier stacked leg of 13 sites, gave the same figures for today's leg and the kit cells. The leg whose predriver grows with its weight joins the table when it is drawn, as one more NAME=BUILD_FOLDER on the same command. build/leg_study/leg_study.csv holds the last run with rise and fall apart.
+The tables come from `tclsh bench/leg_study.tcl --folder build/leg_study today=build stacked=build/leg_stacked`. That run holds today's leg, from the default build, and the stacked leg of 12 sites, from `make library CONFIG=configs/leg_stacked.tcl BUILD=build/leg_stacked`. A first run on today's leg alone, and a run on an earlier stacked leg of 13 sites, gave the same figures for today's leg and the kit cells. The grown leg's unit leg is the split one, and `tclsh bench/leg_study.tcl --folder build/leg_study_grown today=build stacked=build/leg_stacked grown=build/leg_grown` gave it today's figures in every column, so the tables leave it out. build/leg_study/leg_study.csv holds the last run with rise and fall apart.
 
 Delay and 20 to 80 % slew of A to Z in ps, the worse edge, r for rise and f for fall.
 
@@ -218,7 +236,7 @@ We make each comparison at all three loads and both corners, against each of the
 - A loads its driver with 5.8 fF on today's leg, which drives both devices of the NAND2 and of the NOR2, and with 4.5 fF on the stacked leg, against 2.9 and 3.4 fF on sg13g2_ebufn_2 and _4. EN takes 3.4 fF on today's leg and 5.6 fF on the stacked leg, whose enable reaches the outer output devices.
 - Both legs' own energy for a rise and a fall at 100 fF is about 25 fJ at the typical corner, between the 19.8 fJ of sg13g2_ebufn_2 and the 36.9 fJ of sg13g2_ebufn_4. Today's leg leaks least of all five cells, and the stacked leg leaks less than every kit cell.
 
-Of the two legs measured, the stacked leg is ahead on every delay x area figure. The choice waits for the third leg.
+Of the three legs, the stacked leg is ahead on every delay x area figure of the unit leg, and the grown leg is today's unit leg with quicker heavy legs. The stacked leg misses the row by 2 and 5 %. Choosing it changes shd_tbuf3 from 53 to 70 sites and the driver and code tables, and that step is still open.
 
 ### Checks on the study
 
@@ -229,5 +247,5 @@ Of the two legs measured, the stacked leg is ahead on every delay x area figure.
 ## Open points
 
 - The unit leg misses leg_delay_area_vs_ebufn2, 1.753 and 1.845 against 1.0, and the row is on the pending list until the topology study chooses the leg. The stacked leg reaches 1.02 and 1.05 in the study. shd_tbuf3 meets tbuf3_delay_vs_ebufn2, and the driver meets leg_weight_ratio.
-- The third leg, whose predriver grows with its weight, is not drawn yet. The choice of leg, its weight limit and the driver and code tables that follow from it wait for it.
+- The choice of leg, its weight limit and the driver and code tables that follow from it are still open.
 - The unit leg is 27.2 um2 against 18.1 um2 for sg13g2_ebufn_2. Its predriver and the three tracks take most of the difference.
