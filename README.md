@@ -53,6 +53,7 @@ make check    # the routed block, the second build, the tests and signoff run si
 - The characteriser's runs project 599 s on two cores from the 8-core run (char_2core_projection in runs/ci_times.csv), and the two-core run took 592 s of characterisation.
 - signoff's arcs check simulates the Liberty tables again, 405 items at three corners. It took 149 s of signoff run on 8 cores and 1295 s on 2, alongside the other checks.
 - On this machine a step varies by up to a factor of two between runs. The clean-clone runs of e434279 took 700 s on 8 cores (20261220T213455Z) and 1618 s on 2 (20261220T214715Z), with a die bench of 250 s and 650 s. In the two-core run of dfdb096 signoff run took 1398 s against 873 s in run 20261220T214715Z, on the same cells, and its routed check 687 s against 166 s.
+- The runs of 4a92e53, which add the driver benches, the EN swap's ratio fault and the tests of the three leg topologies, took 1035 s on 8 cores (20261221T031336Z) and 2208 s on 2 (20261221T033631Z). The tests took 228 s and 212 s, and signoff run 389 s and 1081 s, with a die bench of 323 s and 877 s.
 - The rows of the sensor table and the die bench name typ_1p20V_25C alone, since both benches sweep the fifteen points themselves, so signoff runs each of them once.
 - signoff takes a stand-in bench for the logic check only when the bench's rows name a typical and a slow corner, so the sensors' logic items do not run the sensor table. They stay pending with a reason that starts with "tool:".
 - The block has no STA step yet, and the population bench has no step yet.
