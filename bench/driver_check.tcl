@@ -57,14 +57,6 @@ proc driver_check::fail {message} {
     return -code error -level 2 -errorcode {SHARD DRIVER_CHECK} $message
 }
 
-proc driver_check::within {ratio band} {
-    if {![string is double -strict $ratio]} {
-        fail "'$ratio' is not a number"
-    }
-    lassign $band lowest highest
-    return [expr {$ratio >= $lowest && $ratio <= $highest}]
-}
-
 # ON-RESISTANCE
 # Two operating points of each extracted cell for each edge, by the decks of
 # char/rc_check.tcl, at its corner. Returns a dict of the deck's cell names,
@@ -119,7 +111,7 @@ proc driver_check::hold_delays {readings resistances leg_area kit_area} {
             set ratio [expr {$hand / double($bench)}]
             lappend lines [format "%s %s: on-resistance %.0f ohm, hand %.1f ps on %.0f fF, bench %.1f ps, hand over bench %.3f" \
                 [dict get $entry cell] $edge $resistance $hand [expr {$load * 1e15}] $bench $ratio]
-            if {![within $ratio [list $lowest $highest]]} {
+            if {![char::within $ratio [list $lowest $highest]]} {
                 set agreed 0
             }
             if {$worst eq {} || $hand > $worst} {
@@ -223,7 +215,7 @@ proc driver_check::hold_ratio {reading weight_ratio} {
         lappend lines [format "%s side: %.1f against %.1f uA, leg2_to_leg0 %s, over the weights %.4f" \
             [dict get {up pull-up down pull-down} $side] [dict get $reading ${side}_leg2_ua] \
             [dict get $reading ${side}_leg0_ua] [dict get $reading $side] $ratio]
-        if {![within $ratio $weight_band]} {
+        if {![char::within $ratio $weight_band]} {
             set agreed 0
         }
     }

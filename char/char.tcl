@@ -113,6 +113,15 @@ proc char::scale {text} {
     return [expr {$count * $factor}]
 }
 
+# A ratio inside its band, both ends included. Text that is no number fails.
+proc char::within {ratio band} {
+    if {![string is double -strict $ratio]} {
+        fail "'$ratio' is not a number"
+    }
+    lassign $band lowest highest
+    return [expr {$ratio >= $lowest && $ratio <= $highest}]
+}
+
 # READING
 proc char::read_text {path what} {
     if {![file isfile $path]} {

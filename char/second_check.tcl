@@ -29,14 +29,6 @@ proc second_check::fail {message} {
     return -code error -level 2 -errorcode {SHARD SECOND_CHECK} $message
 }
 
-proc second_check::within {ratio band} {
-    if {![string is double -strict $ratio]} {
-        fail "'$ratio' is not a number"
-    }
-    lassign $band lowest highest
-    return [expr {$ratio >= $lowest && $ratio <= $highest}]
-}
-
 # TABLES
 proc second_check::timing {library cell_name output related kind} {
     set pin [liberty::pin [liberty::cell $library $cell_name] $output]
@@ -147,7 +139,7 @@ proc second_check::run {library_path extracted folder} {
         set crossed [expr {[dict get $tables $other] / $delay}]
         lappend lines [format "shd_tbuf_leg EN to Z disable %s at %.3g ns: table %.2f ps, deck %.2f ps, ratio %.4f, other edge's entry %.4f" \
             $edge [expr {$slew * 1e9}] [expr {[dict get $tables $edge] * 1e12}] [expr {$delay * 1e12}] $ratio $crossed]
-        if {![within $ratio $delay_band] || [within $crossed $delay_band]} {
+        if {![char::within $ratio $delay_band] || [char::within $crossed $delay_band]} {
             set agreed 0
         }
     }
@@ -163,7 +155,7 @@ proc second_check::run {library_path extracted folder} {
     set ratio [expr {$worst / $limit}]
     lappend lines [format "shd_skinv_lo max_capacitance %.2f fF: worst output slew %.1f ps against %.1f ps, ratio %.4f" \
         [expr {$load * 1e15}] [expr {$worst * 1e12}] [expr {$limit * 1e12}] $ratio]
-    if {![within $ratio $slew_band]} {
+    if {![char::within $ratio $slew_band]} {
         set agreed 0
     }
     return [list $agreed $lines]

@@ -301,9 +301,9 @@ test specify-second-doubled-load {a copy with shd_skinv_lo's max_capacitance dou
 } -result {1 {second_check: a figure lies outside its band, or a disable entry agrees with the other edge's deck}}
 
 test specify-second-bands {a ratio just inside each band agrees and one just outside does not} -body {
-    list [lmap ratio {0.9701 0.9699 1.0299 1.0301} {second_check::within $ratio $second_check::delay_band}] \
-        [lmap ratio {0.9501 0.9499 1.0499 1.0501} {second_check::within $ratio $second_check::slew_band}] \
-        [catch {second_check::within 1.0x $second_check::delay_band}]
+    list [lmap ratio {0.9701 0.9699 1.0299 1.0301} {char::within $ratio $second_check::delay_band}] \
+        [lmap ratio {0.9501 0.9499 1.0499 1.0501} {char::within $ratio $second_check::slew_band}] \
+        [catch {char::within 1.0x $second_check::delay_band}]
 } -result {{1 0 1 0} {1 0 1 0} 1}
 
 cleanupTests

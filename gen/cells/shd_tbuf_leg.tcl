@@ -568,6 +568,24 @@ proc shd_tbuf_leg::finger_width {widths gate side} {
 # GROWN LEG
 # From left to right NOR2, inverter, NAND2 and the output fingers, as in the split
 # leg. Returns the leg's width and the x of its EN track.
+# PREDRIVER GATES
+# Each gate finger with its poly contact, on T2 for A and on T3 for the enable.
+# Returns the enable fingers' columns.
+proc shd_tbuf_leg::gate_fingers {gates bottom top t2 t3} {
+    set enables {}
+    foreach gate $gates {
+        lassign $gate x net
+        row::gate $x $bottom $top
+        if {$net eq "A"} {
+            row::poly_contact $x $t2
+        } else {
+            row::poly_contact $x $t3
+            lappend enables $x
+        }
+    }
+    return $enables
+}
+
 proc shd_tbuf_leg::grown_draw_leg {origin weight widths} {
     set plan [grown_floorplan]
     set p [grown_place $origin $weight $widths $plan]
@@ -596,17 +614,7 @@ proc shd_tbuf_leg::grown_draw_leg {origin weight widths} {
     set last [lindex $nor_columns end 0]
     ndiff $plan [expr {$first - $to_contact}] [expr {$last + $to_contact}] [finger_width $widths nor n]
     pdiff $plan [expr {$first - $to_contact}] [expr {$last + $to_contact}] [finger_width $widths nor p]
-    set enb_gates {}
-    foreach gate [dict get $p nor_gates] {
-        lassign $gate x net
-        row::gate $x $gate_bottom $gate_top
-        if {$net eq "A"} {
-            row::poly_contact $x $t2
-        } else {
-            row::poly_contact $x $t3
-            lappend enb_gates $x
-        }
-    }
+    set enb_gates [gate_fingers [dict get $p nor_gates] $gate_bottom $gate_top $t2 $t3]
 
     # NG
     # NMOS drains rise to T1, and PMOS drains come down to it on Metal2. T1 runs
@@ -653,17 +661,7 @@ proc shd_tbuf_leg::grown_draw_leg {origin weight widths} {
     row::hline $t3 [expr {[lindex $enb_gates 0] - $metal_end}] [expr {$c3 + $landing_end}]
 
     # NAND2
-    set en_gates {}
-    foreach gate [dict get $p nand_gates] {
-        lassign $gate x net
-        row::gate $x $gate_bottom $gate_top
-        if {$net eq "A"} {
-            row::poly_contact $x $t2
-        } else {
-            row::poly_contact $x $t3
-            lappend en_gates $x
-        }
-    }
+    set en_gates [gate_fingers [dict get $p nand_gates] $gate_bottom $gate_top $t2 $t3]
 
     # EN
     row::hline $t3 [expr {$gEN2 - $metal_end}] [expr {[lindex $en_gates end] + $metal_end}]
