@@ -30,7 +30,8 @@ timed = @start=$$(date +%s); $(2); status=$$?; \
 	fi; \
 	exit $$status
 
-.PHONY: all library views extract block char verilog datasheets datasheet-pictures rc-check second-check update update-folder \
+.PHONY: all library views extract block char verilog datasheets datasheet-pictures rc-check second-check capacitance-check \
+	update update-folder \
 	test signoff second-library two-legs check clean keeper-sweep sensor-study sensor-table \
 	node-check settle-check driver-table code-table sensor-dies \
 	sensor-extracted select-check driver-check
@@ -105,6 +106,12 @@ rc-check: char
 # which signoff does not simulate again, each against a deck of its own.
 second-check: char
 	tclsh char/second_check.tcl build/lib/shd_typ_1p20V_25C.lib build/extracted
+
+# Each pin's rise capacitance against its fall at the three corners, and the
+# released Z of both drivers, whose capacitance signoff does not simulate
+# again, against its small-signal admittance.
+capacitance-check: char
+	tclsh char/capacitance_check.tcl build/lib build/extracted
 
 # Copies the built .mag, schematics, Verilog, CDL, LEF, Liberty, Verilog with
 # specify and datasheets over the committed ones.

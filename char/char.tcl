@@ -302,7 +302,7 @@ proc char::jobs {plans corner folder} {
             lassign [decks::capacitance $plan $ports $supply [expr {$quick * 1e-9}] [lindex $load_farads 0]] text cases
             lappend jobs [dict create run $corner/$name/capacitance folder [file join $folder $corner $name capacitance] \
                 deck $text cell $name corner $corner what capacitance cases $cases \
-                reading [list [llength $cases] 1 1 {charge_rise charge_fall}]]
+                reading [list [llength $cases] 1 1 {charge_rise charge_fall late_rise late_fall}]]
             set text [decks::leakage $plan $ports $supply]
             lappend jobs [dict create run $corner/$name/leakage folder [file join $folder $corner $name leakage] \
                 deck $text cell $name corner $corner what leakage \
@@ -420,6 +420,8 @@ proc char::figures {plan corner jobs readings} {
                 foreach case [dict get $job cases] {
                     foreach edge {rise fall} {
                         set charge [dict get $reading [list $at 0 0 charge_$edge]]
+                        measure::charge_settled $charge [dict get $reading [list $at 0 0 late_$edge]] \
+                            $decks::charge_settled "$source case $at $edge"
                         set farads [expr {abs($charge) / $supply}]
                         set pin [dict get $case pin]
                         dict set figures capacitance $pin $edge [concat \

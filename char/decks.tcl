@@ -22,6 +22,13 @@ namespace eval decks {
     # Share of the swing within which a settled output must lie.
     variable settled 0.02
 
+    # A pin capacitance trial gives each edge 20 ns, since the node of
+    # shd_psens_f takes about 12 ns to settle after RST rises. The charge
+    # that still moves over the second half of a window must stay within
+    # this share of the edge's charge.
+    variable charge_settle 20e-9
+    variable charge_settled 0.01
+
     # A disabled output is held this share of the swing off its rail by a
     # source, so that the driver it leaves carries a standing current.
     variable hold_share 0.1
@@ -123,6 +130,9 @@ proc decks::header {supply slews loads} {
 }
 
 # Times of one trial at grid point i, j: the pin moves at t1 and back at t3.
+# Each half takes its standing current one largest step before it ends, at
+# tfirst and tlast. The pin's next ramp starts at t3, and ngspice's time point
+# there already carries part of that edge's current.
 proc decks::times {{indexed 1}} {
     variable ramp_per_slew
     variable first
@@ -140,6 +150,7 @@ proc decks::times {{indexed 1}} {
         "let t4 = t3 + ramp" \
         "let tend = t4 + settle" \
         "let tmax = settle / 50" \
+        "let tfirst = t3 - tmax" \
         "let tlast = tend - tmax"]
 }
 
@@ -158,18 +169,23 @@ proc decks::edge_measures {pin output edge moved occurrence} {
 }
 
 # The supply energy of the two halves of a trial, each less its standing
-# current, and the output's level at the end of each.
-proc decks::halves {output} {
-    set out [node $output]
+# current.
+proc decks::supply_halves {} {
     return [list \
         "meas tran charge_first integ i(vvdd) from=\$&t1 to=\$&t3" \
-        "meas tran current_first find i(vvdd) at=\$&t3" \
+        "meas tran current_first find i(vvdd) at=\$&tfirst" \
         "meas tran charge_second integ i(vvdd) from=\$&t3 to=\$&tend" \
         "meas tran current_second find i(vvdd) at=\$&tlast" \
-        "meas tran level_first find v($out) at=\$&t3" \
-        "meas tran level_second find v($out) at=\$&tlast" \
         "let energy_first = -supply * (charge_first - current_first * (t3 - t1))" \
         "let energy_second = -supply * (charge_second - current_second * (tend - t3))"]
+}
+
+# The same with the output's level at the end of each half.
+proc decks::halves {output} {
+    set out [node $output]
+    return [list {*}[supply_halves] \
+        "meas tran level_first find v($out) at=\$&t3" \
+        "meas tran level_second find v($out) at=\$&tlast"]
 }
 
 proc decks::echo {case index_i index_j names} {
@@ -317,12 +333,7 @@ proc decks::quiet {plan pin states ports supply slews loads} {
         set body [times 0]
         lappend body {*}[loads_alter $plan] [edges $pin 0]
         lappend body "tran 1e-12 \$&tend 0 \$&tmax"
-        lappend body "meas tran charge_first integ i(vvdd) from=\$&t1 to=\$&t3" \
-            "meas tran current_first find i(vvdd) at=\$&t3" \
-            "meas tran charge_second integ i(vvdd) from=\$&t3 to=\$&tend" \
-            "meas tran current_second find i(vvdd) at=\$&tlast" \
-            "let energy_rise = -supply * (charge_first - current_first * (t3 - t1))" \
-            "let energy_fall = -supply * (charge_second - current_second * (tend - t3))"
+        lappend body {*}[supply_halves] "let energy_rise = energy_first" "let energy_fall = energy_second"
         lappend body {*}[echo $at {$&i} 0 {energy_rise energy_fall}]
         lappend lines {*}[grid $body 0]
         incr at
@@ -338,13 +349,13 @@ proc decks::quiet {plan pin states ports supply slews loads} {
 proc decks::capacitance {plan ports supply quick light} {
     variable ramp_per_slew
     variable first
-    variable settle_base
+    variable charge_settle
     set ramp [expr {$quick * $ramp_per_slew}]
     set t1 $first
     set t2 [expr {$t1 + $ramp}]
-    set t3 [expr {$t2 + $settle_base + $ramp}]
+    set t3 [expr {$t2 + $charge_settle}]
     set t4 [expr {$t3 + $ramp}]
-    set tend [expr {$t4 + $settle_base + $ramp}]
+    set tend [expr {$t4 + $charge_settle}]
 
     set held {}
     foreach output [dict get $plan outputs] {
@@ -379,7 +390,7 @@ proc decks::capacitance {plan ports supply quick light} {
             lappend lines "alter @v[node $pin]\[pwl\] = \[ 0 0 $t1 0 $t2 $supply $t3 $supply $t4 0 \]"
             lappend lines {*}[drive_free $plan $state $held $supply]
             lappend lines {*}[charge_trial v[node $pin] $t1 $t3 $tend]
-            lappend lines {*}[echo $at 0 0 {charge_rise charge_fall}]
+            lappend lines {*}[echo $at 0 0 {charge_rise charge_fall late_rise late_fall}] "destroy all"
             lappend cases [dict create pin $pin state $state]
             incr at
         }
@@ -399,7 +410,7 @@ proc decks::capacitance {plan ports supply quick light} {
             lappend lines {*}[drive_free $plan $state $held $supply]
             lappend lines "alter @vdrive_$name\[pwl\] = \[ 0 0 $t1 0 $t2 $supply $t3 $supply $t4 0 \]"
             lappend lines {*}[charge_trial vdrive_$name $t1 $t3 $tend]
-            lappend lines {*}[echo $at 0 0 {charge_rise charge_fall}]
+            lappend lines {*}[echo $at 0 0 {charge_rise charge_fall late_rise late_fall}] "destroy all"
             lappend cases [dict create pin [dict get $output name] state $state]
             incr at
         }
@@ -426,16 +437,22 @@ proc decks::drive_free {plan state held supply} {
     return $lines
 }
 
+# Each edge's charge over its window less the standing current, which is
+# taken a fiftieth of the window before it ends, and the part of that charge
+# that moves over the window's second half.
 proc decks::charge_trial {source t1 t3 tend} {
-    set last [expr {$tend - ($tend - $t1) / 100}]
-    return [list \
-        "tran 1e-12 $tend 0 [expr {($tend - $t1) / 400}]" \
-        "meas tran charge_first integ i($source) from=$t1 to=$t3" \
-        "meas tran current_first find i($source) at=$t3" \
-        "meas tran charge_second integ i($source) from=$t3 to=$tend" \
-        "meas tran current_second find i($source) at=$last" \
-        "let charge_rise = -(charge_first - current_first * ($t3 - $t1))" \
-        "let charge_fall = -(charge_second - current_second * ($tend - $t3))" ]
+    set lines [list "tran 1e-12 $tend 0 [expr {($tend - $t1) / 400}]"]
+    foreach {edge start end} [list rise $t1 $t3 fall $t3 $tend] {
+        set standing [expr {$end - ($end - $start) / 50}]
+        set middle [expr {($start + $end) / 2}]
+        lappend lines \
+            "meas tran total_$edge integ i($source) from=$start to=$end" \
+            "meas tran tail_$edge integ i($source) from=$middle to=$end" \
+            "meas tran current_$edge find i($source) at=$standing" \
+            "let charge_$edge = -(total_$edge - current_$edge * ([expr {$end - $start}]))" \
+            "let late_$edge = -(tail_$edge - current_$edge * ([expr {$end - $middle}]))"
+    }
+    return $lines
 }
 
 # LEAKAGE

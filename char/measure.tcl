@@ -158,6 +158,19 @@ proc measure::settled {readings cases slews loads edge supply share source {name
     }
 }
 
+# A pin's charge has settled when the part of it that still moves over the
+# second half of its window is within the share of the whole.
+proc measure::charge_settled {charge late share source} {
+    foreach value [list $charge $late] {
+        if {![number $value]} {
+            fail "$source: the charge '$value' is not a number"
+        }
+    }
+    if {abs($late) > $share * abs($charge)} {
+        fail "$source: [format %.3g $late] C of [format %.3g $charge] C still moves over the second half of the window"
+    }
+}
+
 # The worst output slew at the last load, against the largest input slew. Past
 # it, the load where the worst slew reaches it, between the two grid loads
 # around it, is the output's maximum capacitance.

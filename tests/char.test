@@ -284,6 +284,65 @@ test char-measure-settled-message {an unsettled output names its case and level}
     measure::settled [dict create {0 1 0 level_fall} 0.025 {0 0 0 level_fall} 0.0] {0} 2 1 fall 1.2 0.02 run.out
 } -returnCodes error -result {run.out: after the fall at 0 1 0 the output is at 0.025 V, not within 2.0 % of 0.0 V before the next edge}
 
+# A rising pin's charge is positive and a falling one's negative, so the
+# share is taken of the size of each.
+proc charge_settled_at {charge late} {
+    return [catch {measure::charge_settled $charge $late 0.01 run.out}]
+}
+
+test char-measure-charge-settled {a charge that moves 0.99 % of itself over the window's second half has settled and one of 1.01 % has not, either sign} -body {
+    list [charge_settled_at 20e-15 0.198e-15] [charge_settled_at 20e-15 0.202e-15] \
+        [charge_settled_at -20e-15 -0.198e-15] [charge_settled_at -20e-15 -0.202e-15] \
+        [charge_settled_at -20e-15 0.202e-15]
+} -result {0 1 0 1 1}
+
+test char-measure-charge-settled-garbled {a charge or late part that is no number fails} -body {
+    list [catch {measure::charge_settled 2.0e-14x 0 0.01 run.out} message] $message \
+        [catch {measure::charge_settled 2.0e-14 {} 0.01 run.out}]
+} -result {1 {run.out: the charge '2.0e-14x' is not a number} 1}
+
+test char-measure-charge-settled-message {an unsettled charge names its trial} -body {
+    measure::charge_settled 3.5e-15 0.1e-15 0.01 {typ/shd_psens_f/capacitance case 0 rise}
+} -returnCodes error -result {typ/shd_psens_f/capacitance case 0 rise: 1e-16 C of 3.5e-15 C still moves over the second half of the window}
+
+# STANDING CURRENTS
+# Each half's standing current comes before the pin's next ramp starts. The
+# time point at the ramp's start already carries part of that edge's current.
+proc measure_times {lines name} {
+    foreach line $lines {
+        if {[regexp "^meas tran $name find \\S+ at=(\\S+)\$" $line -> at]} {
+            return $at
+        }
+    }
+    error "no find of $name"
+}
+
+test char-decks-charge-standing {a pin trial takes each edge's standing current a fiftieth of its window before the window ends} -body {
+    set lines [decks::charge_trial va 0.2e-9 20.2e-9 40.2e-9]
+    list [format %.4g [measure_times $lines current_rise]] [format %.4g [measure_times $lines current_fall]] \
+        [expr {"meas tran total_rise integ i(va) from=0.2e-9 to=20.2e-9" in $lines}] \
+        [regexp {meas tran tail_fall integ i\(va\) from=(\S+) to=40.2e-9} [join $lines \n] -> middle] [format %.4g $middle]
+} -result {1.98e-08 3.98e-08 1 1 3.02e-08}
+
+test char-decks-supply-standing {the supply's first half takes its standing current at tfirst, one largest step before t3} -body {
+    list [measure_times [decks::supply_halves] current_first] [measure_times [decks::supply_halves] current_second] \
+        [expr {"let tfirst = t3 - tmax" in [decks::times]}] [expr {"let tlast = tend - tmax" in [decks::times]}]
+} -result {{$&tfirst} {$&tlast} 1 1}
+
+test char-decks-capacitance-window {a pin trial gives each edge the 20 ns window after its ramp} -body {
+    foreach window_cell [registry::cells [config::load [file join $root configs default.tcl]]] {
+        if {[dict get $window_cell name] eq "shd_skinv_lo"} {
+            set window_plan [plan::cell $window_cell]
+            dict set window_plan ports [char::ports $window_cell]
+        }
+    }
+    lassign [decks::capacitance $window_plan [dict get $window_plan ports] 1.2 0.05e-9 1e-15] window_text trials
+    list [llength $trials] \
+        [regexp -line {^alter @va\[pwl\] = \[ 0 0 (\S+) 0 (\S+) 1.2 (\S+) 1.2 (\S+) 0 \]$} $window_text -> t1 t2 t3 t4] \
+        [format %.4g [expr {$t3 - $t2}]] [format %.4g [expr {($t2 - $t1) * 0.6}]] \
+        [regexp -line {^tran 1e-12 (\S+) } $window_text -> tend] [format %.4g [expr {$tend - $t4}]]
+} -result {1 1 2e-08 5e-11 1 2e-08}
+
 # Loads and slews are written with a decimal point: the interpolation divides
 # the figures as given, and whole numbers would divide as integers.
 test char-measure-max-capacitance-under {a worst slew just under the limit at the last load keeps the last load} -body {

@@ -25,7 +25,7 @@ make check    # the routed block, the second build, the tests and signoff run si
 
 `make check` runs `make library`, then `make block`, which places and routes shd_first_block, the first block with every drawn row cell, through ORFS from `block/config.mk` into build/block. `doc/block.md` describes it. It then builds `configs/two_legs.tcl`, two legs of weights 1 and 3, through `make library` into build/two_legs, runs the tests and `signoff run`, and holds the second build to drc, lvs, lef and liberty with `signoff run ... --only drc,lvs,lef,liberty`.
 
-`make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, `make rc-check` holds two Liberty delays against the output devices' on-resistance, and `make second-check` holds a disable delay and a max_capacitance, which signoff does not simulate, against decks of their own.
+`make datasheet-pictures` writes the datasheets with a layout picture of each cell into build/datasheet_pictures, `make rc-check` holds two Liberty delays against the output devices' on-resistance, `make second-check` holds a disable delay and a max_capacitance, which signoff does not simulate, against decks of their own, and `make capacitance-check` holds each pin's rise capacitance to its fall and the released Z of both drivers to its small-signal admittance.
 
 `make keeper-sweep` runs the keeper contention study at the fifteen process and temperature points. `make sensor-study` runs the second round's sensor candidates through the sensor table, the corner order at 27 C, the latched slew spread and the die bench, and `make sensor-table` does the same for the parameter file's own sensor. `make sensor-dies` runs the die bench alone on the default build's schematics. `make node-check` holds a sensor node against its hand figure, and `make settle-check` the node's settle time. `make sensor-extracted` runs the sensor table, the die bench and the settle check with the extracted shd_psens_f and skew inverters beside the other sensors' schematics. `make driver-table` and `make code-table` write the committed driver table and the nine-row code table of the slew study. `make select-check` holds the growth of a delay of the select bench against the output device's on-resistance on the extracted shd_mux2. `make driver-check` holds the driver benches' delays against 0.69 R C of the output devices and the leg ratio against the weights, and `tclsh bench/leg_study.tcl --folder OUT NAME=BUILD ...` sets the unit legs of several builds beside sg13g2_ebufn_2, _4 and _8, as "Segmented driver", section Topology study, describes.
 

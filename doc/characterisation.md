@@ -60,8 +60,9 @@ The header's units and thresholds are copied from the kit's own Liberty file of 
 
 - An arc's pin moves at 0.2 ns and back after the output has settled, so one transient gives both edges. The settle time is 1 ns, the ramp and 400 ns per pF, and the reader refuses an output that is not within 2 % of its rail before the next edge. With 100 ns per pF the weak pull-up of shd_skinv_lo at the slow corner did not settle, and the reader stopped the run.
 - An enable trial pulls the output to the far rail and lets go 0.1 ns before the edge.
-- Internal energy is the supply's energy over each half of the trial, less its standing current. A rising output's table is that less the C V2 the supply gives the load, and a falling output's is the supply energy itself, so rise and fall added are the cell's own energy for a full cycle.
+- Internal energy is the supply's energy over each half of the trial, less its standing current. That current is taken a fiftieth of the settle time before the half ends, because the pin's next ramp starts at the end and ngspice's time point there already carries part of that edge's current. A rising output's table is that less the C V2 the supply gives the load, and a falling output's is the supply energy itself, so rise and fall added are the cell's own energy for a full cycle.
 - Pin capacitance is the input source's charge over the swing at a 0.05 ns edge into 1 fF, the mean over every side state, with rise and fall apart. Z's capacitance is taken the same way with every enable off, driven by a source in place of its load.
+- Each edge of a capacitance trial has a window of 20 ns, since shd_psens_f takes about 12 ns to settle after RST rises. Its standing current is taken 0.4 ns before the window ends, ahead of the next ramp, and the reader refuses an edge whose charge still moves by more than 1 % over the second half of its window.
 - Leakage is the supply power at the operating point of each input vector, and cell_leakage_power is their mean. For shd_psens_f with RST high that is the sensor's static current.
 - max_capacitance is the last load, or, where the worst output slew there passes 2.5 ns, the load where it reaches 2.5 ns. shd_skinv_lo gets 0.085 pF at typ_1p20V_25C and shd_tbuf3 0.483 pF at slow_1p08V_125C.
 
@@ -110,6 +111,16 @@ signoff does not simulate the disable delay or max_capacitance again, so `make s
 | shd_skinv_lo max_capacitance, 84.92 fF, worst output slew | 2.5 ns | 2.458 ns | 0.983 | 0.95 to 1.05 |
 
 The two disable edges differ by about 8 %, and the check also fails where an entry agrees with the other edge's deck, so a swapped edge shows.
+
+signoff's arcs check holds an input's capacitance within a factor of 1.35 and does not simulate the capacitance of a released output. So `make capacitance-check` runs char/capacitance_check.tcl, which needs every pin's rise and fall capacitance within 5 % of each other at each corner, since a gate or a released drain gives back on its fall the charge that it took on its rise. It also holds Z of shd_tbuf3 and of shd_tbuf_leg, with every enable off, against a second method. That is the small-signal admittance at 10 MHz, at the middle of each tenth of the swing and with A at 0 and at 1, whose mean stands for the charge over the swing. Each of capacitance, rise_capacitance and fall_capacitance must lie within 0.95 to 1.05 of it. `tests/capacitance.test` runs it on the built files, on copies with Z's figures 6 % high and 6 % low, and on a copy whose fast corner gives that Z 28.37 fF, 38.95 fF on the rise and 17.79 fF on the fall, all of which must fail. The table gives a run on the committed Liberty files and the extracted cells.
+
+| corner | widest pin, rise over fall | shd_tbuf3 Z admittance | capacitance | rise_capacitance | fall_capacitance |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | EN[1] of shd_tbuf3, 1.0127 | 18.04 fF | 1.0000 | 0.9998 | 1.0001 |
+| slow_1p08V_125C | EN[2] of shd_tbuf3, 1.0120 | 18.40 fF | 0.9999 | 0.9998 | 0.9999 |
+| fast_1p32V_m40C | EN[2] of shd_tbuf3, 1.0115 | 17.78 fF | 1.0000 | 0.9998 | 1.0000 |
+
+The Z of shd_tbuf_leg gives 3.82, 3.89 and 3.77 fF at the three corners, and its three figures lie within 0.9998 to 1.0000 of the admittance.
 
 The leakage of shd_psens_f with RST high is not simulated again by signoff either, since a bench stands in for the sensor. It is 70.24 uW at typ_1p20V_25C and 102.5 uW at fast_1p32V_m40C, which at 1.2 V and 1.32 V is 58.5 uA and 77.6 uA, the on currents that the settle bench gives for the extracted shd_psens_f in "Corner sensor cells", section Settle and current.
 

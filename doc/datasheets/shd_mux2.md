@@ -7,9 +7,9 @@ Two-input multiplexer: X is A1 while S is high and A0 otherwise.
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
-| A0 | input |  | 3.70 | 3.57 | 3.75 |
-| A1 | input |  | 3.91 | 3.90 | 3.99 |
-| S | input |  | 6.05 | 5.88 | 6.35 |
+| A0 | input |  | 3.57 | 3.49 | 3.67 |
+| A1 | input |  | 3.76 | 3.67 | 3.85 |
+| S | input |  | 5.85 | 5.68 | 6.06 |
 | X | output | `(S&A1)\|(!S&A0)` | none | none | none |
 
 The supply pins are VDD for power and VSS for ground. The cell is 4.8 um wide and 3.78 um high, 18.144 um2.

@@ -7,7 +7,7 @@ PMOS fast sensor: while RST is high, PF is asserted at a fast PMOS corner.
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
-| RST | input |  | 3.76 | 3.52 | 3.82 |
+| RST | input |  | 3.51 | 3.37 | 3.66 |
 | PF | output | no logic function | none | none | none |
 
 The supply pins are VDD for power and VSS for ground. The cell is 56.64 um wide and 3.78 um high, 214.099 um2.

@@ -7,7 +7,7 @@ High-skew inverter, switching above VDD/2: ZN is the inverse of A.
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
-| A | input |  | 134 | 127 | 162 |
+| A | input |  | 128 | 120 | 138 |
 | ZN | output | `!A` | none | none | none |
 
 The supply pins are VDD for power and VSS for ground. The cell is 12 um wide and 3.78 um high, 45.36 um2.

@@ -7,7 +7,7 @@ Low-skew inverter, switching below VDD/2: ZN is the inverse of A.
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
-| A | input |  | 14.3 | 13.6 | 15.4 |
+| A | input |  | 14.0 | 13.1 | 15.1 |
 | ZN | output | `!A` | none | none | none |
 
 The supply pins are VDD for power and VSS for ground. The cell is 4.32 um wide and 3.78 um high, 16.33 um2.

@@ -7,11 +7,11 @@ Segmented driver: Z follows A while any EN bit is high and floats otherwise.
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
-| A | input |  | 25.8 | 25.1 | 25.9 |
-| EN[0] | input |  | 3.56 | 3.37 | 3.59 |
-| EN[1] | input |  | 4.41 | 4.24 | 4.62 |
-| EN[2] | input |  | 4.64 | 4.21 | 4.57 |
-| Z | three-state output | `A`, high impedance while `!(EN[0]\|EN[1]\|EN[2])` | 23.9 | 22.3 | 28.4 |
+| A | input |  | 23.1 | 22.7 | 23.5 |
+| EN[0] | input |  | 3.40 | 3.29 | 3.52 |
+| EN[1] | input |  | 4.28 | 4.12 | 4.45 |
+| EN[2] | input |  | 4.28 | 4.12 | 4.45 |
+| Z | three-state output | `A`, high impedance while `!(EN[0]\|EN[1]\|EN[2])` | 18.0 | 18.4 | 17.8 |
 
 The supply pins are VDD for power and VSS for ground. The cell is 25.44 um wide and 3.78 um high, 96.163 um2.
 

@@ -7,9 +7,9 @@ Unit driver leg: Z follows A while EN is high and floats otherwise.
 
 | Pin | Direction | Function | Capacitance typ (fF) | Capacitance slow (fF) | Capacitance fast (fF) |
 |---|---|---|---|---|---|
-| A | input |  | 6.02 | 6.05 | 6.39 |
-| EN | input |  | 3.59 | 3.33 | 3.60 |
-| Z | three-state output | `A`, high impedance while `!EN` | 4.30 | 4.34 | 4.14 |
+| A | input |  | 5.87 | 5.80 | 5.96 |
+| EN | input |  | 3.40 | 3.29 | 3.52 |
+| Z | three-state output | `A`, high impedance while `!EN` | 3.82 | 3.89 | 3.77 |
 
 The supply pins are VDD for power and VSS for ground. The cell is 7.2 um wide and 3.78 um high, 27.216 um2.
 
