@@ -93,7 +93,7 @@ Findings
      - With the 45-combination spread, a one-step sensor miss that the sensor rows allow (ss latched at -40 C as typical) gives 0.76 rise and 0.79 fall against 0.6. Only 5 of 36 allowed miss pairs pass for rise and 1 for fall.
      - high
      - Sensor candidates are ranked by the 45-combination spread of their own table through the schematic driver, aiming at tt, ss and ff named at all fifteen points. The best is drawn, and a spread above 0.6 is listed with its value.
-     - The sensor study's first round ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3, and F gave 0.434 rise and 0.613 fall. The second round ranks by the same spread on 30 dies (finding 20) with a code table that absorbs one-step misreads of the cross corners. Its choice, O, names tt, ss and ff at all fifteen points and latches 0.573 rise and 0.522 fall from its nominal table (make sensor-study, "Corner sensor study"). With the drawn finger counts the schematics and the extracted shd_psens_f give the same 0.573 and 0.522. It stays pending under shard:case:sensor_ranked_by_spread until all four sensors are drawn. bench/slew_spread.tcl is step 8.
+     - The sensor study's first round ranked six candidates by the latched spread of their own flag tables through the driver table of the extracted shd_tbuf3, and F gave 0.434 rise and 0.613 fall. The second round ranks by the same spread on 30 dies (finding 20) with a code table that absorbs one-step misreads of the cross corners. Its choice, O, names tt, ss and ff at all fifteen points and latches 0.573 rise and 0.522 fall with static enables from its nominal table (make sensor-study, "Corner sensor study"). With the drawn finger counts the schematics and the extracted shd_psens_f give the same 0.573 and 0.522. It stays pending under shard:case:sensor_ranked_by_spread until all four sensors are drawn. bench/slew_spread.tcl is step 8.
    * - 16
      - In cornerMOSlv the cross corners sit halfway between tt and the extremes (NMOS ctl 1.208 at tt, 0.851 at sf, 0.494 at ss), so a diode-connected device moves only 20 to 25 mV per half step and a threshold can sit only 10 to 13 mV from tt. The 0.2 mV/K drift of the first round allowed 13 to 20 mV at the temperature extremes, two misses each.
      - high
@@ -118,7 +118,7 @@ Findings
      - Candidate F names 14 of 15 points with flag margins of 1 to 4 mV at tt and -40 C and at fs, against 2 to 6 mV of mismatch sigma. Forty dies drawn with one seed each at all fifteen points held the 0.6 ratio on none, naming 12.7 points on average, and rppd at either of its corners leaves 9 of 15 named.
      - high
      - The sensor is judged on 30 fixed-seed dies (at least 27 hold 0.6) and at the resistor corners (at most 0.6), and a second round of candidates is ranked by those rows.
-     - bench/sensor_dies.tcl runs in every signoff run as the bench of rows sensor_dies_within_ratio and sensor_resistor_ratio. Our own draw of F gives 0 of 30 with the first code table, as the review found. The second round (make sensor-study, "Corner sensor study", Second round) chose candidate O, which holds 30 of 30 dies and a resistor ratio of 0.575 on the schematics. With the drawn finger counts it holds 30 of 30 and 0.573 on the schematics and with the extracted shd_psens_f beside the other three's schematics (make sensor-extracted). signoff judges both rows on the schematics until all four sensors are drawn, so they stay pending. The review's own figures stay under shard:case:sensor_review_draw until the die row passes on extracted netlists.
+     - bench/sensor_dies.tcl runs in every signoff run as the bench of rows sensor_dies_within_ratio and sensor_resistor_ratio. Our own draw of F gives 0 of 30 with the first code table, as the review found. The second round (make sensor-study, "Corner sensor study", Second round) chose candidate O, which holds 30 of 30 dies and a resistor ratio of 0.575 on the schematics with static enables. With the drawn finger counts it holds 30 of 30 and 0.573 on the schematics and with the extracted shd_psens_f beside the other three's schematics (make sensor-extracted). signoff judges both rows on the schematics until all four sensors are drawn, so they stay pending. The review's own figures stay under shard:case:sensor_review_draw until the die row passes on extracted netlists.
    * - 21
      - A stack of two NMOS diodes up from VSS, biased at 3 uA into a high-skew stage, falls 28.8 mV at fs while the stage's trip falls 36.5 mV, so fs reads as a slower NMOS than tt, no threshold names both cross corners, and node minus trip drifts 156 mV from -40 to 125 C.
      - high

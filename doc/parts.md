@@ -118,7 +118,7 @@ The compensated case follows the chip, which latches its code once at power-up a
 - Each of the three codes is simulated at all three temperatures, so each edge's compensated spread is taken over 45 combinations of corner, latch temperature and operating temperature.
 - A corner that the sensor misses then costs what it costs on silicon. An ss part that powers up cold and reads as typical keeps the nominal code at 125 C, and the bench sees it.
 
-With independent rise and fall codes and a perfect sensor, the review's estimate was 0.44 to 0.55 against the 0.6 limit, so the margin is small and sensor misses at -40 and 125 C count against it. The enable of a leg follows A by one mux delay, so the first part of each edge is driven by the previous code's legs. The sweep measures that cost. If it exceeds 5 % of slew at any point, the fallback is a leg with separate pull-up and pull-down enables. The second simulation holds the spread against slews read from the Liberty tables at the same load.
+With independent rise and fall codes and a perfect sensor, the review's estimate was 0.44 to 0.55 against the 0.6 limit, so the margin is small and sensor misses at -40 and 125 C count against it. The enable of a leg follows A by one mux delay, so the first part of each edge is driven by the previous code's legs. The sweep measures that cost. If it exceeds 5 % of slew at any point, the fallback is a leg with separate pull-up and pull-down enables. In the first block's slice the lag already exceeds that 5 %. The second simulation holds the spread against slews read from the Liberty tables at the same load.
 
 ## Release bench
 

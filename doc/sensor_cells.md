@@ -8,6 +8,8 @@ We draw the two skew inverters and shd_psens_f, the PMOS fast sensor, from the l
 | shd_skinv_lo | ZN = !A, switching below VDD/2 | A ZN VDD VSS | 9 sites, 4.32 by 3.78 um |
 | shd_psens_f | PF low at a fast PMOS corner while RST is high | RST PF VDD VSS | 118 sites, 56.64 by 3.78 um |
 
+The flags are measured and the codes chosen at 1.2 V. The node moves with VDD, so a part measured at another supply can latch another row's code, and the compensation is not claimed there. At 1.32 V the latched codes were seen to spread the rising edge more than the fixed code.
+
 ## Sizes as drawn
 
 A finger has to fit its half of the row. The NMOS runs from 0.48 um (pSD.j above the tap's pSD) to 1.44 um (NW.d below the NWell), so it holds 0.96 um at most. The PMOS runs from 2.06 um (NW.c and pSD.i) to 3.30 um (pSD.i under the upper pSD edge), 1.24 um at most. The inverter's own size check refuses a wider finger with a message that names the limit and its rules. `bin/shard build` runs that check in tclsh before Magic starts, and the draw runs it again.
@@ -22,7 +24,7 @@ The study's sizes of O asked for wider fingers in four places, so we raised the 
 | sensor switch | 4 um in 2 fingers | 4 um in 4 fingers of 1 um |
 | sink switch | 1 um in 1 finger | 1 um in 2 fingers of 0.5 um |
 
-Three NMOS fingers would hold 0.6667 um each, off the 5 nm grid, so the NMOS went to four. The narrower fingers move each chain's trip by a few mV. In the DC table of `make sensor-table` node minus trip of shd_psens_f at tt and 27 C went from -21.0 to -24.7 mV, and every flag reads as before. The named counts stay 3, 3 and 2, 30 of 30 dies hold, and the worse latched ratio stays 0.573 ("Sensor table of the chosen sensor").
+Three NMOS fingers would hold 0.6667 um each, off the 5 nm grid, so the NMOS went to four. The narrower fingers move each chain's trip by a few mV. In the DC table of `make sensor-table` node minus trip of shd_psens_f at tt and 27 C went from -21.0 to -24.7 mV, and every flag reads as before. The named counts stay 3, 3 and 2, and with static enables 30 of 30 dies hold and the worse latched ratio stays 0.573 ("Sensor table of the chosen sensor").
 
 ## Skew inverters
 

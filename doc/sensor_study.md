@@ -2,6 +2,8 @@
 
 The four corner sensors are designed here as schematics, before any of them is drawn. "Corner sensor cells" describes the cells drawn since, shd_skinv_hi, shd_skinv_lo and shd_psens_f. The first round held each candidate to the DC table over the fifteen process and temperature points and ranked it by the slew spread that its own flags give once latched, as "SHARD architecture" asks in section Corner sensor. The second round judges each candidate on 30 dies and at the resistor corners, as the same section now asks. The second round's choice, candidate O, is the library's sensor.
 
+The flags are measured and the codes chosen at 1.2 V. The node moves with VDD, so a part measured at another supply can latch another row's code, and the compensation is not claimed there. At 1.32 V the latched codes were seen to spread the rising edge more than the fixed code.
+
 ## The sensor
 
 Each sensor is a node precharged while RST is high and read by a chain of three skew inverters. The cells are registry cells with schematics, CDL and Verilog models, written by `gen/cells/shd_sens.tcl` and `gen/cells/shd_skinv.tcl` from the parameter file.
@@ -51,7 +53,7 @@ D is our own candidate aimed at the drift. Its sink is a resistor, which carries
 
 ### Results
 
-From `make sensor-study` as it stood in the first round, which ran `bench/sensor_study.tcl --samples 30` on the six files. The study now runs the second round's candidates, and these figures were not run again. Each sensor cell gives its least margin over the fifteen points, its drift at tt from -40 to 125 C (the range of node minus trip) and three sigma of node minus trip over 30 samples, all in mV. The ratios are latched spread over fixed spread.
+From `make sensor-study` as it stood in the first round, which ran `bench/sensor_study.tcl --samples 30` on the six files. The study now runs the second round's candidates, and these figures were not run again. Each sensor cell gives its least margin over the fifteen points, its drift at tt from -40 to 125 C (the range of node minus trip) and three sigma of node minus trip over 30 samples, all in mV. The ratios are latched spread over fixed spread, with static enables (driver table).
 
 | candidate | named at 27 C | at -40 C | at 125 C | of 15 | shd_psens_f | shd_psens_s | shd_nsens_f | shd_nsens_s | rise ratio | fall ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -74,7 +76,7 @@ The latched misses of each candidate are in its spread log under build/sensor_st
 
 ### Resistor corners
 
-The fifteen points hold the kit's resistors typical. `make sensor-study` also runs each candidate's table with cornerRES at res_bcs and res_wcs, where rppd is 234 and 286 ohm a square against 260.
+The fifteen points hold the kit's resistors typical. `make sensor-study` also runs each candidate's table with cornerRES at res_bcs and res_wcs, where rppd is 234 and 286 ohm a square against 260. The ratios are again with static enables.
 
 | candidate | named of 15, res_bcs | rise ratio | fall ratio | named of 15, res_wcs | rise ratio | fall ratio |
 |---|---|---|---|---|---|---|
@@ -86,7 +88,7 @@ The MOS-only candidates do not change. The rppd candidates move with the sink cu
 
 ### First choice
 
-We chose F, by the ranking the plan set, the latched spread over the fifteen points. It names tt, ss and ff at all fifteen points, gives the best latched spread of the six (0.434 on rise, and 0.613 on fall, which D shares), and names 5, 5 and 4 corners at 27, -40 and 125 C on the schematics, which meets all three sensor rows as written. It was the library's sensor until the second round.
+We chose F, by the ranking the plan set, the latched spread over the fifteen points. It names tt, ss and ff at all fifteen points, gives the best latched spread of the six with static enables (0.434 on rise, and 0.613 on fall, which D shares), and names 5, 5 and 4 corners at 27, -40 and 125 C on the schematics, which meets all three sensor rows as written. It was the library's sensor until the second round.
 
 At the resistor corners the order turns over. F falls to 9 points and 0.875 on rise at res_wcs, while D holds 0.676. Neither stays within 0.6 there, so the resistor's spread decides the next candidate as much as the MOS corners do.
 
@@ -94,14 +96,14 @@ At the resistor corners the order turns over. F falls to 9 points and 0.875 on r
 
 | target | F | aim |
 |---|---|---|
-| fall ratio | 0.613 | at most 0.6 |
-| rise ratio | 0.434 | at most 0.6 |
+| fall ratio, static enables | 0.613 | at most 0.6 |
+| rise ratio, static enables | 0.434 | at most 0.6 |
 | drift plus three sigma, shd_psens_f | 11.1 mV | about 10 mV |
 | drift plus three sigma, shd_psens_s | 11.3 mV | about 10 mV |
 | drift plus three sigma, shd_nsens_f | 36.7 mV | about 10 mV |
 | drift plus three sigma, shd_nsens_s | 16.0 mV | about 10 mV |
 | gate of each node device | 0.36 to 1.44 um2 | about 10 um2 |
-| rise ratio with rppd at res_wcs | 0.875 | at most 0.6 |
+| rise ratio with rppd at res_wcs, static enables | 0.875 | at most 0.6 |
 
 - The flag margins are smaller than three sigma in shd_psens_f (2.6 against 8.2 mV) and shd_psens_s, so on silicon some parts would miss more points than the schematic table shows.
 - With rppd at its own corners F names 9 of 15 points and latches 0.702 (res_bcs) and 0.875 (res_wcs) on rise, section Resistor corners.
@@ -125,7 +127,7 @@ A die is one ngspice deck that holds the four sensors, run at each of the fiftee
 
 - The deck reads each node and flag at the operating point. Each node also has a probe, a voltage-controlled current that pulls the node toward a source of its own. The probe's gain is zero for the reading, so it draws nothing, and then 100 S, which holds the node within a microvolt of the source. The deck bisects the source in 18 steps until the flag turns, which gives the trip point of the die's own chain to 5 uV. The flag is read again 0.1 mV either side of it, and a flag that does not turn there fails the run.
 - The probe reaches the node by the name that ngspice gives it when it flattens the sensor (xpsens_f.node). The test sensor_dies-search-vs-sweep holds the trip found this way within 0.2 mV of the sensor table's swept chain copy, with no mismatch drawn.
-- Per die the bench latches the flags at each point and reads the code table and the driver table as `bench/latched_spread.tcl` does. A die holds when its worse latched ratio is at most 0.6.
+- Per die the bench latches the flags at each point and reads the code table and the driver table, whose enables are static, as `bench/latched_spread.tcl` does. A die holds when its worse latched ratio is at most 0.6.
 - Two more sets of fifteen runs hold nominal devices with rppd at res_bcs and at res_wcs. The worse of their four ratios is `resistor_worst_ratio`.
 - A run that fails, is missing, cannot be read or was drawn with another seed or section fails the bench. It is never counted as a die.
 
@@ -167,7 +169,7 @@ N is the mixed sink that the plan suggests. Its NMOS makes the PMOS node fall at
 
 ### Results
 
-From `make sensor-study` on the committed files, 745 s on 8 cores with the code table above. Every candidate holds its corner order at 27 C. Margins over sigma are for PF, PS, NF and NS, across the 30 dies.
+From `make sensor-study` on the committed files, 745 s on 8 cores with the code table above. Ratios and dies are with static enables (driver table). Every candidate holds its corner order at 27 C. Margins over sigma are for PF, PS, NF and NS, across the 30 dies.
 
 | candidate | dies within 0.6 | median worse ratio | least margin over sigma where a misread costs | at every point | resistor worst ratio | mean points named | node gate (um2) |
 |---|---|---|---|---|---|---|---|
@@ -206,7 +208,7 @@ The same run's nominal tables, margins and drift in mV as in the first round:
 
 ### Choice
 
-We choose O, by the ranking the issue and the plan set: dies within 0.6 first, then the least margin over sigma where a misread costs, then the resistor ratio. O is the only candidate that meets both new rows, and its flags keep at least 6 sigma wherever a misread would cost. `gen/sizes.tcl` names it as the library's sensor, so `configs/default.tcl`, `configs/two_legs.tcl` and every parameter file that leaves the sensor keys out build it. `doc/reports/sensor_table.md` gives its full table.
+We choose O, by the ranking the issue and the plan set: dies within 0.6 first, then the least margin over sigma where a misread costs, then the resistor ratio. O is the only candidate that meets both new rows with static enables, and its flags keep at least 6 sigma wherever a misread would cost. `gen/sizes.tcl` names it as the library's sensor, so `configs/default.tcl`, `configs/two_legs.tcl` and every parameter file that leaves the sensor keys out build it. `doc/reports/sensor_table.md` gives its full table.
 
 O gives up the named-count rows on purpose. Its PMOS sensors read sf and fs as a typical PMOS, so on the schematics it names 3, 3 and 2 corners at 27, -40 and 125 C against 5, 4 and 4. No candidate of this round meets the named rows and the die row together. To name sf and fs at 27 C a PMOS threshold must sit between tt and the cross corner, 9 to 11 mV apart in G, and tt is then at most 4 sigma from it before drift. The candidates that meet all three named rows (F, K and L) hold 11, 17 and 6 dies. The named rows stay in `signoff/pending` with O's counts.
 
@@ -227,20 +229,21 @@ All four lie within 25 % of the hand figure. The hand figure leaves out the curr
 
 | target | O | aim |
 |---|---|---|
-| dies within 0.6 | 30 of 30 | at least 27 |
-| resistor worst ratio | 0.575 | at most 0.6 |
+| dies within 0.6, static enables | 30 of 30 | at least 27 |
+| resistor worst ratio, static enables | 0.575 | at most 0.6 |
 | least margin over sigma where a misread costs | 6.0 / 10.8 / 6.9 / 16.3 | 3 |
 | named at 27, -40 and 125 C, schematics | 3, 3, 2 | 5, 4, 4 |
 | node drift at tt, shd_psens_f and shd_nsens_f | 15.7 and 15.4 mV | about 10 mV |
 
 - All figures are on the schematics. The die and resistor rows are judged again on the extracted netlists once all four sensors are drawn.
+- The slice as wired, whose enables follow A by one shd_mux2 delay, fails 0.6 on the rising edge. That is the bit slice of shd_first_block ("First routed block"). The fallback is the leg with separate pull-up and pull-down enables of "Parts not built yet", section Slew spread bench.
 - A sensor that meets the named rows as well must separate tt from sf and fs in the PMOS sensors by about 6 sigma plus drift, 25 mV or more against G's 9 to 11 mV. The trip's NMOS step is what takes the PMOS signal away at the cross corners. N's mixed sink cancels part of it, and a sink whose NMOS current does not rise on cooling, or a first stage whose trip does not follow the NMOS, is the direction to try.
 - The resistor ratio holds with 0.025 to spare. At res_bcs and res_wcs O names 9 and 5 points, so the margin that keeps the ratio is the code table's, not the flags'.
 - The node branch draws 36.0 uA in shd_psens_f and 27.8 uA in shd_nsens_f at tt and 27 C (`make node-check`). The whole sensor's current and the settle time came with the drawn sensor, in "Corner sensor cells". shd_psens_f draws 58.5 uA at typ_1p20V_25C and 77.6 uA at fast_1p32V_m40C, where its first stage takes about 30 uA near its trip, so O misses the 60 uA row there.
 
 ## Code table and spread
 
-The driver table (`bench/driver_table.csv`, see `doc/reports/driver_table.md`) holds the extracted shd_tbuf3 at 0.25 pF, every code, the fifteen points. `bench/code_table.tcl` chooses from it the nine rows of `block/rtl/shd_codes.vh`.
+The driver table (`bench/driver_table.csv`, see `doc/reports/driver_table.md`) holds the extracted shd_tbuf3 at 0.25 pF with static enables, every code, the fifteen points. `bench/code_table.tcl` chooses from it the nine rows of `block/rtl/shd_codes.vh`.
 
 - A row that is a model corner takes the code whose slews over that corner's three temperatures stay closest to the nominal code's slew at tt and 27 C. Each of the other four rows takes its Pcode from the corners of its PMOS state and its Ncode from the corners of its NMOS state. With --reach, as committed since the second round, each of those four also takes the model corners that a one-step misread lands on it.
 - Each edge's nominal code is the one whose own table gives the lowest perfect-sensor ratio, Pcode 5 and Ncode 6.

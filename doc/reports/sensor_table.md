@@ -79,6 +79,8 @@ With the drawn fingers shd_psens_f drifts 11.7 mV over the range and shd_nsens_f
 
 ## Latched spread
 
+Both ratios are taken with static enables, as the driver table holds them. "Corner sensor study", What O misses, gives what the slice as wired does.
+
 | edge | fixed spread | latched spread | ratio | perfect sensor |
 |---|---|---|---|---|
 | rise | 0.5205 | 0.2982 | 0.573 | 0.434 |
@@ -92,7 +94,7 @@ sf latches as TYPICAL_SLOW and fs as TYPICAL_FAST at all three temperatures, and
 
 ## Dies
 
-A die is one seed of the kit's mos_CORNER_mismatch and res_typ_mismatch sections, seeds 1 to 30, run at all fifteen points and latched with the committed code table. A die holds when its worse ratio is at most 0.6.
+A die is one seed of the kit's mos_CORNER_mismatch and res_typ_mismatch sections, seeds 1 to 30, run at all fifteen points and latched with the committed code table and static enables. A die holds when its worse ratio is at most 0.6.
 
 | figure | schematics | extracted shd_psens_f | row |
 |---|---|---|---|
@@ -141,9 +143,9 @@ The flags above hold rppd typical. In the same runs two more sets of fifteen poi
 | res_bcs | 0.573 | 0.522 | 0.573 | 9 |
 | res_wcs | 0.573 | 0.516 | 0.573 | 6 |
 
-Both runs give the same resistor figures. The worse of the four ratios is 0.573, within sensor_resistor_ratio's 0.6.
+Both runs give the same resistor figures. The worse of the four ratios is 0.573 with static enables, within sensor_resistor_ratio's 0.6.
 
-Both die rows hold on the schematics and with the extracted shd_psens_f. signoff judges them on the schematics until all four sensors are drawn, so they stay in `signoff/pending`.
+Both die rows hold with static enables on the schematics and with the extracted shd_psens_f. signoff judges them on the schematics until all four sensors are drawn, so they stay in `signoff/pending`.
 
 ## Not done
 
